@@ -1,0 +1,30 @@
+# Sarvessa build and checks
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+LIMITS := $(wildcard signoff/*.limits.toml)
+
+.PHONY: all rtl convert sine test check clean
+
+all: rtl
+
+-include rtl/rtl.mk
+
+# main job: calibrate and convert at typical, print the ramp deviation and weights
+convert: rtl
+	signoff sim signoff/sarvessa.toml convert --corner tt
+
+sine: rtl
+	signoff sim signoff/sarvessa.toml sine --corner tt
+
+test: rtl
+	$(PYTHON) -m pytest -q tests
+
+# tests, then every signoff configuration
+check: test
+	@for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
+	  echo "== signoff run $$config"; signoff run $$config || exit 1; \
+	done
+	@echo "== pending"; cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,217 @@
+"""Whole-converter bench: two-mode capture live on the transistors, replay, then a ramp or a sine."""
+
+import argparse
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+import numpy as np  # noqa: E402
+
+import measure  # noqa: E402
+from sarvessa import replay, schedule  # noqa: E402
+
+PERIOD = 50e-9
+EDGE = 0.2e-9
+VCM = 0.6
+VREF = 0.4
+LSB = 2 * VREF / 256
+SOURCE_OHMS = 50
+CLOCK_DELAY = 5e-9
+RESET_CYCLES = 4
+WARMUP_CYCLES = 10
+TAIL_CYCLES = 8
+RAMP_SAMPLES = 64
+SINE_SAMPLES = 128
+SINE_BIN = 61
+
+PARENTS = ["stage1", "stage", "flash", "logic", "sarvessa"]
+
+
+def cycle_start(n):
+    """Rising CLK edge that opens cycle n."""
+    return CLOCK_DELAY + n * PERIOD
+
+
+def change_time(n):
+    """Input for sample n is set in the middle of the hold phase before it."""
+    return cycle_start(n) - 0.25 * PERIOD
+
+
+def staircase(values, first_sample):
+    """PWL points of a differential staircase, one value a sample."""
+    points = [(0.0, 0.0)]
+    level = 0.0
+    for offset, value in enumerate(values):
+        at = change_time(first_sample + offset)
+        points += [(at, level), (at + EDGE, value)]
+        level = value
+    return points, level
+
+
+def pwl(points):
+    text, line = [], []
+    for at, value in points:
+        line.append(f"{at:.6e} {value:.6e}")
+        if len(line) == 6:
+            text.append("+ " + " ".join(line))
+            line = []
+    if line:
+        text.append("+ " + " ".join(line))
+    return "\n".join(text)
+
+
+def logic_pwl(edges, vdd):
+    """Bench logic level: list of (time, high) with real edges."""
+    points = [(0.0, vdd if edges[0][1] and edges[0][0] == 0 else 0.0)]
+    level = points[0][1]
+    for at, high in edges:
+        if at == 0:
+            continue
+        target = vdd if high else 0.0
+        points += [(at, level), (at + EDGE, target)]
+        level = target
+    return pwl(points)
+
+
+def build_deck(mode, vdd, header, netlist, folder):
+    plan = schedule.bench_plan(first_cal_cycle=WARMUP_CYCLES)
+    capture_values = plan.levels
+    first_measure = plan.measure_start
+    if mode == "convert":
+        span = VREF - 4 * LSB
+        measured = list(np.linspace(-span, span, RAMP_SAMPLES))
+    else:
+        measured = []
+    values = [0.0] * (WARMUP_CYCLES + 1) + capture_values
+    values += [0.0] * (first_measure - len(values))
+    sine_start = cycle_start(first_measure) - PERIOD
+    points, _ = staircase(values + measured, 0)
+    points.append((cycle_start(first_measure + len(measured) + TAIL_CYCLES), 0.0))
+    cycles = first_measure + (RAMP_SAMPLES if mode == "convert" else SINE_SAMPLES) + TAIL_CYCLES
+    stop = cycle_start(cycles)
+
+    amplitude = VREF * 10 ** (-0.5 / 20)
+    frequency = SINE_BIN / SINE_SAMPLES / PERIOD
+    sine = f"SIN(0 {amplitude / 2:.6e} {frequency:.6e} {sine_start:.6e})" if mode == "sine" else "0"
+    # sine phase: zero at the sampling instant of the first measured sample
+    reset = [(0, False), (cycle_start(RESET_CYCLES) - 0.25 * PERIOD, True)]
+    cal = [(0, False), (cycle_start(WARMUP_CYCLES) - 0.25 * PERIOD, True),
+           (cycle_start(plan.cal_release) - 0.25 * PERIOD, False)]
+
+    includes = "\n".join(f".include {ROOT}/cells/{name}.spice" for name in PARENTS)
+    deck = f"""* Sarvessa whole converter, {mode}
+.include {header}
+.include {netlist}
+{includes}
+
+* supplies and references, 50 ohm sources
+VDD vdd 0 {vdd}
+VREFP refp_s 0 {VCM + VREF / 2}
+VREFN refn_s 0 {VCM - VREF / 2}
+RREFP refp_s vrefp {SOURCE_OHMS}
+RREFN refn_s vrefn {SOURCE_OHMS}
+
+* input: staircase for the capture and the ramp, sine added for the sine bench
+VCMIN cm_s 0 {VCM}
+VLEVP lev_p cm_s PWL(
+{pwl([(t, v / 2) for t, v in points])})
+VLEVN lev_n cm_s PWL(
+{pwl([(t, -v / 2) for t, v in points])})
+VSINP sin_p lev_p {sine}
+VSINN sin_n lev_n {sine.replace(f'{amplitude / 2:.6e}', f'{-amplitude / 2:.6e}')}
+RINP sin_p vinp {SOURCE_OHMS}
+RINN sin_n vinn {SOURCE_OHMS}
+
+* clock and control pins
+VCLK clk_s 0 PULSE(0 {vdd} {CLOCK_DELAY - EDGE / 2:.6e} {EDGE} {EDGE} {PERIOD / 2 - EDGE:.6e} {PERIOD})
+RCLK clk_s clk {SOURCE_OHMS}
+VSPEED speed_s 0 {vdd}
+RSPEED speed_s speed 1k
+VRST rst_s 0 PWL(
+{logic_pwl(reset, vdd)})
+RRST rst_s rst_n 1k
+VCAL cal_s 0 PWL(
+{logic_pwl(cal, vdd)})
+RCAL cal_s cal 1k
+
+XADC vdd 0 vinp vinn vrefp vrefn clk speed cal rst_n busy calerr
++ d7 d6 d5 d4 d3 d2 d1 d0 df1 df0 sarvessa
+
+.save i(vdd)
+.tran 0.5n {stop:.6e} 0 0.5n
+.control
+run
+meas tran supply_a avg i(vdd) from={cycle_start(first_measure):.6e} to={stop:.6e}
+print supply_a
+.endc
+.end
+"""
+    path = folder / f"{mode}.sp"
+    path.write_text(deck)
+    return path, plan, cycles
+
+
+def run_ngspice(deck, folder):
+    log = folder / f"{deck.stem}.log"
+    started = time.time()
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    seconds = time.time() - started
+    text = log.read_text(errors="replace")
+    if done.returncode != 0 or "supply_a" not in text:
+        sys.stderr.write(f"ngspice failed (exit {done.returncode}); see {log}\n")
+        sys.exit(1)
+    supply = None
+    for line in text.splitlines():
+        words = line.replace("=", " ").split()
+        if len(words) >= 2 and words[0] == "supply_a":
+            supply = float(words[1])
+    if supply is None:
+        sys.stderr.write(f"no supply current in {log}\n")
+        sys.exit(1)
+    return seconds, supply
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("mode", choices=["convert", "sine"])
+    args = parser.parse_args()
+
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/converter")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+
+    deck, plan, cycles = build_deck(args.mode, vdd, header, netlist, folder)
+    seconds, supply = run_ngspice(deck, folder)
+    print(f"cycles = {cycles}")
+    print(f"s_per_cycle = {seconds / cycles:.3f}")
+
+    result = replay.run(folder / schedule.RECORD_NAME, folder)
+    for name in ("beta1", "w2", "w3", "pairs1", "pairs2", "pairs3", "calerr", "force_mismatches"):
+        print(f"{name} = {result[name]}")
+    if result["calerr"] or result["force_mismatches"]:
+        sys.stderr.write("calibration failed: calerr or a force-output difference\n")
+        sys.exit(1)
+
+    codes = np.asarray(result["codes"][:(RAMP_SAMPLES if args.mode == "convert" else SINE_SAMPLES)], float) / 4
+    if args.mode == "convert":
+        span = VREF - 4 * LSB
+        inputs = np.linspace(-span, span, RAMP_SAMPLES)
+        print(f"ramp_dev_lsb = {measure.line_deviation(codes, x=inputs):.4f}")
+        slope, intercept = np.polyfit(inputs, codes, 1)
+        print(f"offset_mv = {(intercept - 127.5) / slope * 1e3:.3f}")
+        print(f"clipped = {int(np.sum((codes <= 0) | (codes >= 255.75)))}")
+    else:
+        print(f"sndr_db = {measure.sndr_db(codes, signal_bin=SINE_BIN):.3f}")
+        print(f"power_mw = {abs(supply) * vdd * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,22 @@
+* Stage 1: bootstrapped input switches, mdac1, two comparators, sub-DAC multiplexer
+.subckt stage1 VDD VSS INP INN OUTP OUTN VREFP VREFN VCMI VCMO VBP VBN P1 P1E P1B P2 FEN FVAL H L
+
+* input sampling onto the Cs bottom plates
+XSWP VDD VSS P1 P1B INP BPP bootstrap
+XSWN VDD VSS P1 P1B INN BPN bootstrap
+
+XMDAC VDD VSS BPP BPN OUTP OUTN VREFP VREFN VCMI VCMO VBP VBN P1 P1E P2
++ SAP SAN SA0 SBP SBN SB0 mdac1
+
+* thresholds +Vref/4 and -Vref/4 (references swapped)
+XCMPH VDD VSS INP INN VREFP VREFN P1 P1E P2 H HN comparator ratio=0.25
+XCMPL VDD VSS INP INN VREFN VREFP P1 P1E P2 LN L comparator ratio=0.25
+
+XMUX VDD VSS H L FEN FVAL P2 SAP SAN SA0 SBP SBN SB0 submux
+
+* wire loads
+XWBP BPP VSS cparasitic c=15f
+XWBN BPN VSS cparasitic c=15f
+XWH H VSS cparasitic c=5f
+XWL L VSS cparasitic c=5f
+.ends stage1
