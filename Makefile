@@ -7,6 +7,8 @@ LIMITS := $(wildcard signoff/*.limits.toml)
 
 all: rtl
 
+rtl: build/rtl/sarvessa_cosim.vvp
+
 -include rtl/rtl.mk
 
 # main job: calibrate and convert at typical, print the ramp deviation and weights

@@ -29,7 +29,22 @@ RAMP_SAMPLES = 64
 SINE_SAMPLES = 128
 SINE_BIN = 61
 
-PARENTS = ["stage1", "stage", "flash", "logic", "sarvessa"]
+PARENTS = ["stage1", "stage", "flash", "sarvessa"]
+VVP = ROOT / "build/rtl/sarvessa_cosim.vvp"
+
+
+def logic_netlist(folder):
+    """The logic cell with its compiled RTL linked into the run folder (ngspice lowers sim_args' case)."""
+    if not VVP.is_file():
+        sys.stderr.write(f"missing {VVP}: run make rtl\n")
+        sys.exit(1)
+    link = folder / "sarvessa_cosim.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(VVP)
+    text = (ROOT / "cells/logic.spice").read_text().replace("$ROOT/build/rtl/sarvessa_cosim.vvp", "./sarvessa_cosim.vvp")
+    path = folder / "logic.spice"
+    path.write_text(text)
+    return path
 
 
 def cycle_start(n):
@@ -79,31 +94,32 @@ def logic_pwl(edges, vdd):
 
 
 def build_deck(mode, vdd, header, netlist, folder):
-    plan = schedule.bench_plan(first_cal_cycle=WARMUP_CYCLES)
-    capture_values = plan.levels
-    first_measure = plan.measure_start
+    cal_cycle = WARMUP_CYCLES
+    release = cal_cycle + schedule.CAL_HOLD
+    first = release + 2
+    count = RAMP_SAMPLES if mode == "convert" else SINE_SAMPLES
+    cycles = first + count + schedule.LATENCY + 2
+
+    # one differential level a sample: capture levels, then the ramp (or zero under the sine)
+    values = [schedule.level_volts(m, cal_cycle) if m < release else 0.0 for m in range(first)]
     if mode == "convert":
         span = VREF - 4 * LSB
-        measured = list(np.linspace(-span, span, RAMP_SAMPLES))
-    else:
-        measured = []
-    values = [0.0] * (WARMUP_CYCLES + 1) + capture_values
-    values += [0.0] * (first_measure - len(values))
-    sine_start = cycle_start(first_measure) - PERIOD
-    points, _ = staircase(values + measured, 0)
-    points.append((cycle_start(first_measure + len(measured) + TAIL_CYCLES), 0.0))
-    cycles = first_measure + (RAMP_SAMPLES if mode == "convert" else SINE_SAMPLES) + TAIL_CYCLES
-    stop = cycle_start(cycles)
+        values += list(np.linspace(-span, span, count))
+    points, _ = staircase(values, 0)
 
     amplitude = VREF * 10 ** (-0.5 / 20)
     frequency = SINE_BIN / SINE_SAMPLES / PERIOD
-    sine = f"SIN(0 {amplitude / 2:.6e} {frequency:.6e} {sine_start:.6e})" if mode == "sine" else "0"
-    # sine phase: zero at the sampling instant of the first measured sample
-    reset = [(0, False), (cycle_start(RESET_CYCLES) - 0.25 * PERIOD, True)]
-    cal = [(0, False), (cycle_start(WARMUP_CYCLES) - 0.25 * PERIOD, True),
-           (cycle_start(plan.cal_release) - 0.25 * PERIOD, False)]
+    sine_start = cycle_start(first) - PERIOD
+    sine_p = f"SIN(0 {amplitude / 2:.6e} {frequency:.6e} {sine_start:.6e})" if mode == "sine" else "0"
+    sine_n = f"SIN(0 {-amplitude / 2:.6e} {frequency:.6e} {sine_start:.6e})" if mode == "sine" else "0"
 
-    includes = "\n".join(f".include {ROOT}/cells/{name}.spice" for name in PARENTS)
+    # control pins change just after a negedge, away from the logic's posedges
+    late = 0.6 * PERIOD
+    reset = [(0, False), (cycle_start(RESET_CYCLES) + late, True)]
+    cal = [(0, False), (cycle_start(cal_cycle) + late, True), (cycle_start(release) + late, False)]
+    stop = cycle_start(cycles)
+
+    includes = "\n".join([f".include {logic_netlist(folder)}"] + [f".include {ROOT}/cells/{name}.spice" for name in PARENTS])
     deck = f"""* Sarvessa whole converter, {mode}
 .include {header}
 .include {netlist}
@@ -116,14 +132,14 @@ VREFN refn_s 0 {VCM - VREF / 2}
 RREFP refp_s vrefp {SOURCE_OHMS}
 RREFN refn_s vrefn {SOURCE_OHMS}
 
-* input: staircase for the capture and the ramp, sine added for the sine bench
+* input: capture levels and the ramp as a staircase, the sine added on top
 VCMIN cm_s 0 {VCM}
 VLEVP lev_p cm_s PWL(
 {pwl([(t, v / 2) for t, v in points])})
 VLEVN lev_n cm_s PWL(
 {pwl([(t, -v / 2) for t, v in points])})
-VSINP sin_p lev_p {sine}
-VSINN sin_n lev_n {sine.replace(f'{amplitude / 2:.6e}', f'{-amplitude / 2:.6e}')}
+VSINP sin_p lev_p {sine_p}
+VSINN sin_n lev_n {sine_n}
 RINP sin_p vinp {SOURCE_OHMS}
 RINN sin_n vinn {SOURCE_OHMS}
 
@@ -146,14 +162,14 @@ XADC vdd 0 vinp vinn vrefp vrefn clk speed cal rst_n busy calerr
 .tran 0.5n {stop:.6e} 0 0.5n
 .control
 run
-meas tran supply_a avg i(vdd) from={cycle_start(first_measure):.6e} to={stop:.6e}
+meas tran supply_a avg i(vdd) from={cycle_start(first):.6e} to={stop:.6e}
 print supply_a
 .endc
 .end
 """
     path = folder / f"{mode}.sp"
     path.write_text(deck)
-    return path, plan, cycles
+    return path, list(range(first, first + count)), cycles
 
 
 def run_ngspice(deck, folder):
@@ -188,28 +204,38 @@ def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
 
-    deck, plan, cycles = build_deck(args.mode, vdd, header, netlist, folder)
+    deck, samples, cycles = build_deck(args.mode, vdd, header, netlist, folder)
     seconds, supply = run_ngspice(deck, folder)
     print(f"cycles = {cycles}")
     print(f"s_per_cycle = {seconds / cycles:.3f}")
 
-    result = replay.run(folder / schedule.RECORD_NAME, folder)
-    for name in ("beta1", "w2", "w3", "pairs1", "pairs2", "pairs3", "calerr", "force_mismatches"):
-        print(f"{name} = {result[name]}")
-    if result["calerr"] or result["force_mismatches"]:
-        sys.stderr.write("calibration failed: calerr or a force-output difference\n")
+    try:
+        figures, codes, failures = replay.run_replay(folder / replay.RECORD, folder, folder / "codes.txt")
+    except replay.RecordError as error:
+        sys.stderr.write(f"replay failed: {error}\n")
+        sys.exit(1)
+    for name in ("beta1", "w2", "w3", "pairs1", "pairs2", "pairs3", "calerr", "force_mismatches", "engine_cycles"):
+        print(f"{name} = {figures[name]}")
+    if failures:
+        sys.stderr.write("replay failed: " + "; ".join(failures) + "\n")
         sys.exit(1)
 
-    codes = np.asarray(result["codes"][:(RAMP_SAMPLES if args.mode == "convert" else SINE_SAMPLES)], float) / 4
+    by_sample = dict(codes)
+    missing = [m for m in samples if m not in by_sample]
+    if missing:
+        sys.stderr.write(f"no code for samples {missing[:4]}\n")
+        sys.exit(1)
+    values = np.array([by_sample[m] for m in samples], float) / 4
     if args.mode == "convert":
         span = VREF - 4 * LSB
         inputs = np.linspace(-span, span, RAMP_SAMPLES)
-        print(f"ramp_dev_lsb = {measure.line_deviation(codes, x=inputs):.4f}")
-        slope, intercept = np.polyfit(inputs, codes, 1)
-        print(f"offset_mv = {(intercept - 127.5) / slope * 1e3:.3f}")
-        print(f"clipped = {int(np.sum((codes <= 0) | (codes >= 255.75)))}")
+        print(f"ramp_dev_lsb = {measure.line_deviation(values, x=inputs):.4f}")
+        slope, intercept = np.polyfit(inputs, values, 1)
+        print(f"offset_mv = {(intercept - 128) / slope * 1e3:.3f}")
+        print(f"gain_lsb_per_lsb = {slope * LSB:.5f}")
+        print(f"clipped = {int(np.sum((values <= 0) | (values >= 255.75)))}")
     else:
-        print(f"sndr_db = {measure.sndr_db(codes, signal_bin=SINE_BIN):.3f}")
+        print(f"sndr_db = {measure.sndr_db(values, signal_bin=SINE_BIN):.3f}")
         print(f"power_mw = {abs(supply) * vdd * 1e3:.4f}")
 
 

@@ -22,7 +22,7 @@ XFL VDD VSS R6P R6N VREFP VREFN P1 P1E P2 FL2 FL1 FL0 flash
 
 * calibration and correction logic, clocked by P1
 XLOGIC VDD VSS P1 RST_N CAL SPEED H1 L1 H2 L2 H3 L3 H4 L4 H5 L5 H6 L6 FL2 FL1 FL0
-+ FEN1 FVAL1 FEN2 FVAL2 FEN3 FVAL3 BUSY CALERR D7 D6 D5 D4 D3 D2 D1 D0 DF1 DF0 logic
++ FEN1 FVAL1 FEN2 FVAL2 FEN3 FVAL3 BUSY CALERR D7 D6 D5 D4 D3 D2 D1 D0 DF1 DF0 logic vdd={vdd}
 
 * inter-stage wire loads
 XWR1P R1P VSS cparasitic c=20f

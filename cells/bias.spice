@@ -1,0 +1,39 @@
+* Constant-gm bias, speed switch and common-mode references
+.subckt bias VDD VSS SPEED VBP VBN VCMI VCMO
+
+* beta-multiplier core, K = 4, about 2.5 uA a branch
+XMP1 NA NB VDD VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMP2 NB NB VDD VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMN1 NA NA VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN2 NB NA NS VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRS NS VSS VSS rppd w=0.5u l=38u
+
+* start-up: NA low lets SU rise and pull the PMOS gates down
+XMS1 SU VSS VDD VDD sg13_lv_pmos w=0.15u l=10u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+XMS2 SU NA VSS VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMS3 NB SU VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* output: one core copy always, three more with SPEED high
+XMO1 VBN NB VDD VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMO2 NF NB VDD VDD sg13_lv_pmos w=12u l=1u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMSW VBN SPEED NF VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* reference devices the OTA mirrors copy
+XMBN VBN VBN VSS VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMMN VBP VBN VSS VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBP VBP VBP VDD VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XCBN VBN VSS cap_cmim w=20u l=20u
+XCBP VBP VDD cap_cmim w=20u l=20u
+
+* common-mode references: VDD/2 and VDD/4 from four 25 kohm rhigh
+XR1 VDD T3 VSS rhigh w=0.5u l=9.2u
+XR2 T3 VCMO VSS rhigh w=0.5u l=9.2u
+XR3 VCMO VCMI VSS rhigh w=0.5u l=9.2u
+XR4 VCMI VSS VSS rhigh w=0.5u l=9.2u
+XCMO VCMO VSS cap_cmim w=50u l=50u
+XCMI VCMI VSS cap_cmim w=50u l=50u
+
+* wire loads
+XCP1 NA VSS cparasitic c=3f
+XCP2 NB VSS cparasitic c=5f
+XCP3 SU VSS cparasitic c=2f
+.ends bias

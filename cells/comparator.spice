@@ -1,0 +1,68 @@
+* Capacitor-ratio comparator, dynamic latch and static hold
+.subckt comparator VDD VSS INP INN VREFP VREFN P1 P1E LATCH OUTH OUTL ratio=0.25
+* square cap_cmim side in um for a value in fF (1.5 fF/um^2 plus 40 aF/um edge)
+.param cin=80 crn=50
+.param cd={max(ratio*cin, 1)}
+.param crp={crn+ratio*cin}
+.param sci={(sqrt(0.0256+6*cin)-0.16)/3}
+.param srn={(sqrt(0.0256+6*crn)-0.16)/3}
+.param srp={(sqrt(0.0256+6*crp)-0.16)/3}
+.param sd={(sqrt(0.0256+6*cd)-0.16)/3}
+
+* input caps, bottom plates sampled in P1
+XCIP XP BP cap_cmim w={sci*1u} l={sci*1u}
+XCIN XN BN cap_cmim w={sci*1u} l={sci*1u}
+* reference caps share BR, which steps VREFN -> VREFP when P1 falls;
+* XP gets ratio*cin more than XN, and the common step lifts the latch
+* input common mode from VREFN to about 0.55 V
+XCRP XP BR cap_cmim w={srp*1u} l={srp*1u}
+XCRN XN BR cap_cmim w={srn*1u} l={srn*1u}
+* static trim keeps both top plates at equal total capacitance
+XCD XN VREFN cap_cmim w={sd*1u} l={sd*1u}
+
+* bottom-plate switches: NMOS is enough near the trip points (0.55-0.65 V)
+XMSP BP P1 INP VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSN BN P1 INN VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* bottom plates shorted after P1; wide for a 0.1 ns redistribution
+XMSH BP P1 BN VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* reference step; BR must be stiff when the latch kicks the top plates
+XMRN BR P1 VREFN VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMRP BR P1 VREFP VDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* top-plate reset, released at P1E (the sampling instant)
+XMZP XP P1E VREFN VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMZN XN P1E VREFN VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* strongarm latch, evaluates while LATCH is high
+XMT TS LATCH VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* input pair: separate devices, long enough for a few mV of Vth mismatch
+XM1 DP XP TS VSS sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM2 DN XN TS VSS sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM3 AP AN DP VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM4 AN AP DN VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM5 AP AN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM6 AN AP VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM7 AP LATCH VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM8 AN LATCH VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* equaliser: DP and DN otherwise keep the last decision and shift the trip
+XM9 DP LATCH DN VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* hold latch: set devices driven by the latch outputs overpower a weak
+* cross-coupled pair, which keeps the decision while the latch resets
+XMQL OUTL AP VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMQH OUTH AN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMHP OUTH OUTL VDD VDD sg13_lv_pmos w=0.15u l=0.26u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+XMHN OUTH OUTL VSS VSS sg13_lv_nmos w=0.15u l=0.26u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+XMLP OUTL OUTH VDD VDD sg13_lv_pmos w=0.15u l=0.26u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+XMLN OUTL OUTH VSS VSS sg13_lv_nmos w=0.15u l=0.26u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+
+* wire loads
+XCP1 XP VSS cparasitic c=2f
+XCP2 XN VSS cparasitic c=2f
+XCP3 BP VSS cparasitic c=3f
+XCP4 BN VSS cparasitic c=3f
+XCP5 BR VSS cparasitic c=3f
+XCP6 AP VSS cparasitic c=1f
+XCP7 AN VSS cparasitic c=1f
+.ends comparator

@@ -1,0 +1,42 @@
+"""Distance of a transfer from a straight line: best-fit line deviation and INL."""
+
+import numpy as np
+
+from ._checks import as_record
+
+MINIMUM = 3
+
+
+def _inputs(codes, x):
+    y = as_record(codes, MINIMUM, "codes")
+    if x is None:
+        return np.arange(y.size, dtype=float), y
+    x = as_record(x, MINIMUM, "x")
+    if x.size != y.size:
+        raise ValueError(f"{x.size} inputs for {y.size} codes")
+    if np.ptp(x) == 0:
+        raise ValueError("inputs do not vary")
+    return x, y
+
+
+def line_deviation(codes, x=None):
+    """Largest |code - least-squares line| (LSB when the codes are in LSB)."""
+    x, y = _inputs(codes, x)
+    slope, intercept = np.polyfit(x, y, 1)
+    return float(np.max(np.abs(y - (slope * x + intercept))))
+
+
+def inl_lsb(codes, x=None, method="endpoint"):
+    """Peak |INL| of a transfer sampled at inputs x (a ramp by default), in LSB of the codes.
+
+    method "endpoint": distance from the line through the first and last points;
+    "best-fit": distance from the least-squares line (the same as line_deviation)."""
+    x, y = _inputs(codes, x)
+    if method == "best-fit":
+        return line_deviation(y, x)
+    if method != "endpoint":
+        raise ValueError(f"unknown INL method {method!r}")
+    if x[-1] == x[0]:
+        raise ValueError("end points at the same input")
+    line = y[0] + (y[-1] - y[0]) * (x - x[0]) / (x[-1] - x[0])
+    return float(np.max(np.abs(y - line)))

@@ -1,0 +1,1 @@
+"""Sarvessa tools: capture schedule, logic reference, benches and replay."""
