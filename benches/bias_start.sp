@@ -1,7 +1,8 @@
 bias_start: reference current start-up, supply ramp and held-off core
 * run 1: VDD ramps 0 -> VDD in 1 us; run 2: VDD steady, core held at zero
 * current by .ic and released at t = 0. Both print t90_us from t = 0.
-* The reference current is read in a copy of an OTA tail mirror.
+* The reference current is read in a copy of the VBN diode, its drain
+* held at v(vbn) so that it carries exactly the diode's current.
 
 .param supply={vdd}
 .param ramp=1 spd=1
@@ -11,9 +12,10 @@ VSS vss 0 0
 VSP speed 0 PWL(0 {spd*supply*(1-ramp)} 1u {spd*supply})
 
 XDUT vdd vss speed vbp vbn vcmi vcmo bias
-* tail copy, drain held at 0.8 V through the meter
+* diode copy, drain follows VBN through the meter
 XMT md vbn 0 0 sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-VM md 0 0.8
+EMD mf 0 vbn 0 1
+VM mf md 0
 * switched-capacitor loads on the references, 2 pF at 20 MHz
 XCLO vcmo 0 cparasitic c=0.2p
 XCLI vcmi 0 cparasitic c=0.2p
@@ -25,9 +27,9 @@ save v(vdd) i(vm) v(vbn) v(vbp) v(vcmo) v(vcmi) i(vdd) v(xdut.na) v(xdut.nb) v(x
 tran 5n 6u
 meas tran ifin find i(vm) at=5.9u
 let i90 = 0.9*ifin
-meas tran tx when i(vm)=$&i90 fall=1
+meas tran tx when i(vm)=$&i90 rise=1
 let t90_us = tx*1e6
-let iref_ua = -ifin*1e6
+let iref_ua = ifin*1e6
 print t90_us iref_ua
 meas tran vcmo_v find v(vcmo) at=5.9u
 meas tran vcmi_v find v(vcmi) at=5.9u
@@ -42,14 +44,14 @@ reset
 tran 5n 6u
 meas tran ifin find i(vm) at=5.9u
 let i90 = 0.9*ifin
-meas tran tx when i(vm)=$&i90 fall=1
+meas tran tx when i(vm)=$&i90 rise=1
 let t90_us = tx*1e6
 print t90_us
 alterparam spd = 0
 reset
 tran 5n 3u
 meas tran islow find i(vm) at=2.9u
-let iref_slow_ua = -islow*1e6
+let iref_slow_ua = islow*1e6
 print iref_slow_ua
 .endc
 .end

@@ -21,27 +21,21 @@ XCC out 0 cparasitic c=0.16p
 
 .control
 save v(out) v(in) v(xdut.g)
-tran 20p 3.35u
-* two cycles of settling, then 64 samples
-let nsamp = 64
-let t0 = 100e-9 + 24.2e-9
-let samp = vector(64)
-let k = 0
-while k < nsamp
-  let tk = t0 + k*50e-9
-  meas tran vk find v(out) at=$&tk
-  let samp[k] = vk
-  let k = k + 1
-end
-meas tran vgs_min min v(xdut.g)-v(in) from=110n to=120n
-print vgs_min
-setplot new
-let samples = unitvec(64)
+tran 0.1n 3.35u
+let vgsw = v(xdut.g) - v(in)
+meas tran vgs_on_min min vgsw from=110n to=120n
+print vgs_on_min
+* two cycles of settling, then 64 samples on a uniform 0.1 ns grid
+linearize v(out)
+let picked = vector(64)
 let k = 0
 while k < 64
-  let samples[k] = tran1.samp[k]
+  let picked[k] = v(out)[floor((124.2e-9 + k*50e-9)/0.1e-9 + 0.5)]
   let k = k + 1
 end
+* a plot of its own, so that wrdata writes 64 rows
+setplot new
+let samples = tran2.picked
 wrdata samples.txt samples
 .endc
 .end

@@ -52,7 +52,9 @@ reset
 tran 20p 60n
 meas tran tlatch when v(latch)=0.6 rise=1
 meas tran tout when v(outh)=0.6 rise=1
+meas tran toutl when v(outl)=0.6 fall=1
 let delay_ns = (tout - tlatch)*1e9
-print delay_ns
+let delay_fall_ns = (toutl - tlatch)*1e9
+print delay_ns delay_fall_ns
 .endc
 .end

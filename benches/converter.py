@@ -58,11 +58,15 @@ def change_time(n):
 
 
 def staircase(values, first_sample):
-    """PWL points of a differential staircase, one value a sample."""
-    points = [(0.0, 0.0)]
-    level = 0.0
+    """PWL points of a differential staircase, one value a sample; a step only where it changes."""
+    points = [(0.0, values[0] if values else 0.0)]
+    level = points[0][1]
     for offset, value in enumerate(values):
+        if value == level:
+            continue
         at = change_time(first_sample + offset)
+        if at <= points[-1][0]:
+            raise ValueError(f"sample {first_sample + offset} changes before the previous step")
         points += [(at, level), (at + EDGE, value)]
         level = value
     return points, level

@@ -29,6 +29,7 @@ XC6 sb0 0 cparasitic c=300f
 save v(vdd) v(latch) v(sap) v(san) v(sa0) v(sbp) v(sbn) v(sb0) i(vdd)
 tran 20p 320n
 let vth = 0.5*v(vdd)[0]
+let vsum = v(sap)+v(sa0)+v(sbn)+v(sb0)+v(san)+v(sbp)
 let errors = 0
 let k = 0
 while k < 16
@@ -51,7 +52,7 @@ while k < 16
   meas tran sb0_hi find v(sb0) at=$&thi
   meas tran san_hi find v(san) at=$&thi
   meas tran sbp_hi find v(sbp) at=$&thi
-  meas tran sum_lo find v(sap)+v(sa0)+v(sbn)+v(sb0)+v(san)+v(sbp) at=$&tlo
+  meas tran sum_lo find vsum at=$&tlo
   if (sap_hi > vth) ne (p > 0.5)
     let errors = errors + 1
   end

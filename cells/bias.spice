@@ -6,16 +6,18 @@ XMP1 NA NB VDD VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMP2 NB NB VDD VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMN1 NA NA VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMN2 NB NA NS VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XRS NS VSS VSS rppd w=0.5u l=38u
+XRS NS VSS VSS rppd w=0.5u l=73u
+* rppd, about 38 kohm: sets the branch current
 
 * start-up: NA low lets SU rise and pull the PMOS gates down
 XMS1 SU VSS VDD VDD sg13_lv_pmos w=0.15u l=10u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 XMS2 SU NA VSS VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMS3 NB SU VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* output: one core copy always, three more with SPEED high
+* output: one core copy always, three more with SPEED high; XMO2 is
+* 5% over 3x because VBN sits lower at 2.5 uA and the unit copy gains Vds
 XMO1 VBN NB VDD VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMO2 NF NB VDD VDD sg13_lv_pmos w=12u l=1u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMO2 NF NB VDD VDD sg13_lv_pmos w=12.6u l=1u as=4.28p ad=4.28p ps=25.88u pd=25.88u
 XMSW VBN SPEED NF VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * reference devices the OTA mirrors copy
 XMBN VBN VBN VSS VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -2,8 +2,11 @@
 .subckt comparator VDD VSS INP INN VREFP VREFN P1 P1E LATCH OUTH OUTL ratio=0.25
 * square cap_cmim side in um for a value in fF (1.5 fF/um^2 plus 40 aF/um edge)
 .param cin=80 crn=50
-.param cd={max(ratio*cin, 1)}
-.param crp={crn+ratio*cin}
+* the latch's kick reaches the top plates through the reference difference
+* and pulls every trip point 14% towards zero; the reference caps carry it
+.param cref={max(1.14*ratio*cin, 1)}
+.param cd={cref}
+.param crp={crn+cref}
 .param sci={(sqrt(0.0256+6*cin)-0.16)/3}
 .param srn={(sqrt(0.0256+6*crn)-0.16)/3}
 .param srp={(sqrt(0.0256+6*crp)-0.16)/3}
@@ -35,14 +38,15 @@ XMZP XP P1E VREFN VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=
 XMZN XN P1E VREFN VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * strongarm latch, evaluates while LATCH is high
-XMT TS LATCH VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* input pair: separate devices, long enough for a few mV of Vth mismatch
-XM1 DP XP TS VSS sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM2 DN XN TS VSS sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM3 AP AN DP VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM4 AN AP DN VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM5 AP AN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM6 AN AP VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMT TS LATCH VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* input pair and cross pairs sized for offset: the top-plate network
+* attenuates the input by Cin/Ct, about 0.5
+XM1 DP XP TS VSS sg13_lv_nmos w=6u l=0.3u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XM2 DN XN TS VSS sg13_lv_nmos w=6u l=0.3u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XM3 AP AN DP VSS sg13_lv_nmos w=2u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM4 AN AP DN VSS sg13_lv_nmos w=2u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM5 AP AN VDD VDD sg13_lv_pmos w=1.5u l=0.26u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XM6 AN AP VDD VDD sg13_lv_pmos w=1.5u l=0.26u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XM7 AP LATCH VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XM8 AN LATCH VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * equaliser: DP and DN otherwise keep the last decision and shift the trip

@@ -8,9 +8,10 @@ XSWN VDD VSS P1 P1B INN BPN bootstrap
 XMDAC VDD VSS BPP BPN OUTP OUTN VREFP VREFN VCMI VCMO VBP VBN P1 P1E P2
 + SAP SAN SA0 SBP SBN SB0 mdac1
 
-* thresholds +Vref/4 and -Vref/4 (references swapped)
+* thresholds +Vref/4 and -Vref/4; the lower one sees the input swapped,
+* since the top plates reset to the VREFN pin
 XCMPH VDD VSS INP INN VREFP VREFN P1 P1E P2 H HN comparator ratio=0.25
-XCMPL VDD VSS INP INN VREFN VREFP P1 P1E P2 LN L comparator ratio=0.25
+XCMPL VDD VSS INN INP VREFP VREFN P1 P1E P2 L LN comparator ratio=0.25
 
 XMUX VDD VSS H L FEN FVAL P2 SAP SAN SA0 SBP SBN SB0 submux
 

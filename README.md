@@ -1,0 +1,68 @@
+# Sarvessa
+
+Sarvessa is an 8-bit pipelined ADC hard macro for IHP SG13G2 (sg13_lv devices, 1.14-1.26 V,
+-40 to 85 C). It converts at 20 MS/s or 5 MS/s in the receive path of an Ethernet-class PHY.
+Six 1.5-bit stages and a 2-bit flash feed a digital correction whose stage weights are found at
+power-up by a foreground two-mode calibration: a constant input is converted with a stage's
+decision forced to +1 and then to 0 (multiply-by-two), and an LMS engine moves the stage's weight
+until both conversions give one output. Stages 3, 2 and 1 are calibrated in that order, one
+weight set per speed. The technique follows "A 10-Bit 100-MSample/s Pipelined Analog-to-Digital
+Converter Using Digital Calibration Technique" (T. Moosazadeh, M. Yavari), section 3.
+
+Every analog block is a hand-written ngspice subcircuit on the kit's devices (cells/), the logic
+is synthesisable SystemVerilog (rtl/), and the whole converter runs as transistors in ngspice
+with the logic co-simulated in Icarus through d_cosim.
+
+## Block diagram
+
+```
+              VREFP VREFN (50 ohm, 50 pF cap_cmim decap)          CLK      SPEED
+                 |                                                  |         |
+VINP/VINN --+--[bootstrap x2]--[mdac1]--+--[stage 2]--...--[stage 6]--[flash]   [bias]  [clkgen]
+   50 ohm   |                           |    tgswitch, mdac k=1/2,        3 comp  VBP VBN  P1 P1E P2 P2E
+            +--[comparator +-Vref/4]-+  |    comparators, submux                  VCMI VCMO
+                                     |  |
+                                  [submux] <- FEN1/FVAL1        H/L of stages 1-6, flash thermometer
+                                                                       |
+                            +------------------------------------------+
+                            |  sarvessa_digital (sg13g2_stdcell): CAL synchroniser, capture
+                            |  sequencer, pair store, LMS engine, correction, two weight sets
+                            +--> FEN1..3 FVAL1..3 (force), BUSY, CALERR, D7..D0, DF1 DF0
+```
+
+Stage k amplifies its input by two and subtracts d·Vref (d = -1, 0, +1 from two comparators at
+±Vref/4). Odd stages sample while CLK is high, even stages while it is low. The output word is
+X = Σ d_k·W_k + F + 126, with W_k the calibrated weights of stages 1-3 and nominal weights
+after. D7..D0 carry X rounded down to whole LSB from a quarter-LSB word, and DF1, DF0 are the
+two quarter-LSB bits below D0.
+
+## Pins
+
+| pin | direction | meaning |
+|---|---|---|
+| VDD, VSS | supply | 1.14-1.26 V |
+| VINP, VINN | in | 0.8 V peak-to-peak differential, common mode 0.6 V |
+| VREFP, VREFN | in | 0.8 V and 0.4 V (Vref = 0.4 V differential), decoupled on chip |
+| CLK | in | 20 MHz (SPEED=1) or 5 MHz (SPEED=0), 50% duty |
+| SPEED | in | 1: full amplifier currents, 20 MS/s; 0: currents ÷4, 5 MS/s |
+| CAL | in | high: conversion stops, the capture schedule runs, then the engine |
+| RST_N | in | active-low reset of the logic |
+| BUSY | out | high from the start of a calibration until the speed's weights are stored |
+| CALERR | out | a stage kept fewer than 8 usable code pairs |
+| D7..D0 | out | corrected code, offset binary |
+| DF1, DF0 | out | two fractional bits below D0 |
+
+RESULTS_SECTION
+
+## Using it
+
+Two commands do all set-up on a fresh machine:
+
+```
+make convert   # calibrate and convert at typical: ramp deviation and weights
+make check     # the tests (pytest), then signoff run on every configuration in signoff/
+```
+
+`signoff` is the project's sign-off tool and must be installed (`signoff help`). Only a run whose
+last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on
+the pending list, signoff/pending, which `make check` prints.
