@@ -1,0 +1,232 @@
+ota_back_loop: stage-2 (k=1/2) and stage 3-6 (k=1/4) amplify-phase loops and gain error
+* Loop gain by Middlebrook double injection at the OTA inputs (AC, static amplify phase);
+* gain error from two conversions of the mdac cell, 20 ns into amplify at 20 MS/s
+* (80 ns at 5 MS/s), against the ideal gain of 2.
+.param speed=1
+.param spd={speed}
+.param ib={2.5u + 7.5u*spd}
+.param tu={4 - 3*spd}
+Vdd VDD 0 {vdd}
+* bias lines as in the bias cell: diode references
+Ibn VDD VBN {ib}
+XDN VBN VBN 0 0 sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Ibp VBP 0 {ib}
+XDP VBP VBP VDD VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* references and common modes, through source resistance
+Vcmi0 vcmi0 0 0.3
+Rcmi vcmi0 VCMI 2k
+Ccmi VCMI 0 10p
+Vcmo0 vcmo0 0 0.6
+Rcmo vcmo0 VCMO 2k
+Ccmo VCMO 0 10p
+Vrp0 vrp0 0 0.8
+Rrp vrp0 VREFP 50
+Crp VREFP 0 50p
+Vrn0 vrn0 0 0.4
+Rrn vrn0 VREFN 50
+Crn VREFN 0 50p
+
+* ---- amplify-phase loop of one stage (bench only), d = +1 ------------------------------
+* cu: this stage's unit; cn: next stage's unit; two 80 fF comparators per side load it.
+.subckt bloop VDD VBP VBN VCMI VCMO VREFP VREFN SP SN GP GN cu=0.2p k=0.5 cn=0.1p
+.param sw={max(cu/0.4p, 0.25)} cs={sqrt(cu/1.5e-3)} csn={sqrt(cn/1.5e-3)}
+XA VDD 0 GP GN OUTP OUTN CMFB VBP VBN ota k={k}
+XCM VDD 0 OUTP OUTN VCMO VBN 0 VDD CMFB cmfb k={k}
+* DC of the floating control node: slow ideal loop through 1 Gohm
+Ecm cmr 0 vol='v(VBN)+10*((v(OUTP)+v(OUTN))/2-0.6)'
+Rcm cmr CMFB 1G
+* capacitors as in mdac
+XCAP SP BPP cap_cmim w={cs} l={cs}
+XCBP SP BBP cap_cmim w={cs} l={cs}
+XCFP SP FP cap_cmim w={cs} l={cs}
+XCAN SN BPN cap_cmim w={cs} l={cs}
+XCBN SN BBN cap_cmim w={cs} l={cs}
+XCFN SN FN cap_cmim w={cs} l={cs}
+* switches as in mdac in the amplify phase (P1, P1E low; P2, SAP, SB0 high): d = +1
+XMSP SP 0 VCMI 0 sg13_lv_nmos w={4u*sw} l=0.13u as={4u*sw*0.34u} ad={4u*sw*0.34u} ps={2*4u*sw+0.68u} pd={2*4u*sw+0.68u}
+XMSN SN 0 VCMI 0 sg13_lv_nmos w={4u*sw} l=0.13u as={4u*sw*0.34u} ad={4u*sw*0.34u} ps={2*4u*sw+0.68u} pd={2*4u*sw+0.68u}
+XMFP FP VDD VCMO VCMO sg13_lv_pmos w={8u*sw} l=0.13u as={8u*sw*0.34u} ad={8u*sw*0.34u} ps={2*8u*sw+0.68u} pd={2*8u*sw+0.68u}
+XMFN FN VDD VCMO VCMO sg13_lv_pmos w={8u*sw} l=0.13u as={8u*sw*0.34u} ad={8u*sw*0.34u} ps={2*8u*sw+0.68u} pd={2*8u*sw+0.68u}
+XMGP1 FP VDD OUTP 0 sg13_lv_nmos w={6u*sw} l=0.13u as={6u*sw*0.34u} ad={6u*sw*0.34u} ps={2*6u*sw+0.68u} pd={2*6u*sw+0.68u}
+XMGP2 FP 0 OUTP FP sg13_lv_pmos w={12u*sw} l=0.13u as={12u*sw*0.34u} ad={12u*sw*0.34u} ps={2*12u*sw+0.68u} pd={2*12u*sw+0.68u}
+XMGN1 FN VDD OUTN 0 sg13_lv_nmos w={6u*sw} l=0.13u as={6u*sw*0.34u} ad={6u*sw*0.34u} ps={2*6u*sw+0.68u} pd={2*6u*sw+0.68u}
+XMGN2 FN 0 OUTN FN sg13_lv_pmos w={12u*sw} l=0.13u as={12u*sw*0.34u} ad={12u*sw*0.34u} ps={2*12u*sw+0.68u} pd={2*12u*sw+0.68u}
+XMOS OUTP VDD OUTN VDD sg13_lv_pmos w={4u*sw} l=0.13u as={4u*sw*0.34u} ad={4u*sw*0.34u} ps={2*4u*sw+0.68u} pd={2*4u*sw+0.68u}
+XMBP1 BBP 0 BPP 0 sg13_lv_nmos w={6u*sw} l=0.13u as={6u*sw*0.34u} ad={6u*sw*0.34u} ps={2*6u*sw+0.68u} pd={2*6u*sw+0.68u}
+XMBP2 BBP VDD BPP BBP sg13_lv_pmos w={12u*sw} l=0.13u as={12u*sw*0.34u} ad={12u*sw*0.34u} ps={2*12u*sw+0.68u} pd={2*12u*sw+0.68u}
+XMBN1 BBN 0 BPN 0 sg13_lv_nmos w={6u*sw} l=0.13u as={6u*sw*0.34u} ad={6u*sw*0.34u} ps={2*6u*sw+0.68u} pd={2*6u*sw+0.68u}
+XMBN2 BBN VDD BPN BBN sg13_lv_pmos w={12u*sw} l=0.13u as={12u*sw*0.34u} ad={12u*sw*0.34u} ps={2*12u*sw+0.68u} pd={2*12u*sw+0.68u}
+XMAP BPP 0 VREFP VDD sg13_lv_pmos w={8u*sw} l=0.13u as={8u*sw*0.34u} ad={8u*sw*0.34u} ps={2*8u*sw+0.68u} pd={2*8u*sw+0.68u}
+XMA0 BPP 0 VREFN 0 sg13_lv_nmos w={4u*sw} l=0.13u as={4u*sw*0.34u} ad={4u*sw*0.34u} ps={2*4u*sw+0.68u} pd={2*4u*sw+0.68u}
+XMAN BPN VDD VREFN 0 sg13_lv_nmos w={4u*sw} l=0.13u as={4u*sw*0.34u} ad={4u*sw*0.34u} ps={2*4u*sw+0.68u} pd={2*4u*sw+0.68u}
+XMBNP BBP VDD VREFN 0 sg13_lv_nmos w={4u*sw} l=0.13u as={4u*sw*0.34u} ad={4u*sw*0.34u} ps={2*4u*sw+0.68u} pd={2*4u*sw+0.68u}
+XMBNN BBN VDD VREFP VDD sg13_lv_pmos w={8u*sw} l=0.13u as={8u*sw*0.34u} ad={8u*sw*0.34u} ps={2*8u*sw+0.68u} pd={2*8u*sw+0.68u}
+XMB0 BBN VDD VREFN 0 sg13_lv_nmos w={4u*sw} l=0.13u as={4u*sw*0.34u} ad={4u*sw*0.34u} ps={2*4u*sw+0.68u} pd={2*4u*sw+0.68u}
+* wire loads as in mdac and stage
+XWSP SP 0 cparasitic c={3f+5f*sw}
+XWSN SN 0 cparasitic c={3f+5f*sw}
+XWOP OUTP 0 cparasitic c=10f
+XWON OUTN 0 cparasitic c=10f
+XWFP FP 0 cparasitic c={5f+15f*sw}
+XWFN FN 0 cparasitic c={5f+15f*sw}
+XWBBP BBP 0 cparasitic c={5f+15f*sw}
+XWBBN BBN 0 cparasitic c={5f+15f*sw}
+XWBP BPP 0 cparasitic c=8f
+XWBN BPN 0 cparasitic c=8f
+* next stage: transmission-gate switch on, 2 cn to its summing node at VCMI, comparators
+XLSP1 OUTP VDD LP 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XLSP2 OUTP 0 LP VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XLSN1 OUTN VDD LN 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XLSN2 OUTN 0 LN VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XLCP LP LSP cap_cmim w={csn*1.414} l={csn*1.414}
+XLCN LN LSN cap_cmim w={csn*1.414} l={csn*1.414}
+XLTP LSP VDD VCMI 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XLTN LSN VDD VCMI 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XKP OUTP KP cap_cmim w=7.2u l=7.2u
+XKN OUTN KN cap_cmim w=7.2u l=7.2u
+XKP2 OUTP KP cap_cmim w=7.2u l=7.2u
+XKN2 OUTN KN cap_cmim w=7.2u l=7.2u
+Vk KP 0 0.6
+Vk2 KN 0 0.6
+* OTA inputs held at VCMI through 1 Gohm (corner ~kHz)
+Rbp GN VCMI 1G
+Rbn GP VCMI 1G
+.ends bloop
+
+* loop break per side: SP (feedback side) | NP (injection) | GN (amplifier input, INN)
+.param vi=1 ii=0
+Vtu tuv 0 {tu}
+Rtu tuv 0 1k
+XL2 VDD VBP VBN VCMI VCMO VREFP VREFN SP2 SN2 GP2 GN2 bloop cu=0.2p k=0.5 cn=0.1p
+Vvp2 NP2 SP2 dc 0 ac {vi/2}
+Vap2 NP2 GN2 0
+Iip2 0 NP2 dc 0 ac {ii/2}
+Vvn2 NN2 SN2 dc 0 ac {-vi/2}
+Van2 NN2 GP2 0
+Iin2 0 NN2 dc 0 ac {-ii/2}
+XL3 VDD VBP VBN VCMI VCMO VREFP VREFN SP3 SN3 GP3 GN3 bloop cu=0.1p k=0.25 cn=0.1p
+Vvp3 NP3 SP3 dc 0 ac {vi/2}
+Vap3 NP3 GN3 0
+Iip3 0 NP3 dc 0 ac {ii/2}
+Vvn3 NN3 SN3 dc 0 ac {-vi/2}
+Van3 NN3 GP3 0
+Iin3 0 NN3 dc 0 ac {-ii/2}
+
+* ---- gain error: mdac of stage 2 and of stage 3, two conversions each -----------------
+* P1 0..24.5, P2 25..49.5 (x tu); P1E 0.3 ns before P1; SAP/SB0 1 ns into P2; 100 ohm.
+Vc1 c1 0 PULSE({vdd} 0 {24.5n*tu-0.2n} 0.2n 0.2n {25.5n*tu-0.2n} {50n*tu})
+Vc1e c1e 0 PULSE({vdd} 0 {24.5n*tu-0.5n} 0.2n 0.2n {25.5n*tu+0.1n} {50n*tu})
+Vc2 c2 0 PULSE(0 {vdd} {25n*tu} 0.2n 0.2n {24.5n*tu-0.4n} {50n*tu})
+Vcs cs 0 PULSE(0 {vdd} {25n*tu+1n} 0.2n 0.2n {24.5n*tu-1.4n} {50n*tu})
+Vc1b c1b 0 PULSE(0 {vdd} {24.5n*tu-0.2n} 0.2n 0.2n {25.5n*tu-0.2n} {50n*tu})
+Vc2b c2b 0 PULSE({vdd} 0 {25n*tu} 0.2n 0.2n {24.5n*tu-0.4n} {50n*tu})
+Rp1 c1 P1 100
+Rp1e c1e P1E 100
+Rp2 c2 P2 100
+Rsap cs SAP 100
+Rsb0 cs SB0 100
+Rp1b c1b P1B 100
+Rp2b c2b P2B 100
+XWP1 P1 0 cparasitic c=20f
+XWP2 P2 0 cparasitic c=20f
+Vlo LO 0 0
+* input A = +0.18 V for three conversions, then B = +0.14 V differential (d = +1)
+Vip vip 0 PWL(0 0.69 {150n*tu-0.3n} 0.69 {150n*tu-0.1n} 0.67)
+Vin vin 0 PWL(0 0.51 {150n*tu-0.3n} 0.51 {150n*tu-0.1n} 0.53)
+Rip vip INP 50
+Rin vin INN 50
+.subckt gstage VDD VBP VBN VCMI VCMO VREFP VREFN P1 P1E P2 P1B P2B SAP SB0 LO INP INN OUTP OUTN
++ cu=0.2p k=0.5 cn=0.1p
+.param csn={sqrt(cn/1.5e-3)}
+* sampling switch stand-in (transmission gate of kit MOS)
+XSP1 INP P1 BPP 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XSP2 INP P1B BPP VDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XSN1 INN P1 BPN 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XSN2 INN P1B BPN VDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XD VDD 0 BPP BPN OUTP OUTN VREFP VREFN VCMI VCMO VBP VBN P1 P1E P2 SAP LO LO LO LO SB0 mdac cu={cu} k={k}
+* next stage: samples in P2 on 2 cn, applies +1 in P1; two 80 fF comparators per side
+XLSP1 OUTP P2 LP 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XLSP2 OUTP P2B LP VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XLSN1 OUTN P2 LN 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XLSN2 OUTN P2B LN VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XLDP LP P1B VREFP VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XLDN LN P1 VREFN 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XLCP LP LSP cap_cmim w={csn*1.414} l={csn*1.414}
+XLCN LN LSN cap_cmim w={csn*1.414} l={csn*1.414}
+XLTP LSP P2 VCMI 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XLTN LSN P2 VCMI 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+RLTP LSP VCMI 100Meg
+RLTN LSN VCMI 100Meg
+XKP OUTP KP cap_cmim w=7.2u l=7.2u
+XKN OUTN KN cap_cmim w=7.2u l=7.2u
+XKP2 OUTP KP cap_cmim w=7.2u l=7.2u
+XKN2 OUTN KN cap_cmim w=7.2u l=7.2u
+Vk KP 0 0.6
+Vk2 KN 0 0.6
+.ends gstage
+XG2 VDD VBP VBN VCMI VCMO VREFP VREFN P1 P1E P2 P1B P2B SAP SB0 LO INP INN O2P O2N gstage cu=0.2p k=0.5 cn=0.1p
+XG3 VDD VBP VBN VCMI VCMO VREFP VREFN P1 P1E P2 P1B P2B SAP SB0 LO INP INN O3P O3N gstage cu=0.1p k=0.25 cn=0.1p
+.ic v(xg2.xd.CMFB)=0.4 v(xg3.xd.CMFB)=0.4
+.save v(O2P) v(O2N) v(O3P) v(O3N) v(SP2) v(SN2) v(GP2) v(GN2) v(SP3) v(SN3) v(GP3) v(GN3) v(tuv)
+.save vvp2#branch vvn2#branch vap2#branch van2#branch vvp3#branch vvn3#branch vap3#branch van3#branch
+
+.control
+* loop gains: voltage injection, then current injection; T = (Tv Ti - 1)/(Tv + Ti + 2)
+ac dec 20 1e5 1e10
+alterparam vi=0
+alterparam ii=1
+reset
+ac dec 20 1e5 1e10
+let tv2 = -(ac1.v(SP2)-ac1.v(SN2))/(ac1.v(GN2)-ac1.v(GP2))
+let tv3 = -(ac1.v(SP3)-ac1.v(SN3))/(ac1.v(GN3)-ac1.v(GP3))
+let ti2 = (vvp2#branch - vvn2#branch)/(vap2#branch - van2#branch)
+let ti3 = (vvp3#branch - vvn3#branch)/(vap3#branch - van3#branch)
+let t2 = (tv2*ti2 - 1)/(tv2 + ti2 + 2)
+let t3 = (tv3*ti3 - 1)/(tv3 + ti3 + 2)
+let t2db = db(t2)
+let t3db = db(t3)
+let t2ph = 180/pi*cph(t2)
+let t3ph = 180/pi*cph(t3)
+meas ac ph02 find t2ph at=1e5
+meas ac ugf2 when t2db=0
+meas ac phu2 find t2ph when t2db=0
+meas ac ph03 find t3ph at=1e5
+meas ac ugf3 when t3db=0
+meas ac phu3 find t3ph when t3db=0
+* the DC phase is a multiple of 180 deg; the phase at 100 kHz only picks which
+let pm2 = 180 - (180*floor(ph02/180 + 0.5) - phu2)
+let pm3 = 180 - (180*floor(ph03/180 + 0.5) - phu3)
+let ugf2_mhz = ugf2/1e6
+let ugf3_mhz = ugf3/1e6
+echo "pm2_deg = $&pm2"
+echo "pm3_deg = $&pm3"
+echo "ugf2_mhz = $&ugf2_mhz"
+echo "ugf3_mhz = $&ugf3_mhz"
+* gain error: conversion 3 (input A) and 6 (input B), 20 ns (x tu) into amplify
+alterparam ii=0
+reset
+op
+let tuv = v(tuv)
+let tstep = 20e-12*tuv
+let tstop = 300e-9*tuv
+let ta = 145e-9*tuv
+let tb = 295e-9*tuv
+set tav = "$&ta"
+set tbv = "$&tb"
+tran $&tstep $&tstop 0 $&tstep
+meas tran a2 find v(O2P) at=$tav
+meas tran a2n find v(O2N) at=$tav
+meas tran b2 find v(O2P) at=$tbv
+meas tran b2n find v(O2N) at=$tbv
+meas tran a3 find v(O3P) at=$tav
+meas tran a3n find v(O3N) at=$tav
+meas tran b3 find v(O3P) at=$tbv
+meas tran b3n find v(O3N) at=$tbv
+let g2 = ((a2-a2n)-(b2-b2n))/0.04
+let g3 = ((a3-a3n)-(b3-b3n))/0.04
+let gain_err2_pct = 100*abs(g2/2-1)
+let gain_err3_pct = 100*abs(g3/2-1)
+echo "gain_err2_pct = $&gain_err2_pct"
+echo "gain_err3_pct = $&gain_err3_pct"
+.endc
+.end

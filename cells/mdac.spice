@@ -1,0 +1,66 @@
+* Stages 2-6 MDAC: 1.5-bit, non-flip-around, Cs = 2 cu, Cf = cu per side
+.subckt mdac VDD VSS BPP BPN OUTP OUTN VREFP VREFN VCMI VCMO VBP VBN P1 P1E P2
++ SAP SAN SA0 SBP SBN SB0 cu=0.1p k=0.25
+* switch widths follow cu (sw = 1 at 0.4 pF); unit cap side from 1.5 fF/um^2
+.param sw={max(cu/0.4p, 0.25)} cs={sqrt(cu/1.5e-3)}
+* amplifier and common-mode loop (p summing node drives INN: OUTP rises with BPP)
+XA VDD VSS SN SP OUTP OUTN CMFB VBP VBN ota k={k}
+XCM VDD VSS OUTP OUTN VCMO VBN P1 P2 CMFB cmfb k={k}
+* capacitors: unit cu each; top plate on the summing node
+XCAP SP BPP cap_cmim w={cs} l={cs}
+XCBP SP BBP cap_cmim w={cs} l={cs}
+XCFP SP FP cap_cmim w={cs} l={cs}
+XCAN SN BPN cap_cmim w={cs} l={cs}
+XCBN SN BBN cap_cmim w={cs} l={cs}
+XCFN SN FN cap_cmim w={cs} l={cs}
+* P1E: summing nodes to VCMI (0.3 V, Vgs 0.9 V: ~250 ohm at sw=1)
+XMSP SP P1E VCMI VSS sg13_lv_nmos w={4u*sw} l=0.13u as={4u*sw*0.34u} ad={4u*sw*0.34u} ps={2*4u*sw+0.68u} pd={2*4u*sw+0.68u}
+XMSN SN P1E VCMI VSS sg13_lv_nmos w={4u*sw} l=0.13u as={4u*sw*0.34u} ad={4u*sw*0.34u} ps={2*4u*sw+0.68u} pd={2*4u*sw+0.68u}
+* Cf output plates to VCMO while P2 is low (they set the charge, so they are kept off
+* the OTA); pMOS in its own well tied to VCMO: no body effect at 0.6 V
+XMFP FP P2 VCMO VCMO sg13_lv_pmos w={8u*sw} l=0.13u as={8u*sw*0.34u} ad={8u*sw*0.34u} ps={2*8u*sw+0.68u} pd={2*8u*sw+0.68u}
+XMFN FN P2 VCMO VCMO sg13_lv_pmos w={8u*sw} l=0.13u as={8u*sw*0.34u} ad={8u*sw*0.34u} ps={2*8u*sw+0.68u} pd={2*8u*sw+0.68u}
+* P2: Cf into feedback (transmission gates inside the loop; pMOS well tied to FP/FN:
+* no body effect at mid-rail)
+XMGP1 FP P2 OUTP VSS sg13_lv_nmos w={6u*sw} l=0.13u as={6u*sw*0.34u} ad={6u*sw*0.34u} ps={2*6u*sw+0.68u} pd={2*6u*sw+0.68u}
+XMGP2 FP P1 OUTP FP sg13_lv_pmos w={12u*sw} l=0.13u as={12u*sw*0.34u} ad={12u*sw*0.34u} ps={2*12u*sw+0.68u} pd={2*12u*sw+0.68u}
+XMGN1 FN P2 OUTN VSS sg13_lv_nmos w={6u*sw} l=0.13u as={6u*sw*0.34u} ad={6u*sw*0.34u} ps={2*6u*sw+0.68u} pd={2*6u*sw+0.68u}
+XMGN2 FN P1 OUTN FN sg13_lv_pmos w={12u*sw} l=0.13u as={12u*sw*0.34u} ad={12u*sw*0.34u} ps={2*12u*sw+0.68u} pd={2*12u*sw+0.68u}
+* OTA outputs shorted while P2 is low; their CM stays at VCMO through the CMFB sense caps,
+* so amplify starts from zero and VCMO carries no OTA current (pMOS: outputs near 0.65 V)
+XMOS OUTP P2 OUTN VDD sg13_lv_pmos w={4u*sw} l=0.13u as={4u*sw*0.34u} ad={4u*sw*0.34u} ps={2*4u*sw+0.68u} pd={2*4u*sw+0.68u}
+* P1: Csb bottom plates follow BPP/BPN (0.4-0.8 V: transmission gate; pMOS on while
+* P2 is low, so also in the gaps; its well tied to BBP/BBN against body effect)
+XMBP1 BBP P1 BPP VSS sg13_lv_nmos w={6u*sw} l=0.13u as={6u*sw*0.34u} ad={6u*sw*0.34u} ps={2*6u*sw+0.68u} pd={2*6u*sw+0.68u}
+XMBP2 BBP P2 BPP BBP sg13_lv_pmos w={12u*sw} l=0.13u as={12u*sw*0.34u} ad={12u*sw*0.34u} ps={2*12u*sw+0.68u} pd={2*12u*sw+0.68u}
+XMBN1 BBN P1 BPN VSS sg13_lv_nmos w={6u*sw} l=0.13u as={6u*sw*0.34u} ad={6u*sw*0.34u} ps={2*6u*sw+0.68u} pd={2*6u*sw+0.68u}
+XMBN2 BBN P2 BPN BBN sg13_lv_pmos w={12u*sw} l=0.13u as={12u*sw*0.34u} ad={12u*sw*0.34u} ps={2*12u*sw+0.68u} pd={2*12u*sw+0.68u}
+* sub-DAC. The n plate of Csa and the p plate of Csb sit at VREFN for every d, so they
+* follow P2. A 0 puts both plates of a half at VREFN (difference 0; a p-n short would sit
+* near 0.6 V, where an nMOS at 1.14 V, ss, -40 C does not conduct).
+* SAN and SBP are unused in the 1.5-bit coding (ports kept).
+* Csa: +Vref (SAP, pMOS passes 0.8 V) or 0 (SA0)
+XMAP BPP SAPB VREFP VDD sg13_lv_pmos w={8u*sw} l=0.13u as={8u*sw*0.34u} ad={8u*sw*0.34u} ps={2*8u*sw+0.68u} pd={2*8u*sw+0.68u}
+XMA0 BPP SA0 VREFN VSS sg13_lv_nmos w={4u*sw} l=0.13u as={4u*sw*0.34u} ad={4u*sw*0.34u} ps={2*4u*sw+0.68u} pd={2*4u*sw+0.68u}
+XMAN BPN P2 VREFN VSS sg13_lv_nmos w={4u*sw} l=0.13u as={4u*sw*0.34u} ad={4u*sw*0.34u} ps={2*4u*sw+0.68u} pd={2*4u*sw+0.68u}
+* Csb: -Vref (SBN) or 0 (SB0)
+XMBNP BBP P2 VREFN VSS sg13_lv_nmos w={4u*sw} l=0.13u as={4u*sw*0.34u} ad={4u*sw*0.34u} ps={2*4u*sw+0.68u} pd={2*4u*sw+0.68u}
+XMBNN BBN SBNB VREFP VDD sg13_lv_pmos w={8u*sw} l=0.13u as={8u*sw*0.34u} ad={8u*sw*0.34u} ps={2*8u*sw+0.68u} pd={2*8u*sw+0.68u}
+XMB0 BBN SB0 VREFN VSS sg13_lv_nmos w={4u*sw} l=0.13u as={4u*sw*0.34u} ad={4u*sw*0.34u} ps={2*4u*sw+0.68u} pd={2*4u*sw+0.68u}
+* local inverters for the pMOS gates
+XMI1N SAPB SAP VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMI1P SAPB SAP VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMI2N SBNB SBN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMI2P SBNB SBN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* wire loads (FP/FN and BBP/BBN: wire plus cap bottom plate)
+XWSP SP VSS cparasitic c={3f+5f*sw}
+XWSN SN VSS cparasitic c={3f+5f*sw}
+XWOP OUTP VSS cparasitic c=10f
+XWON OUTN VSS cparasitic c=10f
+XWFP FP VSS cparasitic c={5f+15f*sw}
+XWFN FN VSS cparasitic c={5f+15f*sw}
+XWBBP BBP VSS cparasitic c={5f+15f*sw}
+XWBBN BBN VSS cparasitic c={5f+15f*sw}
+XWSA SAPB VSS cparasitic c=2f
+XWSB SBNB VSS cparasitic c=2f
+.ends mdac

@@ -1,0 +1,65 @@
+* Stage-1 MDAC: 1.5-bit, non-flip-around, Cs = 2 x 0.4 pF, Cf = 0.4 pF per side
+.subckt mdac1 VDD VSS BPP BPN OUTP OUTN VREFP VREFN VCMI VCMO VBP VBN P1 P1E P2
++ SAP SAN SA0 SBP SBN SB0
+* amplifier and common-mode loop (p summing node drives INN: OUTP rises with BPP)
+XA VDD VSS SN SP OUTP OUTN CMFB VBP VBN ota k=1
+XCM VDD VSS OUTP OUTN VCMO VBN P1 P2 CMFB cmfb k=1
+* capacitors: 16.3 um squares, 0.40 pF each; top plate on the summing node
+XCAP SP BPP cap_cmim w=16.3u l=16.3u
+XCBP SP BBP cap_cmim w=16.3u l=16.3u
+XCFP SP FP cap_cmim w=16.3u l=16.3u
+XCAN SN BPN cap_cmim w=16.3u l=16.3u
+XCBN SN BBN cap_cmim w=16.3u l=16.3u
+XCFN SN FN cap_cmim w=16.3u l=16.3u
+* P1E: summing nodes to VCMI (0.3 V, Vgs 0.9 V: ~250 ohm)
+XMSP SP P1E VCMI VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSN SN P1E VCMI VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Cf output plates to VCMO while P2 is low (they set the charge, so they are kept off
+* the OTA); pMOS in its own well tied to VCMO: no body effect at 0.6 V (nMOS: ~50 kohm.um
+* at 1.14 V, ss, 85 C), 8u: ~1.5 kohm there
+XMFP FP P2 VCMO VCMO sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XMFN FN P2 VCMO VCMO sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+* P2: Cf into feedback (transmission gates inside the loop; pMOS well tied to FP/FN:
+* with the well at VDD it is ~7 kohm at 0.6 V, ss, -40 C and costs ~15 deg of margin)
+XMGP1 FP P2 OUTP VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.7u pd=12.7u
+XMGP2 FP P1 OUTP FP sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.7u pd=24.7u
+XMGN1 FN P2 OUTN VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.7u pd=12.7u
+XMGN2 FN P1 OUTN FN sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.7u pd=24.7u
+* OTA outputs shorted while P2 is low; their CM stays at VCMO through the CMFB sense caps,
+* so amplify starts from zero and VCMO carries no OTA current (pMOS: outputs sit near 0.65 V)
+XMOS OUTP P2 OUTN VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* P1: Csb bottom plates follow BPP/BPN (0.4-0.8 V: transmission gate; pMOS on while
+* P2 is low, so also in the gaps; its well tied to BBP/BBN against body effect)
+XMBP1 BBP P1 BPP VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.7u pd=12.7u
+XMBP2 BBP P2 BPP BBP sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.7u pd=24.7u
+XMBN1 BBN P1 BPN VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.7u pd=12.7u
+XMBN2 BBN P2 BPN BBN sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.7u pd=24.7u
+* sub-DAC. The n plate of Csa and the p plate of Csb sit at VREFN for every d, so they
+* follow P2. A 0 puts both plates of a half at VREFN (difference 0; a p-n short would sit
+* near 0.6 V, where an nMOS at 1.14 V, ss, -40 C passes ~0.4 uS/um: it never closes).
+* SAN and SBP are unused in the 1.5-bit coding (ports kept).
+* Csa: +Vref (SAP, pMOS passes 0.8 V) or 0 (SA0)
+XMAP BPP SAPB VREFP VDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XMA0 BPP SA0 VREFN VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMAN BPN P2 VREFN VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Csb: -Vref (SBN) or 0 (SB0)
+XMBNP BBP P2 VREFN VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMBNN BBN SBNB VREFP VDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XMB0 BBN SB0 VREFN VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* local inverters for the pMOS gates
+XMI1N SAPB SAP VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMI1P SAPB SAP VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMI2N SBNB SBN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMI2P SBNB SBN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* wire loads (FP/FN and BBP/BBN: wire plus cap bottom plate)
+XWSP SP VSS cparasitic c=8f
+XWSN SN VSS cparasitic c=8f
+XWOP OUTP VSS cparasitic c=10f
+XWON OUTN VSS cparasitic c=10f
+XWFP FP VSS cparasitic c=20f
+XWFN FN VSS cparasitic c=20f
+XWBBP BBP VSS cparasitic c=20f
+XWBBN BBN VSS cparasitic c=20f
+XWSA SAPB VSS cparasitic c=2f
+XWSB SBNB VSS cparasitic c=2f
+.ends mdac1

@@ -61,7 +61,7 @@ first. The checker was then proven by planting a wrong expected table, which gav
 
 **Early phase led by only 0.25 ns.** The early phase falls two gates after the enable and the
 late phase four gates plus one buf_1 later, which leaves little margin at ff. A cap_cmim on the
-delayed copy sets the lead without adding transistors (46 fF: 0.32 ns at tt, 0.22 ns at
+delayed copy sets the early fall without adding transistors (46 fF: 0.32 ns at tt, 0.22 ns at
 ff_cold).
 
 **Gap 0.91 ns at ss_hot.** With buf_8 phase drivers the gap was 0.61 ns at tt and 0.91 ns at
