@@ -1,0 +1,190 @@
+# Design notes
+
+Each failure met while building a block, with its symptom, cause and fix, grouped by block family.
+
+## Amplifier, CMFB and MDACs
+
+**CMFB on the first-stage loads ran away.** Symptom: the output common mode went to a rail
+in every trial netlist. Cause: with a pMOS input pair, raising the first-stage nMOS load gates
+lowers the first-stage outputs, the nMOS drivers then pull less and the outputs rise: a passive
+switched-capacitor CMFB closes a positive loop there. Fix: the CMFB drives two extra nMOS
+(M5C/M6C, mirrors of the VBN reference) at the outputs; the first-stage CM is held by a
+300 kohm rhigh pair from d1/d2 to the load gates.
+
+**Low DC gain.** Symptom: 44-46 dB with short devices. Cause: the sg13_lv nMOS has poor output
+resistance (gm/gds about 19 at l=0.5u; gds/Id about 0.44/V at l=1u). Fix: loads and drivers at
+l=1u, input pair at l=0.5u; 51 dB at tt, about 49.5 dB at ss_hot (the 50 dB target is still
+missed there).
+
+**Output CM error followed the mirror ratios.** Symptom: 20-30 mV output CM error after the CMFB
+had settled. Cause: a passive SC CMFB refreshed to VCMO - VBN holds the output CM at
+VCMO + (V* - VBN), where V* is the control voltage the OTA needs; V* moved whenever M5/M6 did
+not carry exactly M7 - M5C. Fix: M5/M6 ratioed to the first-stage loads at the same length and
+finger width (2 um), M7 = M5 + M5C by ratio; V* - VBN is within 15 mV from k=1 to k=1/4.
+
+**Residue offset and memory with the OTA output pinned to VCMO.** Symptom: residue 27-47 mV off,
+different for each input. Cause: with Cf's output plate on the OTA output, the open-loop OTA
+fought the VCMO switch in P1 and its state decayed with about 25 ns, so Cf took a
+history-dependent charge. Fix: Cf's output plate is its own node (FP/FN), set to VCMO in P1 and
+put into feedback by a transmission gate in P2.
+
+**VCMO dragged down by the OTA.** Symptom: 21-23 mV output CM error at the end of amplify.
+Cause: the OTA outputs, switched to VCMO in P1, sank the OTA's CM current into VCMO (20 mV
+through the 2 kohm source), and the CMFB refreshed to that drooped level. Fix: in P1 the OTA
+outputs are shorted to each other; the CMFB sense caps hold their CM, and VCMO only charges
+capacitors.
+
+**Mid-rail nMOS switches do not close at 1.14 V.** Symptom: mdac1_settle err_pct 11% at ss_hot
+and 18% at ss_cold, cmfb error 113 mV at ss_hot. Cause: an nMOS passing 0.6 V (VCMO, the
+p-n short of a 0, the outputs) has body effect and about 0.3-3 uS/um at 1.14 V, ss, -40 C
+(20 uS/um at 85 C). Fix: Cf plates to VCMO and CMFB refresh through pMOS; the pMOS of the
+Cf feedback gates and of the Csb transmission gates have their wells on their Cf/Csb side; a
+0 puts both plates of a half at VREFN (nMOS at 0.4 V: 200 uS/um at ss, -40 C) instead of
+shorting them.
+
+**Phase margin lost in the feedback switch.** Symptom: PM 61 deg at ss_cold against 70 at tt.
+Cause: the P2 gate between Cf and the output was about 7 kohm at 0.6 V, ss, -40 C (pMOS well
+at VDD), a pole inside the loop. Fix: pMOS well on FP/FN (PM 77 deg at ss_cold); the margin
+then paid for Cc 0.34 -> 0.26 pF and Rc ~2.6 kohm (loop UGF 64 -> 79 MHz at tt).
+
+**Back stages unstable.** Symptom: PM 54 deg (k=1/2) and 46 deg (k=1/4). Cause: the next-stage
+load (two 80 fF comparators plus the sampling caps) does not shrink with k. Fix: the second
+stage scales with sqrt(k), Cc area with k^0.75.
+
+**Loop bench phase reference.** Symptom: PM read 6 deg high. Cause: the phase was referred to
+its value at 100 kHz, already past the dominant pole. Fix: the DC phase is snapped to the
+nearest multiple of 180 deg.
+
+**Loop benches stopped in transient.** Symptom: "timestep too small" at the initial time point
+in ota_back_loop. Cause: the 1 GH chokes of the DC bias. Fix: 1 Gohm resistors (corner near
+1 kHz, far below the loop's dominant pole).
+
+**AC vectors missing.** Symptom: "vector not available" after .ac. Cause: a `.save` list for the
+transient also restricts the AC vectors. Fix: the AC nodes and branches are in the `.save` list.
+
+
+## Comparator, multiplexer, switches, clocks and bias
+
+### Comparator
+
+**Decision followed the stored state.** With the hold latch's pull-ups supplied from the
+strongarm outputs, an input 100 mV above the trip point still gave OUTL. The held-high side
+connected its latch output to the OUTH/OUTL node and its 10 fF load, so that output fell more
+slowly and won every decision. The hold latch is now driven through gates only: two PMOS set
+devices switched by the latch outputs and a weak cross-coupled pair.
+
+**A leakage-held output sat at 0.55 V.** A four-device hold (set PMOS plus cross-coupled NMOS)
+leaves the high side held only by the set device's off current. In the kit's PSP model the
+off-state NMOS (gate at 0 V, drain at VDD) leaks more than a PMOS four times wider, so the node
+settled mid-rail. The hold is a full static pair.
+
+**Trip point 26 mV low.** The reference plate BR was driven by a 2 um PMOS and the bench
+decoupled VREFP with 2 pF. When the latch fired it kicked the top plates, BR dipped by 60 mV and
+the difference of the two reference capacitors turned that into 12 mV at the latch input. BR's
+switch is now 8 um wide and the bench carries the 50 pF on-chip reference decoupling.
+
+**Hysteresis of about 7 mV between a ramp and a fixed input.** The strongarm's internal nodes
+DP/DN are not reset by the output reset devices and kept 35 mV of the previous decision. A PMOS
+equaliser between DP and DN (on while LATCH is low) removed it.
+
+**Operating point failed (gmin and source stepping).** The bench started with P1 low, so the
+capacitor plates had no DC path. The bench phases now start inside P1.
+
+**Latch inputs near 0.44 V made an NMOS latch useless.** sg13_lv_nmos has a threshold near
+0.45 V at this size, so top plates reset to VREFN with a plain bottom-plate short leave the
+input pair almost off. The two reference capacitors now share one bottom plate that steps from
+VREFN to VREFP, which lifts the latch common mode to about 0.55 V; a static trim capacitor on
+the other side keeps both top plates at equal total capacitance, so the trip stays
+ratio*(VREFP-VREFN) independent of parasitics.
+
+**Offset sigma 16.4 mV over 30 seeds.** The first latch used 1 um x 0.13 um cross-coupled
+devices and a 4 um x 0.26 um input pair. Behind a top-plate network that passes about half of
+the input, their mismatch alone exceeded the 15 mV limit. The input pair is now 6 um x 0.3 um
+and the cross pairs 0.26 um long.
+
+**Every trip point 14% low.** With the sizes right, the ratio 1/4 comparator tripped at about
+86 mV and the ratio 1/2 one at 172 mV. The shift is proportional to the threshold, so it enters
+through the reference path: the latch's kick dips BR before its switch restores it, and the
+difference of the two reference capacitors turns the dip into a differential error. The
+reference capacitors now carry 1.14 times the nominal ratio; the trips read 96 mV and 198 mV
+at tt (seed 1).
+
+**A reference swap at the instance would break the negative comparator.** The top plates are
+reset to the VREFN pin through NMOS switches, which barely conduct at 0.8 V. The -Vref/4 and
+-Vref/2 comparators are therefore made by swapping INP and INN at the instance; their OUTH
+then means "below the negative threshold".
+
+### Sub-DAC multiplexer
+
+**Bench counted no errors whatever the circuit did.** `meas ... find` does not take an
+expression, so the all-low check read a missing vector; the sum is now formed with `let`
+first. The checker was then proven by planting a wrong expected table, which gave 4 errors.
+
+### Clock generator
+
+**Early phase led by only 0.25 ns.** The early phase falls two gates after the enable and the
+late phase four gates plus one buf_1 later, which leaves little margin at ff. A cap_cmim on the
+delayed copy sets the early fall without adding transistors (46 fF: 0.32 ns at tt, 0.22 ns at
+ff_cold).
+
+**Gap 0.91 ns at ss_hot.** With buf_8 phase drivers the gap was 0.61 ns at tt and 0.91 ns at
+ss_hot, outside 0.3-0.8 ns. Most of it was the slow edge of the 0.6 pF phase line that the
+opposite NOR waits for. buf_16 drivers (and inv_16 for the complements) bring it to 0.48 ns at
+tt, 0.69 ns at ss_hot and 0.33 ns at ff_cold; power rises from 0.091 to 0.101 mW.
+
+### Bias
+
+**4:1 speed ratio read as 3.3:1 in a tail copy.** A copy of the VBN diode with its drain at
+0.8 V carries about 35% more than the diode itself (output conductance at L = 0.5 um), so the
+bench read the wrong current. The bench copy now has its drain held at v(vbn) by a bench-only
+source. The remaining 3.85:1 came from the unit copy's larger Vds at low current; the switched
+copy is 5% over 3x.
+
+### Bootstrapped switch
+
+**wrdata wrote 33,501 rows for 64 samples.** A vector built in the transient plot inherits its
+time scale. The samples are copied into a plot of their own before `wrdata`.
+
+### Open
+
+**Comparator at 23 transistors against a ceiling of 20.** The capacitor front end needs seven
+switches (two inputs, the bottom-plate short, two for the reference step, two top-plate resets),
+the strongarm ten with the DP/DN equaliser, and a static hold six. A four-device hold failed
+(leakage, see above) and pull-ups supplied from the latch outputs biased the decision.
+
+**Sub-DAC multiplexer at 37 transistors against a ceiling of 24.** Four LATCH-gated drivers
+for 300 fF (a shared header, one pull-up and two pull-downs each, 13 in all), the LATCH and FEN
+inverters, the AOI for the +1 decision and its complement, the NAND3 for -1 and its
+complement, and two ties. Passing H through a transmission-gate mux would save four, but then
+the comparator's weak hold devices would carry the multiplexer's internal load.
+
+
+## Logic, co-simulation boundary and replay
+
+| symptom | cause | fix |
+|---|---|---|
+| Logic bench reported unknown force outputs at the first clock edge | the bench declared RST_N low at time zero, which is no edge, so the negedge-clocked stage-2 force register stayed unknown until the first falling clock | benches start RST_N high and pull it low after 1 ns; the reset test also checks the outputs right after the asynchronous reset, before any clock edge |
+| Icarus stopped with an elaboration assertion in the sample descriptor function | a loop indexing a `[3:1]` struct field with the loop variable inside a function | the force enable and value vectors are written as whole-vector expressions of the calibrated stage |
+| Logic bench could not open its stimulus file | the `+stim` path was read into a 32-character register | paths are read into a `string` |
+| A record whose CAL fell just after the last capture conversion replayed with the engine fed by held inputs | the last conversion's flash decision reaches the pins four cycles after its sample and is aligned two cycles later; a record cut before that leaves the capture incomplete | the replay checks that the capture segment ends with the logic past its capture (state CHECK or ENGINE) and fails otherwise; CAL must stay high until cycle c0 + 188 (`CAL_HOLD` in the schedule module), shown by a replay test on both sides of the limit |
+| A d_cosim run whose compiled logic was missing went on to the end with the logic outputs frozen | ngspice prints "Unable to open input file" for the `.vvp` and does not stop | the replay fails when the record is missing, empty or garbled, so a bench that replays cannot pass without the logic having run; `rtl/rtl.mk` builds the `.vvp` before any deck needs it |
+| Comparator-only decisions in the engine (planted as a test bug) gave about 78,000 mismatches in the logic bench | the correction and engine must use the applied decision, as the forced stage's comparators still see the real input | applied decisions go through the alignment delay with the sample's force descriptor; `tests/faults/logic_comparator_decision.patch` keeps the case |
+
+### Changes against the first plan
+- dout carries two fractional bits below D0 (10 bits), so the back end does not add a second 0.5 LSB rounding error.
+- Stage 3 is offered 28 levels (60 levels, 180 conversions a speed), because its valid input window is only 15-16.6 mV wide at the ADC input and 16 levels 2.5 mV apart hold at most 7 usable pairs.
+- Icarus prints "constant selects in always_* processes are not fully supported" for this RTL. The warning only widens a sensitivity list and is filtered in `rtl/rtl.mk`.
+- ngspice prints "XSPICE time is behind vtime" from the d_cosim instance at every clock edge. The record and the replay agree edge for edge, so the message is left alone.
+
+
+## Whole converter
+
+**The whole-converter operating point failed.** Symptom: ngspice's gmin and source stepping
+and its transient fallback all failed ("timestep too small") once the flash and the five back
+stages joined stage 1, after about 7 minutes of trying. Cause: the negative-threshold
+comparators were first wired with VREFP and VREFN swapped, so their top plates were reset to
+0.8 V through nMOS switches that barely conduct; with fifteen undecided latches the Newton
+iterations also had many capacitor-only nodes to settle. Fix: a negative threshold swaps INP
+and INN at the instance instead. The converter benches start the transient from initial
+conditions (uic) on the bias and common-mode nets and on every comparator's held outputs, and
+warm up for ten cycles before calibration begins.
