@@ -23,7 +23,7 @@ LSB = 2 * VREF / 256
 SOURCE_OHMS = 50
 CLOCK_DELAY = 5e-9
 RESET_CYCLES = 4
-WARMUP_CYCLES = 10
+WARMUP_CYCLES = 12
 TAIL_CYCLES = 8
 RAMP_SAMPLES = 64
 SINE_SAMPLES = 128
@@ -97,6 +97,20 @@ def logic_pwl(edges, vdd):
     return pwl(points)
 
 
+def initial_conditions(vdd):
+    """Start state: bias and common-mode nets near their values, every held comparator output decided.
+
+    The operating point of fifteen undecided latches and the switched-capacitor nodes does not
+    converge, so the run starts from these and warms up."""
+    nodes = {"xadc.vbn": 0.4, "xadc.vbp": vdd - 0.545, "xadc.vcmi": vdd / 4, "xadc.vcmo": vdd / 2,
+             "vrefp": VCM + VREF / 2, "vrefn": VCM - VREF / 2, "vinp": VCM, "vinn": VCM}
+    for stage in range(1, 7):
+        nodes |= {f"xadc.h{stage}": 0, f"xadc.xs{stage}.hn": vdd, f"xadc.l{stage}": 0, f"xadc.xs{stage}.ln": vdd}
+    nodes |= {"xadc.fl2": 0, "xadc.xfl.fl2n": vdd, "xadc.fl1": 0, "xadc.xfl.fl1n": vdd, "xadc.fl0": vdd, "xadc.xfl.fl0n": 0}
+    words = [f"v({node})={value:g}" for node, value in nodes.items()]
+    return "\n".join(".ic " + " ".join(words[i:i + 6]) for i in range(0, len(words), 6))
+
+
 def build_deck(mode, vdd, header, netlist, folder):
     cal_cycle = WARMUP_CYCLES
     release = cal_cycle + schedule.CAL_HOLD
@@ -162,8 +176,12 @@ RCAL cal_s cal 1k
 XADC vdd 0 vinp vinn vrefp vrefn clk speed cal rst_n busy calerr
 + d7 d6 d5 d4 d3 d2 d1 d0 df1 df0 sarvessa
 
+* trapezoidal at reltol 1e-3 costs 16 s a cycle against 46 s with gear at 1e-4; a looser
+* reltol let the d_cosim shim see time run backwards
+.option reltol=1e-3 abstol=1e-10 vntol=1e-5 method=trap
+{initial_conditions(vdd)}
 .save i(vdd)
-.tran 0.5n {stop:.6e} 0 0.5n
+.tran 0.5n {stop:.6e} 0 0.5n uic
 .control
 run
 meas tran supply_a avg i(vdd) from={cycle_start(first):.6e} to={stop:.6e}
@@ -186,6 +204,9 @@ def run_ngspice(deck, folder):
     if done.returncode != 0 or "supply_a" not in text:
         sys.stderr.write(f"ngspice failed (exit {done.returncode}); see {log}\n")
         sys.exit(1)
+    # The Icarus shim reports a step that ngspice rejected after the logic had moved on; the
+    # logic is then a few ps ahead, far from the mid-phase sampling, so it is counted, not fatal.
+    reversals = text.count("time reversal")
     supply = None
     for line in text.splitlines():
         words = line.replace("=", " ").split()
@@ -194,7 +215,17 @@ def run_ngspice(deck, folder):
     if supply is None:
         sys.stderr.write(f"no supply current in {log}\n")
         sys.exit(1)
-    return seconds, supply
+    return seconds, supply, reversals
+
+
+def edges_before(record, seconds):
+    """Recorded clock posedges earlier than the bench's first clock edge."""
+    count = 0
+    for line in record.read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0] == "P" and float(words[1]) * 1e-9 < seconds:
+            count += 1
+    return count
 
 
 def main():
@@ -209,8 +240,9 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
 
     deck, samples, cycles = build_deck(args.mode, vdd, header, netlist, folder)
-    seconds, supply = run_ngspice(deck, folder)
+    seconds, supply, reversals = run_ngspice(deck, folder)
     print(f"cycles = {cycles}")
+    print(f"cosim_time_reversals = {reversals}")
     print(f"s_per_cycle = {seconds / cycles:.3f}")
 
     try:
@@ -224,7 +256,9 @@ def main():
         sys.stderr.write("replay failed: " + "; ".join(failures) + "\n")
         sys.exit(1)
 
-    by_sample = dict(codes)
+    # the replay counts every recorded posedge, including the one the uic start shows at t=0
+    early = edges_before(folder / replay.RECORD, CLOCK_DELAY / 2)
+    by_sample = {sample - early: code for sample, code in codes}
     missing = [m for m in samples if m not in by_sample]
     if missing:
         sys.stderr.write(f"no code for samples {missing[:4]}\n")
