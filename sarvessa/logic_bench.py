@@ -22,11 +22,11 @@ GAINS_B = (1.91, 1.93, 1.95, 1.96, 1.97, 1.99)
 RAMP = 64
 
 
-def compile_bench(work, top=BENCH, sources=RTL):
+def compile_bench(work, top=BENCH, sources=RTL, defines=()):
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         raise RuntimeError("iverilog/vvp not found")
     out = Path(work) / (Path(top).stem + ".vvp")
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(out), str(top)]
+    result = subprocess.run(["iverilog", "-g2012", *(f"-D{name}" for name in defines), "-o", str(out), str(top)]
                             + [str(s) for s in sources], capture_output=True, text=True)
     if result.returncode != 0:
         raise RuntimeError("iverilog failed:\n" + result.stderr)

@@ -28,14 +28,19 @@ def live_run(cal_cycles=CAL_CYCLES):
     return run, first
 
 
+def cosim_bench(work):
+    """The logic bench around the d_cosim wrapper, which writes the record."""
+    return B.compile_bench(work, B.BENCH, [ROOT / "rtl" / "sarvessa_cosim.sv", ROOT / "rtl" / "sarvessa_digital.sv"],
+                           defines=["COSIM"])
+
+
 @pytest.fixture(scope="module")
 def record(tmp_path_factory):
     work = tmp_path_factory.mktemp("cosim")
     run, _ = live_run()
     stim = work / "live.stim"
     run.write(stim)
-    vvp = B.compile_bench(work, ROOT / "tests" / "logic" / "tb_cosim.sv",
-                          [ROOT / "rtl" / "sarvessa_cosim.sv", ROOT / "rtl" / "sarvessa_digital.sv"])
+    vvp = cosim_bench(work)
     result = subprocess.run(["vvp", "-n", str(vvp), f"+stim={stim}"], cwd=work,
                             capture_output=True, text=True, timeout=300)
     assert "mismatches = 0" in result.stdout, result.stdout
@@ -122,8 +127,7 @@ def test_cal_hold(tmp_path, hold, complete):
     run, _ = live_run(cal_cycles=hold)
     stim = tmp_path / "short.stim"
     run.write(stim)
-    vvp = B.compile_bench(tmp_path, ROOT / "tests" / "logic" / "tb_cosim.sv",
-                          [ROOT / "rtl" / "sarvessa_cosim.sv", ROOT / "rtl" / "sarvessa_digital.sv"])
+    vvp = cosim_bench(tmp_path)
     subprocess.run(["vvp", "-n", str(vvp), f"+stim={stim}"], cwd=tmp_path, capture_output=True,
                    text=True, timeout=300)
     _, _, failures = R.run_replay(tmp_path / R.RECORD, tmp_path)

@@ -1,5 +1,6 @@
 `timescale 1ns/1ps
 // Logic bench: applies one stimulus line a cycle and checks the outputs after each edge.
+// With COSIM defined it drives the d_cosim wrapper instead, which writes a record as ngspice would.
 module tb_logic;
     localparam real T = 50.0;
 
@@ -10,7 +11,19 @@ module tb_logic;
     wire busy, calerr;
     wire [9:0] dout;
 
+`ifdef COSIM
+    wire [17:0] outs;
+    sarvessa_cosim wrapper (
+        .pins_n(~{clk, rst_n, cal, speed, h[1], l[1], h[2], l[2], h[3], l[3], h[4], l[4],
+                  h[5], l[5], h[6], l[6], flash}),
+        .outs(outs));
+    assign {force_en[1], force_val[1], force_en[2], force_val[2], force_en[3], force_val[3],
+            busy, calerr, dout} = outs;
+`define CORE wrapper.core
+`else
     sarvessa_digital dut (.*);
+`define CORE dut
+`endif
 
     integer fd, n, cycle, mismatches, reported;
     reg [31:0] f_cal, f_speed, f_rst, f_odd, f_even, f_pos, f_neg;
@@ -65,9 +78,9 @@ module tb_logic;
             cycle = cycle + 1;
         end
         $display("cycles = %0d", cycle);
-        $display("weights 0 %0d %0d %0d", dut.set0_w1, dut.set0_w2, dut.set0_w3);
-        $display("weights 1 %0d %0d %0d", dut.set1_w1, dut.set1_w2, dut.set1_w3);
-        $display("kept %0d %0d %0d", dut.kept1, dut.kept2, dut.kept3);
+        $display("weights 0 %0d %0d %0d", `CORE.set0_w1, `CORE.set0_w2, `CORE.set0_w3);
+        $display("weights 1 %0d %0d %0d", `CORE.set1_w1, `CORE.set1_w2, `CORE.set1_w3);
+        $display("kept %0d %0d %0d", `CORE.kept1, `CORE.kept2, `CORE.kept3);
         $display("mismatches = %0d", mismatches);
         $finish(0);
     end

@@ -52,7 +52,43 @@ two quarter-LSB bits below D0.
 | D7..D0 | out | corrected code, offset binary |
 | DF1, DF0 | out | two fractional bits below D0 |
 
-RESULTS_SECTION
+## Calibration
+
+At power-up (CAL high) the macro stops converting and runs a fixed capture schedule, then the
+LMS engine. The system that drives VIN during CAL must follow the schedule below; every time is
+counted in conversions from the rising edge of BUSY, which comes three clock cycles after CAL is
+first seen high. Each level is held for three conversions: a guard (discarded, it covers the
+level change), one with the calibrated stage forced to +1, and one in multiply-by-two.
+
+| stage calibrated | levels | span at the ADC input (differential) | conversions |
+|---|---|---|---|
+| 3 | 28 | 21.0-58.9 mV | 0-83 |
+| 2 | 16 | 51.0-103.7 mV | 84-131 |
+| 1 | 16 | 120-180 mV | 132-179 |
+
+Each level sits at the centre of its part of the span (sarvessa/schedule.py holds the table).
+Stages before the calibrated one are held in multiply-by-two. Stage 1 keeps all 16 pairs;
+stages 2 and 3 keep the first 8 pairs whose multiply-by-two code puts the stage's input inside
+[3Vref/10, 9Vref/20], and CALERR rises if fewer remain. The engine then makes 2048 updates a
+stage, W(n+1) = W(n) + e(n)/256 with e the multiply-by-two output minus the forced output,
+starting stage k from twice the calibrated weight of stage k+1. CAL must stay high until BUSY
+falls; CAL dropped earlier leaves the stored weights of that speed as they were.
+
+The output latency is six clock cycles from the sampling phase to D7..D0.
+
+RESULTS_TABLE
+
+## Simulation cost
+
+The whole converter is 986 MOS instances, kit cells included (comparators 345, sub-DAC
+multiplexers 222, MDACs with their OTAs and CMFB 252). PSP costs about 12 us per device and
+Newton iteration here, so ngspice needs COST_PER_CYCLE s per 50 ns cycle at tt with
+trapezoidal integration at reltol 1e-3 (46 s with gear at 1e-4). A convert run is 274 cycles and
+a sine run 338, so one long bench takes CONVERT_MINUTES and SINE_MINUTES minutes; `signoff run`
+starts the seven convert runs and the sine run together on eight cores, and CI took
+CI_MINUTES minutes. That is well over the 30 minutes aimed at: the per-device cost of PSP and
+about 700 timepoints a cycle (fifteen regenerating comparators, six sub-DAC multiplexers and the
+clock edges) dominate.
 
 ## Using it
 

@@ -188,3 +188,20 @@ iterations also had many capacitor-only nodes to settle. Fix: a negative thresho
 and INN at the instance instead. The converter benches start the transient from initial
 conditions (uic) on the bias and common-mode nets and on every comparator's held outputs, and
 warm up for ten cycles before calibration begins.
+
+## Changes against the plan
+
+- The output word has two fractional bits below D0 (pins DF1, DF0; dout[9:0] in the logic). X is
+  rounded to a quarter LSB, so the second rounding left in the budgets is 0.125 LSB peak and
+  about 0.07 LSB rms instead of 0.5 and 0.289. The ramp and sine rows are measured on all ten bits.
+- Stage 3 is offered 28 levels and stages 1 and 2 16 each: 60 levels, 180 conversions a speed.
+  The logic bench shows 10 to 14 usable stage-3 pairs of 28 at gains 1.9 and 2.0 with ±9 mV
+  offsets. Stage 2 keeps exactly 8 at two of those extremes, so its margin is one pair.
+- A negative comparator threshold swaps INP and INN at the instance. The comparator's top
+  plates are reset to its VREFN pin through nMOS switches, which must see the lower reference.
+- A "0" sub-DAC decision puts both bottom plates of that half on VREFN instead of shorting the
+  p and n plates. A short near 0.6 V needs pMOS switches that do not fit the MDAC's switch
+  budget, and an nMOS short settled to 17.8% at ss_cold. The summing-node common mode drops by
+  60-120 mV during P2 with it, which the OTA's pMOS input pair tolerates.
+- The whole converter counts 986 MOS instances (kit cells included) against the 900 planned:
+  15 comparators of 23 (345) and six sub-DAC multiplexers of 37 (222) are most of it.
