@@ -24,7 +24,6 @@ SOURCE_OHMS = 50
 CLOCK_DELAY = 5e-9
 RESET_CYCLES = 4
 WARMUP_CYCLES = 12
-TAIL_CYCLES = 8
 RAMP_SAMPLES = 64
 SINE_SAMPLES = 128
 SINE_BIN = 61
@@ -57,19 +56,19 @@ def change_time(n):
     return cycle_start(n) - 0.25 * PERIOD
 
 
-def staircase(values, first_sample):
-    """PWL points of a differential staircase, one value a sample; a step only where it changes."""
+def staircase(values):
+    """PWL points of a differential staircase, one value a sample from sample 0; a step only where it changes."""
     points = [(0.0, values[0] if values else 0.0)]
     level = points[0][1]
     for offset, value in enumerate(values):
         if value == level:
             continue
-        at = change_time(first_sample + offset)
+        at = change_time(offset)
         if at <= points[-1][0]:
-            raise ValueError(f"sample {first_sample + offset} changes before the previous step")
+            raise ValueError(f"sample {offset} changes before the previous step")
         points += [(at, level), (at + EDGE, value)]
         level = value
-    return points, level
+    return points
 
 
 def pwl(points):
@@ -123,7 +122,7 @@ def build_deck(mode, vdd, header, netlist, folder):
     if mode == "convert":
         span = VREF - 4 * LSB
         values += list(np.linspace(-span, span, count))
-    points, _ = staircase(values, 0)
+    points = staircase(values)
 
     amplitude = VREF * 10 ** (-0.5 / 20)
     frequency = SINE_BIN / SINE_SAMPLES / PERIOD
@@ -176,8 +175,7 @@ RCAL cal_s cal 1k
 XADC vdd 0 vinp vinn vrefp vrefn clk speed cal rst_n busy calerr
 + d7 d6 d5 d4 d3 d2 d1 d0 df1 df0 sarvessa
 
-* trapezoidal at reltol 1e-3 costs 16 s a cycle against 46 s with gear at 1e-4; a looser
-* reltol let the d_cosim shim see time run backwards
+* trapezoidal at reltol 1e-3 costs about 16 s a cycle against 46 s with gear at 1e-4
 .option reltol=1e-3 abstol=1e-10 vntol=1e-5 method=trap
 {initial_conditions(vdd)}
 .save i(vdd)
