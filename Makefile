@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all rtl convert sine test check clean
+.PHONY: all deps rtl convert sine test check clean
 
 all: rtl
 
@@ -11,14 +11,22 @@ rtl: build/rtl/sarvessa_cosim.vvp
 
 -include rtl/rtl.mk
 
+# Python packages the benches, the replay and the tests import
+deps: build/deps.stamp
+
+build/deps.stamp:
+	mkdir -p $(@D)
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy matplotlib pytest
+	touch $@
+
 # main job: calibrate and convert at typical, print the ramp deviation and weights
-convert: rtl
+convert: deps rtl
 	signoff sim signoff/sarvessa.toml convert --corner tt
 
-sine: rtl
+sine: deps rtl
 	signoff sim signoff/sarvessa.toml sine --corner tt
 
-test: rtl
+test: deps rtl
 	$(PYTHON) -m pytest -q tests
 
 # tests, then every signoff configuration
