@@ -226,23 +226,8 @@ def edges_before(record, seconds):
     return count
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("mode", choices=["convert", "sine"])
-    args = parser.parse_args()
-
-    folder = Path(os.environ.get("SIGNOFF_DIR", "build/converter")).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-
-    deck, samples, cycles = build_deck(args.mode, vdd, header, netlist, folder)
-    seconds, supply, reversals = run_ngspice(deck, folder)
-    print(f"cycles = {cycles}")
-    print(f"cosim_time_reversals = {reversals}")
-    print(f"s_per_cycle = {seconds / cycles:.3f}")
-
+def analyse(mode, folder, samples, vdd, supply):
+    """Replay the run folder's record, then print the calibration and the measurement."""
     try:
         figures, codes, failures = replay.run_replay(folder / replay.RECORD, folder, folder / "codes.txt")
     except replay.RecordError as error:
@@ -262,7 +247,7 @@ def main():
         sys.stderr.write(f"no code for samples {missing[:4]}\n")
         sys.exit(1)
     values = np.array([by_sample[m] for m in samples], float) / 4
-    if args.mode == "convert":
+    if mode == "convert":
         span = VREF - 4 * LSB
         inputs = np.linspace(-span, span, RAMP_SAMPLES)
         print(f"ramp_dev_lsb = {measure.line_deviation(values, x=inputs):.4f}")
@@ -273,6 +258,26 @@ def main():
     else:
         print(f"sndr_db = {measure.sndr_db(values, signal_bin=SINE_BIN):.3f}")
         print(f"power_mw = {abs(supply) * vdd * 1e3:.4f}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("mode", choices=["convert", "sine"])
+    args = parser.parse_args()
+
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/converter")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+
+    deck, samples, cycles = build_deck(args.mode, vdd, header, netlist, folder)
+    seconds, supply, reversals = run_ngspice(deck, folder)
+    print(f"cycles = {cycles}")
+    print(f"cosim_time_reversals = {reversals}")
+    print(f"s_per_cycle = {seconds / cycles:.3f}")
+
+    analyse(args.mode, folder, samples, vdd, supply)
 
 
 if __name__ == "__main__":

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [Path(__file__).resolve().parent / "replay_tb.sv", ROOT / "rtl" / "sarvessa_digital.sv"]
 RECORD = "sarvessa_cosim.rec"
 IN_BITS, OUT_BITS = 19, 18
-CLK, CAL = 0, 2                   # positions in the input string, clk first
+CLK, RST_N, CAL = 0, 1, 2          # positions in the input string, clk first
 FORCE = slice(0, 6)               # force bits in the output string
 ENGINE_LIMIT = 20000
 
@@ -45,8 +45,14 @@ def read_record(path):
 
 def segments(edges):
     """(capture, measurement) edge index ranges: capture up to the last edge of the first CAL-high
-    stretch, measurement from the first CAL-low edge after it."""
-    high = [i for i, e in enumerate(edges) if e[2][CAL] == "1"]
+    stretch after reset, measurement from the first CAL-low edge after it.
+
+    Edges before reset are skipped in the search: ngspice's initial state can show every input
+    high at time zero, before the reset pin is seen low."""
+    reset = next((i for i, e in enumerate(edges) if e[2][RST_N] == "0"), None)
+    if reset is None:
+        raise RecordError("reset never seen in the record")
+    high = [i for i, e in enumerate(edges) if i > reset and e[2][CAL] == "1"]
     if not high:
         raise RecordError("CAL never high in the record")
     end = high[0]

@@ -132,3 +132,33 @@ def test_cal_hold(tmp_path, hold, complete):
                    text=True, timeout=300)
     _, _, failures = R.run_replay(tmp_path / R.RECORD, tmp_path)
     assert ("record ends before the capture completed" not in failures) == complete
+
+
+def test_edge_before_reset_is_skipped(record):
+    """ngspice's initial state can show every input high, CAL included, before reset."""
+    lines = record.read_text().splitlines()
+    header = [l for l in lines if l.startswith("#")]
+    body = [l for l in lines if l and not l.startswith("#")]
+    early = " ".join(["P", "0.000", "1" * R.IN_BITS, "x" * R.OUT_BITS])
+    path = record.parent / "early_edge.rec"
+    path.write_text("\n".join(header + [early] + body) + "\n")
+    edges = R.read_record(path)
+    capture, measurement = R.segments(edges)
+    plain_capture, plain_measurement = R.segments(R.read_record(record))
+    assert len(capture) == len(plain_capture) + 1
+    assert len(measurement) == len(plain_measurement)
+
+
+def test_record_without_reset_fails(record, tmp_path):
+    lines = record.read_text().splitlines()
+    body = []
+    for line in lines:
+        if line and not line.startswith("#"):
+            fields = line.split()
+            fields[2] = fields[2][0] + "1" + fields[2][2:]
+            line = " ".join(fields)
+        body.append(line)
+    path = tmp_path / "no_reset.rec"
+    path.write_text("\n".join(body) + "\n")
+    with pytest.raises(R.RecordError):
+        R.segments(R.read_record(path))
