@@ -198,13 +198,15 @@ def run_ngspice(deck, folder):
     with open(log, "w") as stream:
         done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
     seconds = time.time() - started
-    text = log.read_text(errors="replace")
-    if done.returncode != 0 or "supply_a" not in text:
+    if done.returncode != 0:
         sys.stderr.write(f"ngspice failed (exit {done.returncode}); see {log}\n")
         sys.exit(1)
-    # The Icarus shim reports a step that ngspice rejected after the logic had moved on; the
-    # logic is then a few ps ahead, far from the mid-phase sampling, so it is counted, not fatal.
-    reversals = text.count("time reversal")
+    return (seconds, *read_log(log))
+
+
+def read_log(log):
+    """Average supply current and the count of d_cosim time reversals from an ngspice log."""
+    text = log.read_text(errors="replace")
     supply = None
     for line in text.splitlines():
         words = line.replace("=", " ").split()
@@ -213,7 +215,9 @@ def run_ngspice(deck, folder):
     if supply is None:
         sys.stderr.write(f"no supply current in {log}\n")
         sys.exit(1)
-    return seconds, supply, reversals
+    # The Icarus shim reports a step that ngspice rejected after the logic had moved on; the
+    # logic is then a few ps ahead, far from the mid-phase sampling, so it is counted, not fatal.
+    return supply, text.count("time reversal")
 
 
 def edges_before(record, seconds):
