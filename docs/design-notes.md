@@ -205,3 +205,12 @@ warm up for ten cycles before calibration begins.
   60-120 mV during P2 with it, which the OTA's pMOS input pair tolerates.
 - The whole converter counts 986 MOS instances (kit cells included) against the 900 planned:
   15 comparators of 23 (345) and six sub-DAC multiplexers of 37 (222) are most of it.
+
+**The replay took one edge for the whole capture.** Symptom: every whole-converter run of the
+first clean-clone CI failed its replay with "printed no state_after_capture". Cause: with the
+uic start, the inverters at the logic's inputs begin at 0 V, so the record's first edge (at time
+zero, before the reset pin is seen low) shows every input high, CAL included; the replay took
+that edge as the first CAL-high stretch. Fix: the replay looks for the capture only after an
+edge with RST_N low, and fails on a record that never shows reset. tests/test_replay.py keeps
+both cases. The same edge shifts the replay's sample count by one, which the converter bench
+takes from the record rather than assuming.
