@@ -214,3 +214,12 @@ that edge as the first CAL-high stretch. Fix: the replay looks for the capture o
 edge with RST_N low, and fails on a record that never shows reset. tests/test_replay.py keeps
 both cases. The same edge shifts the replay's sample count by one, which the converter bench
 takes from the record rather than assuming.
+
+**Calibrated ramp off by 7.3 LSB at ss_cold.** Symptom: convert at ss_cold (schematic) calibrates
+without CALERR and with 16/8/8 pairs, but the ramp deviates by 7.29 LSB from its line, against
+0.81-1.07 LSB at the other corners. The calibrated weights are W1 = 51.9, W2 = 26.6 and
+W3 = 13.4 LSB, 15-19% under nominal. Cause, from those weights: the stages' closed-loop gain falls
+to about 1.7 at slow, cold and 1.14 V, and stages 4-6, which keep their nominal weights, then
+carry a gain error far over the 1% their budget allows. The back-stage amplifiers at ss_cold have
+not yet been simulated on their own for gain error. Fix: open; the corners are the next step, and
+the row stays in signoff/pending with this figure.
