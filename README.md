@@ -76,7 +76,39 @@ falls; CAL dropped earlier leaves the stored weights of that speed as they were.
 
 The output latency is six clock cycles from the sampling phase to D7..D0.
 
-RESULTS_TABLE
+## Results
+
+Every figure below is from the schematic netlists (estimated wire loads, no layout drawn yet),
+run by `signoff` at the corners of the locked limits: tt (1.2 V, 27 C), ss_hot (1.14 V, 85 C),
+ss_cold (1.14 V, -40 C) and ff_cold (1.26 V, -40 C). The whole-converter figures are from the
+convert and sine benches of the clean-clone CI run, whose records were replayed through the
+same analysis after the replay's time-zero fix (docs/design-notes.md). Rows that the
+specification wants extracted are met here on the schematic only; signoff/pending lists what
+is open.
+
+| row | limit | result | bench, corner, netlist | status |
+|---|---|---|---|---|
+| ramp_linearity | ≤ 1.5 LSB | 0.94 (tt), 1.07 (ss_hot), 0.81 (ff_cold), **7.29 (ss_cold)** | convert, every corner, schematic | open |
+| ramp_linearity_mismatch | ≤ 1.5 LSB, 3 seeds | 1.02, 0.90, 0.90 | convert, tt, schematic with mismatch | met |
+| sine_sndr | ≥ 44 dB | SINE_SNDR | sine, tt, schematic | SINE_STATUS |
+| power_20 | ≤ 5 mW | SINE_POWER | sine, tt, schematic | POWER_STATUS |
+| ota1_phase_margin | ≥ 55° | 67.9 / 61.5 at tt (speed 1 / 0); worst 60.5 (ff_cold, speed 0) | ota1_loop, every corner, schematic | met on schematic |
+| residue_settling | ≤ 0.25% | 0.034 (tt); worst 0.153 (ss_cold) | mdac1_settle, every corner, schematic | met on schematic |
+| comparator_offset | σ ≤ 15 mV | 11.2 mV over 30 seeds | comp_offset, tt, schematic | met |
+| ota2_phase_margin | ≥ 55° | worst 63.0 (ff_cold, speed 0) | ota_back_loop, every corner, schematic | met |
+| ota3_phase_margin | ≥ 55° | worst 60.4 (ff_cold, speed 0) | ota_back_loop, every corner, schematic | met |
+| cmfb_settling | ≤ 30 mV | 0.9 (tt); worst 27.8 (ss_cold) | cmfb, every corner, schematic | met |
+| bias_startup | ≤ 2 us | 0.77 (tt), worst 0.92 (ss_cold) from the supply ramp; ≤ 0.004 from the zero-current state | bias_start, every corner, schematic | met |
+| logic_bench | 0 | 0 mismatches over 26 checks | logic, Icarus | met |
+| logic_reset | 0 | 0 unknown outputs | logic_reset, Icarus | met |
+| bootstrap_sfdr (stretch) | ≥ 60 dB | 77.7 dB | bootstrap, tt, schematic | met |
+| beta1_agreement, model_sndr_20/5 | | model not built | | open |
+| flow_slack_slow/fast, flow_route_violations | | flow not built | | open |
+| power_5 (stretch) | ≤ 2.5 mW | bench not built | | open |
+
+Calibration at tt (convert, schematic): W1 = 60.33, W2 = 30.49, W3 = 15.63 LSB; 16, 8 and 8
+pairs kept; CALERR low; the replayed force outputs equal the live ones; input-referred offset
+-1.7 mV; no ramp sample clipped. With mismatch the offset is 3.7, -7.1 and -4.4 mV.
 
 ## Simulation cost
 
