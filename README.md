@@ -90,8 +90,8 @@ is open.
 |---|---|---|---|---|
 | ramp_linearity | ≤ 1.5 LSB | 0.94 (tt), 1.07 (ss_hot), 0.81 (ff_cold), **7.29 (ss_cold)** | convert, every corner, schematic | open |
 | ramp_linearity_mismatch | ≤ 1.5 LSB, 3 seeds | 1.02, 0.90, 0.90 | convert, tt, schematic with mismatch | met |
-| sine_sndr | ≥ 44 dB | SINE_SNDR | sine, tt, schematic | SINE_STATUS |
-| power_20 | ≤ 5 mW | SINE_POWER | sine, tt, schematic | POWER_STATUS |
+| sine_sndr | ≥ 44 dB | 47.9 dB (uncorrected for noise: ngspice transients are noiseless) | sine, tt, schematic | met |
+| power_20 | ≤ 5 mW | 2.30 mW (logic estimate not included) | sine, tt, schematic | met |
 | ota1_phase_margin | ≥ 55° | 67.9 / 61.5 at tt (speed 1 / 0); worst 60.5 (ff_cold, speed 0) | ota1_loop, every corner, schematic | met on schematic |
 | residue_settling | ≤ 0.25% | 0.034 (tt); worst 0.153 (ss_cold) | mdac1_settle, every corner, schematic | met on schematic |
 | comparator_offset | σ ≤ 15 mV | 11.2 mV over 30 seeds | comp_offset, tt, schematic | met |
@@ -114,13 +114,14 @@ pairs kept; CALERR low; the replayed force outputs equal the live ones; input-re
 
 The whole converter is 986 MOS instances, kit cells included (comparators 345, sub-DAC
 multiplexers 222, MDACs with their OTAs and CMFB 252). PSP costs about 12 us per device and
-Newton iteration here, so ngspice needs COST_PER_CYCLE s per 50 ns cycle at tt with
-trapezoidal integration at reltol 1e-3 (46 s with gear at 1e-4). A convert run is 274 cycles and
-a sine run 338, so one long bench takes CONVERT_MINUTES and SINE_MINUTES minutes; `signoff run`
-starts the seven convert runs and the sine run together on eight cores, and CI took
-CI_MINUTES minutes. That is well over the 30 minutes aimed at: the per-device cost of PSP and
-about 700 timepoints a cycle (fifteen regenerating comparators, six sub-DAC multiplexers and the
-clock edges) dominate.
+Newton iteration here, so ngspice needs 17.6 s per 50 ns cycle at tt (17.3-18.3 s over the
+eight runs of the CI) with trapezoidal integration at reltol 1e-3, against 46 s with gear at
+1e-4. A convert run is 274 cycles and a sine run 338, so these benches take about 80 and 101
+minutes. `signoff run` starts the seven convert runs and the sine run together on eight cores,
+and the clean-clone CI run took 102 minutes: under the 120 allowed, with little margin, and far
+over the 30 minutes aimed at. The per-device cost of PSP and about 700 timepoints a cycle
+(fifteen regenerating comparators, six sub-DAC multiplexers and the clock edges) dominate. On a
+two-core machine the same CI would need about four times as long.
 
 ## Using it
 
