@@ -223,3 +223,11 @@ to about 1.7 at slow, cold and 1.14 V, and stages 4-6, which keep their nominal 
 carry a gain error far over the 1% their budget allows. The back-stage amplifiers at ss_cold have
 not yet been simulated on their own for gain error. Fix: open; the corners are the next step, and
 the row stays in signoff/pending with this figure.
+
+**The planted logic fault was not caught.** Symptom: in the first clean-clone CI the faults check
+reported that logic_bench did not go from pass to fail: with the planted decision bug the bench
+found 84,831 mismatches but exited 1, and signoff counts a command that exits non-zero as a run
+that gave no value, not as a catch. Cause: the logic bench and the reset test exited non-zero
+whenever their figure was non-zero. Fix: both exit 0 once their figure is printed, since the row
+judges the figure, and non-zero only when they cannot run (no simulator, an unparsed line, a
+bench that did not finish).
