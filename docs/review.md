@@ -16,9 +16,9 @@ built yet; such items are also in signoff/pending.
 | DR7 | asynchronous CAL put pairs across a level change | high | levels timed from BUSY, guard conversion per level | logic bench cases "level change early" and "late" | logic bench: level change one conversion early and late, 0 mismatches; a change outside the guard moves W1 by 3.5 LSB |
 | DR8 | ramp budget left out stages 4-6 and flash offsets | medium | budget rebalanced; back-stage gain error ≤ 1% at 20 ns | ota_back_loop prints gain_err2_pct, gain_err3_pct | ota_back_loop, tt, schematic: gain_err2_pct 0.63, gain_err3_pct 0.74 at speed 1 |
 | DR9 | stage-1 settling with 200 MHz and 55° misses 0.25% | high | timing split; PM ≥ 65° and GBW ≥ 250 MHz targets | ota1_loop pm_deg, ugf_mhz; mdac1_settle err_pct | ota1_loop, schematic: pm_deg 67.9 and ugf_mhz 78.7 at tt, speed 1; worst pm_deg 60.5 (ff_cold, speed 0); mdac1_settle err_pct 0.034 at tt, worst 0.153 at ss_cold |
-| DR10 | verification time of 1,600 PSP instances | high | ≤ 900 MOS, start from the operating point, measure s/cycle | convert prints s_per_cycle; README gives CI wall time | logic bench: 0 mismatches with a disagreeing comparator; the planted comparator-decision fault gives 84,831 (faults check); convert (schematic): calibrates at every corner and mismatch sample with W1 = 51.9-62.1 LSB (60.33 at tt)0 |
+| DR10 | verification time of 1,600 PSP instances | high | ≤ 900 MOS, start from the operating point, measure s/cycle | convert prints s_per_cycle; README gives CI wall time | 986 MOS instances; the long runs start from initial conditions (uic) and warm up for 12 cycles, since the operating point does not converge; 17.3-18.3 s a 50 ns cycle at eight runs in parallel; clean-clone CI 102 minutes (README, Simulation cost) |
 | DR11 | model SNDR budget mixed peak and rms | medium | rms budget at -0.5 dBFS | model (not built yet) | open: model not built |
-| DR12 | "Cs and Cf each 0.4 pF" gives gain 1 non-flip-around | high | 0.4/0.2/0.1 pF is the unit; Cs = 2 units | mdac1_settle prints gain | logic bench: 0 mismatches with a disagreeing comparator; the planted comparator-decision fault gives 84,831 (faults check); convert (schematic): calibrates at every corner and mismatch sample with W1 = 51.9-62.1 LSB (60.33 at tt)2 |
+| DR12 | "Cs and Cf each 0.4 pF" gives gain 1 non-flip-around | high | 0.4/0.2/0.1 pF is the unit; Cs = 2 units | mdac1_settle prints gain | mdac1_settle, tt, schematic: gain = 1.987 |
 | R1 | rounding X to whole LSB adds up to 0.5 LSB peak, 0.289 LSB rms | high | output carries two fractional bits below D0 (DF1, DF0); rows measured on all ten | logic bench clip case; convert and sine read the 10-bit word | logic bench over-range case clips to 0 and 1023; the rows read the 10-bit word |
 | R2 | 16 levels give stage 3 at most 7 in-interval pairs | high | stage 3 offered 28 levels, 180 conversions a speed | logic bench extremes case (gains 1.9 and 2.0, offsets ±9 mV); convert pairs3 | logic bench extremes keep 8 stage-3 pairs from 10-14 usable; convert (schematic): 8 stage-3 pairs kept at every corner and mismatch sample |
 | R3 | settling compared with the end of its own 24 ns phase hides slow tails | medium | final value from a second amplify phase stretched to ≥ 200 ns | mdac1_settle err_pct | mdac1_settle err_pct 0.034 (tt) to 0.153 (ss_cold), schematic, against the stretched phase |
