@@ -16,6 +16,7 @@ import measure  # noqa: E402
 from sarvessa import replay, schedule  # noqa: E402
 
 PERIOD = 50e-9
+SLOW_PERIOD = 200e-9
 EDGE = 0.2e-9
 VCM = 0.6
 VREF = 0.4
@@ -27,6 +28,15 @@ WARMUP_CYCLES = 12
 RAMP_SAMPLES = 64
 SINE_SAMPLES = 128
 SINE_BIN = 61
+POWER5_SAMPLES = 16
+
+# Simulator settings, chosen by a tolerance study (the convert bench with every tolerance and the
+# step limit halved gave the same figures; doc/design-notes.md). ngspice sets trtol to 1 when
+# XSPICE devices are present, so xtrtol restores the usual 7.
+TOLERANCES = {"reltol": 1e-3, "abstol": 1e-10, "vntol": 1e-5, "xtrtol": 7, "tmax": 2e-9}
+
+# nets whose common mode the convert run reports: references and each stage's residue
+BIAS_NETS = ("vcmo", "vcmi", "vbn", "vbp")
 
 PARENTS = ["stage1", "stage", "flash", "sarvessa"]
 VVP = ROOT / "build/rtl/sarvessa_cosim.vvp"
@@ -46,24 +56,24 @@ def logic_netlist(folder):
     return path
 
 
-def cycle_start(n):
+def cycle_start(n, period=PERIOD):
     """Rising CLK edge that opens cycle n."""
-    return CLOCK_DELAY + n * PERIOD
+    return CLOCK_DELAY + n * period
 
 
-def change_time(n):
+def change_time(n, period=PERIOD):
     """Input for sample n is set in the middle of the hold phase before it."""
-    return cycle_start(n) - 0.25 * PERIOD
+    return cycle_start(n, period) - 0.25 * period
 
 
-def staircase(values):
+def staircase(values, period=PERIOD):
     """PWL points of a differential staircase, one value a sample from sample 0; a step only where it changes."""
     points = [(0.0, values[0] if values else 0.0)]
     level = points[0][1]
     for offset, value in enumerate(values):
         if value == level:
             continue
-        at = change_time(offset)
+        at = change_time(offset, period)
         if at <= points[-1][0]:
             raise ValueError(f"sample {offset} changes before the previous step")
         points += [(at, level), (at + EDGE, value)]
@@ -110,31 +120,63 @@ def initial_conditions(vdd):
     return "\n".join(".ic " + " ".join(words[i:i + 6]) for i in range(0, len(words), 6))
 
 
-def build_deck(mode, vdd, header, netlist, folder):
-    cal_cycle = WARMUP_CYCLES
-    release = cal_cycle + schedule.CAL_HOLD
-    first = release + 2
-    count = RAMP_SAMPLES if mode == "convert" else SINE_SAMPLES
+def tolerances(scale):
+    """Simulator settings, every tolerance and the step limit multiplied by scale."""
+    if not scale > 0:
+        raise ValueError(f"tolerance scale {scale!r} must be positive")
+    return {name: value * scale for name, value in TOLERANCES.items()}
+
+
+def saved_nets():
+    """Reference and residue nets of the whole converter, as ngspice names them."""
+    nets = [f"xadc.{net}" for net in BIAS_NETS]
+    for stage in range(1, 7):
+        nets += [f"xadc.r{stage}p", f"xadc.r{stage}n"]
+    return nets
+
+
+def build_deck(mode, vdd, header, netlist, folder, scale=1.0):
+    period = SLOW_PERIOD if mode == "power5" else PERIOD
+    speed = 0 if mode == "power5" else 1
+    if mode == "power5":
+        cal_cycle = release = None
+        first = WARMUP_CYCLES
+        count = POWER5_SAMPLES
+    else:
+        cal_cycle = WARMUP_CYCLES
+        release = cal_cycle + schedule.CAL_HOLD
+        first = release + 2
+        count = RAMP_SAMPLES if mode == "convert" else SINE_SAMPLES
     cycles = first + count + schedule.LATENCY + 2
 
     # one differential level a sample: capture levels, then the ramp (or zero under the sine)
-    values = [schedule.level_volts(m, cal_cycle) if m < release else 0.0 for m in range(first)]
+    if release is None:
+        values = [0.0] * first
+    else:
+        values = [schedule.level_volts(m, cal_cycle) if m < release else 0.0 for m in range(first)]
     if mode == "convert":
         span = VREF - 4 * LSB
         values += list(np.linspace(-span, span, count))
-    points = staircase(values)
+    points = staircase(values, period)
 
     amplitude = VREF * 10 ** (-0.5 / 20)
-    frequency = SINE_BIN / SINE_SAMPLES / PERIOD
-    sine_start = cycle_start(first) - PERIOD
-    sine_p = f"SIN(0 {amplitude / 2:.6e} {frequency:.6e} {sine_start:.6e})" if mode == "sine" else "0"
-    sine_n = f"SIN(0 {-amplitude / 2:.6e} {frequency:.6e} {sine_start:.6e})" if mode == "sine" else "0"
+    frequency = SINE_BIN / SINE_SAMPLES / period
+    sine_start = cycle_start(first, period) - period
+    with_sine = mode in ("sine", "power5")
+    sine_p = f"SIN(0 {amplitude / 2:.6e} {frequency:.6e} {sine_start:.6e})" if with_sine else "0"
+    sine_n = f"SIN(0 {-amplitude / 2:.6e} {frequency:.6e} {sine_start:.6e})" if with_sine else "0"
 
     # control pins change just after a negedge, away from the logic's posedges
-    late = 0.6 * PERIOD
-    reset = [(0, False), (cycle_start(RESET_CYCLES) + late, True)]
-    cal = [(0, False), (cycle_start(cal_cycle) + late, True), (cycle_start(release) + late, False)]
-    stop = cycle_start(cycles)
+    late = 0.6 * period
+    reset = [(0, False), (cycle_start(RESET_CYCLES, period) + late, True)]
+    if release is None:
+        cal = [(0, False)]
+    else:
+        cal = [(0, False), (cycle_start(cal_cycle) + late, True), (cycle_start(release) + late, False)]
+    stop = cycle_start(cycles, period)
+    settings = tolerances(scale)
+    saves = " ".join(f"v({net})" for net in saved_nets()) if mode == "convert" else ""
+    write_nets = f"wrdata nets.txt {saves}" if saves else ""
 
     includes = "\n".join([f".include {logic_netlist(folder)}"] + [f".include {ROOT}/cells/{name}.spice" for name in PARENTS])
     deck = f"""* Sarvessa whole converter, {mode}
@@ -161,9 +203,9 @@ RINP sin_p vinp {SOURCE_OHMS}
 RINN sin_n vinn {SOURCE_OHMS}
 
 * clock and control pins
-VCLK clk_s 0 PULSE(0 {vdd} {CLOCK_DELAY - EDGE / 2:.6e} {EDGE} {EDGE} {PERIOD / 2 - EDGE:.6e} {PERIOD})
+VCLK clk_s 0 PULSE(0 {vdd} {CLOCK_DELAY - EDGE / 2:.6e} {EDGE} {EDGE} {period / 2 - EDGE:.6e} {period})
 RCLK clk_s clk {SOURCE_OHMS}
-VSPEED speed_s 0 {vdd}
+VSPEED speed_s 0 {vdd * speed}
 RSPEED speed_s speed 1k
 VRST rst_s 0 PWL(
 {logic_pwl(reset, vdd)})
@@ -175,15 +217,18 @@ RCAL cal_s cal 1k
 XADC vdd 0 vinp vinn vrefp vrefn clk speed cal rst_n busy calerr
 + d7 d6 d5 d4 d3 d2 d1 d0 df1 df0 sarvessa
 
-* trapezoidal at reltol 1e-3 costs about 16 s a cycle against 46 s with gear at 1e-4
-.option reltol=1e-3 abstol=1e-10 vntol=1e-5 method=trap
+.option reltol={settings["reltol"]:.3g} abstol={settings["abstol"]:.3g} vntol={settings["vntol"]:.3g} method=trap
 {initial_conditions(vdd)}
-.save i(vdd)
-.tran 0.5n {stop:.6e} 0 0.5n uic
+.save i(vdd) {saves}
+.tran 0.5n {stop:.6e} 0 {settings["tmax"]:.3g} uic
 .control
+set xtrtol={settings["xtrtol"]:g}
+set wr_singlescale
+set wr_vecnames
 run
-meas tran supply_a avg i(vdd) from={cycle_start(first):.6e} to={stop:.6e}
+meas tran supply_a avg i(vdd) from={cycle_start(first, period):.6e} to={stop:.6e}
 print supply_a
+{write_nets}
 .endc
 .end
 """
@@ -255,18 +300,49 @@ def analyse(mode, folder, samples, vdd, supply):
         span = VREF - 4 * LSB
         inputs = np.linspace(-span, span, RAMP_SAMPLES)
         print(f"ramp_dev_lsb = {measure.line_deviation(values, x=inputs):.4f}")
-        slope, intercept = np.polyfit(inputs, values, 1)
-        print(f"offset_mv = {(intercept - 128) / slope * 1e3:.3f}")
-        print(f"gain_lsb_per_lsb = {slope * LSB:.5f}")
-        print(f"clipped = {int(np.sum((values <= 0) | (values >= 255.75)))}")
+        offset, gain = measure.ramp_offset_gain(values, inputs, LSB)
+        print(f"offset_mv = {offset * 1e3:.3f}")
+        print(f"gain_lsb_per_lsb = {gain:.5f}")
+        print(f"clipped = {measure.clipped(values, 0, 255.75)}")
     else:
         print(f"sndr_db = {measure.sndr_db(values, signal_bin=SINE_BIN):.3f}")
         print(f"power_mw = {abs(supply) * vdd * 1e3:.4f}")
 
 
+def read_nets(path):
+    """Columns of an ngspice wrdata file written with one scale and vector names."""
+    lines = path.read_text().splitlines() if path.is_file() else []
+    if len(lines) < 3:
+        raise ValueError(f"no net record in {path}")
+    names = [name.lower() for name in lines[0].split()]
+    try:
+        table = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise ValueError(f"garbled net record {path}: {error}") from None
+    if table.ndim != 2 or table.shape[1] != len(names):
+        raise ValueError(f"net record {path}: {len(names)} names, rows of another width")
+    return {name.removeprefix("v(").removesuffix(")"): table[:, i] for i, name in enumerate(names)}
+
+
+def common_mode_figures(nets, vdd, first_cycle, last_cycle):
+    """Reference errors and each stage's residue common mode against VCMO at the end of its amplify phase."""
+    time = nets["time"]
+    vcmo = nets["xadc.vcmo"]
+    cycles = np.arange(first_cycle, last_cycle)
+    ends = {1: cycle_start(cycles + 1) - 1e-9, 0: cycle_start(cycles) + PERIOD / 2 - 1e-9}
+    figures = {
+        "vcmo_err_mv": measure.worst_deviation(time, vcmo, vdd / 2, ends[1]) * 1e3,
+        "vcmi_err_mv": measure.worst_deviation(time, nets["xadc.vcmi"], vdd / 4, ends[1]) * 1e3,
+    }
+    for stage in range(1, 7):
+        cm = (nets[f"xadc.r{stage}p"] + nets[f"xadc.r{stage}n"]) / 2
+        figures[f"cm_err{stage}_mv"] = measure.worst_deviation(time, cm, vcmo, ends[stage % 2]) * 1e3
+    return figures
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("mode", choices=["convert", "sine"])
+    parser.add_argument("mode", choices=["convert", "sine", "power5"])
     args = parser.parse_args()
 
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/converter")).resolve()
@@ -274,13 +350,27 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
+    # the tolerance study runs the same bench with every tolerance halved
+    scale = float(os.environ.get("SARVESSA_TOLERANCE_SCALE", "1"))
 
-    deck, samples, cycles = build_deck(args.mode, vdd, header, netlist, folder)
+    deck, samples, cycles = build_deck(args.mode, vdd, header, netlist, folder, scale)
     seconds, supply, reversals = run_ngspice(deck, folder)
     print(f"cycles = {cycles}")
     print(f"cosim_time_reversals = {reversals}")
     print(f"s_per_cycle = {seconds / cycles:.3f}")
+    if args.mode == "power5":
+        print(f"power_mw = {abs(supply) * vdd * 1e3:.4f}")
+        return
 
+    if args.mode == "convert":
+        try:
+            nets = read_nets(folder / "nets.txt")
+            figures = common_mode_figures(nets, vdd, WARMUP_CYCLES, cycles - 1)
+        except (ValueError, KeyError) as error:
+            sys.stderr.write(f"common-mode record: {error}\n")
+            sys.exit(1)
+        for name, value in figures.items():
+            print(f"{name} = {value:.2f}")
     analyse(args.mode, folder, samples, vdd, supply)
 
 

@@ -40,3 +40,24 @@ def inl_lsb(codes, x=None, method="endpoint"):
         raise ValueError("end points at the same input")
     line = y[0] + (y[-1] - y[0]) * (x - x[0]) / (x[-1] - x[0])
     return float(np.max(np.abs(y - line)))
+
+
+def ramp_offset_gain(codes, x, lsb, mid_code=128):
+    """Input-referred offset (the units of x) and gain (output LSB per input LSB) of a ramp's line fit.
+
+    A code that reads mid_code + gain*(x + offset)/lsb gives back offset and gain."""
+    if not lsb > 0:
+        raise ValueError(f"lsb {lsb!r} must be positive")
+    x, y = _inputs(codes, x)
+    if np.ptp(y) == 0:
+        raise ValueError("codes do not follow the input")
+    slope, intercept = np.polyfit(x, y, 1)
+    return float((intercept - mid_code) / slope), float(slope * lsb)
+
+
+def clipped(codes, low, high):
+    """Count of codes at or beyond either end of the output range."""
+    y = as_record(codes, 1, "codes")
+    if not low < high:
+        raise ValueError(f"range {low}..{high} is empty")
+    return int(np.sum((y <= low) | (y >= high)))

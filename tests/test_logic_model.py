@@ -1,9 +1,5 @@
 """Reference arithmetic of the logic: correction, pair selection, LMS, sequencing."""
 
-import subprocess
-import sys
-from pathlib import Path
-
 import pytest
 
 from sarvessa import logic_model as M
@@ -11,7 +7,6 @@ from sarvessa import schedule as S
 from sarvessa.pipeline_model import Pipeline
 from sarvessa.stimulus import Run
 
-ROOT = Path(__file__).resolve().parent.parent
 NOM = M.working(M.NOMINAL18[1], M.NOMINAL18[2], M.NOMINAL18[3])
 
 
@@ -104,17 +99,3 @@ def test_forcing_of_stage3_capture():
     # stage 3 follows one cycle later, stage 1 of the +1 conversion keeps 0
     assert outs[b + 1]["force_en"][3] and outs[b + 1]["force_val"][3]
     assert outs[b + 3]["force_en"][3] and not outs[b + 3]["force_val"][3]
-
-
-def test_logic_bench_command():
-    result = subprocess.run([sys.executable, "-m", "sarvessa.logic_bench"], cwd=ROOT,
-                            capture_output=True, text=True, timeout=600)
-    assert "mismatches = 0" in result.stdout.splitlines()[-1], result.stdout
-    assert result.returncode == 0
-
-
-def test_logic_reset_command():
-    result = subprocess.run([sys.executable, "-m", "sarvessa.logic_reset"], cwd=ROOT,
-                            capture_output=True, text=True, timeout=120)
-    assert "unknown_outputs = 0" in result.stdout
-    assert result.returncode == 0

@@ -138,3 +138,69 @@ def test_linearity_rejects_mismatched_inputs():
         measure.line_deviation([1.0, 2.0, 3.0], x=[1.0, 1.0, 1.0])
     with pytest.raises(ValueError):
         measure.inl_lsb([1.0, 2.0, 3.0], method="sideways")
+
+
+# offset, gain and clipping of a ramp
+LSB = 0.8 / 256
+
+
+@pytest.mark.parametrize("offset, gain", [(5e-3, 0.98), (-7e-3, 1.03)])
+def test_ramp_offset_gain_known(offset, gain):
+    x = [-0.38 + 0.76 * i / 63 for i in range(64)]
+    codes = [128 + gain * (v + offset) / LSB for v in x]
+    found_offset, found_gain = measure.ramp_offset_gain(codes, x, LSB)
+    assert found_offset == pytest.approx(offset, abs=1e-9)
+    assert found_gain == pytest.approx(gain, abs=1e-9)
+
+
+def test_ramp_offset_gain_sign_follows_a_falling_ramp():
+    x = [-0.38 + 0.76 * i / 63 for i in range(64)]
+    codes = [128 - (v + 2e-3) / LSB for v in x]
+    found_offset, found_gain = measure.ramp_offset_gain(codes, x, LSB)
+    assert found_offset == pytest.approx(2e-3, abs=1e-9)
+    assert found_gain == pytest.approx(-1.0, abs=1e-9)
+
+
+def test_ramp_offset_gain_rejects_bad_input():
+    with pytest.raises(ValueError):
+        measure.ramp_offset_gain([128.0, 128.0, 128.0], [0.0, 0.1, 0.2], LSB)
+    with pytest.raises(ValueError):
+        measure.ramp_offset_gain([1.0, 2.0, 3.0], [0.0, 0.1, 0.2], 0)
+    with pytest.raises(ValueError):
+        measure.ramp_offset_gain(None, [0.0, 0.1, 0.2], LSB)
+
+
+def test_clipped_counts_both_ends():
+    assert measure.clipped([0.0, 3.0, 255.75, 100.0, -1.0, 256.0], 0, 255.75) == 4
+    assert measure.clipped([0.25, 255.5], 0, 255.75) == 0
+    with pytest.raises(ValueError):
+        measure.clipped([1.0], 5, 5)
+    with pytest.raises(ValueError):
+        measure.clipped([], 0, 255.75)
+
+
+# common mode at chosen instants
+def test_worst_deviation_picks_the_largest_in_either_order():
+    time = [0.0, 1.0, 2.0, 3.0, 4.0]
+    signal = [0.60, 0.62, 0.55, 0.61, 0.60]
+    assert measure.worst_deviation(time, signal, 0.6, [1.0, 2.0]) == pytest.approx(0.05, abs=1e-12)
+    assert measure.worst_deviation(time, signal, 0.6, [2.0, 1.0]) == pytest.approx(0.05, abs=1e-12)
+    assert measure.worst_deviation(time, signal, 0.6, [1.0, 3.0]) == pytest.approx(0.02, abs=1e-12)
+
+
+def test_worst_deviation_interpolates_against_a_moving_reference():
+    time = [0.0, 2.0]
+    signal = [0.5, 0.7]
+    reference = [0.6, 0.6]
+    assert measure.worst_deviation(time, signal, reference, [1.5]) == pytest.approx(0.05, abs=1e-12)
+
+
+def test_worst_deviation_rejects_bad_input():
+    with pytest.raises(ValueError):
+        measure.worst_deviation([0.0, 1.0], [0.6, 0.6], 0.6, [2.0])
+    with pytest.raises(ValueError):
+        measure.worst_deviation([1.0, 0.0], [0.6, 0.6], 0.6, [0.5])
+    with pytest.raises(ValueError):
+        measure.worst_deviation([0.0, 1.0, 2.0], [0.6, 0.6], 0.6, [0.5])
+    with pytest.raises(ValueError):
+        measure.worst_deviation(None, [0.6, 0.6], 0.6, [0.5])

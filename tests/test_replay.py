@@ -128,8 +128,9 @@ def test_cal_hold(tmp_path, hold, complete):
     stim = tmp_path / "short.stim"
     run.write(stim)
     vvp = cosim_bench(tmp_path)
-    subprocess.run(["vvp", "-n", str(vvp), f"+stim={stim}"], cwd=tmp_path, capture_output=True,
-                   text=True, timeout=300)
+    result = subprocess.run(["vvp", "-n", str(vvp), f"+stim={stim}"], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=300)
+    assert result.returncode == 0, result.stdout
     _, _, failures = R.run_replay(tmp_path / R.RECORD, tmp_path)
     assert ("record ends before the capture completed" not in failures) == complete
 
