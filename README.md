@@ -82,7 +82,7 @@ Every figure below is from the schematic netlists (estimated wire loads, no layo
 run by `signoff` at the corners of the locked limits: tt (1.2 V, 27 C), ss_hot (1.14 V, 85 C),
 ss_cold (1.14 V, -40 C) and ff_cold (1.26 V, -40 C). The whole-converter figures are from the
 convert and sine benches of the clean-clone CI run, whose records were replayed through the
-same analysis after the replay's time-zero fix (docs/design-notes.md). Rows that the
+same analysis after the replay's time-zero fix (doc/design-notes.md). Rows that the
 specification wants extracted are met here on the schematic only; signoff/pending lists what
 is open.
 
