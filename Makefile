@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all deps rtl convert sine test check clean
+.PHONY: all deps rtl convert sine tolerance crossings test check clean
 
 all: rtl
 
@@ -25,6 +25,16 @@ convert: deps rtl
 
 sine: deps rtl
 	signoff sim signoff/sarvessa.toml sine --corner tt
+
+# simulator settings: convert at tt as set, and with every tolerance and the step limit halved
+tolerance: deps rtl
+	mkdir -p build
+	signoff sim signoff/sarvessa.toml convert --corner tt --samples 0 --out build/tolerance/set \
+	  > build/tolerance-set.txt 2>&1 & set=$$!; \
+	SARVESSA_TOLERANCE_SCALE=0.5 signoff sim signoff/sarvessa.toml convert --corner tt --samples 0 \
+	  --out build/tolerance/halved > build/tolerance-halved.txt 2>&1 & halved=$$!; \
+	wait $$set; a=$$?; wait $$halved; b=$$?; \
+	cat build/tolerance-set.txt build/tolerance-halved.txt; test $$a -eq 0 && test $$b -eq 0
 
 test: deps rtl
 	$(PYTHON) -m pytest -q tests

@@ -228,6 +228,7 @@ set wr_vecnames
 run
 meas tran supply_a avg i(vdd) from={cycle_start(first, period):.6e} to={stop:.6e}
 print supply_a
+rusage traniter tranpoints
 {write_nets}
 .endc
 .end
@@ -250,19 +251,22 @@ def run_ngspice(deck, folder):
 
 
 def read_log(log):
-    """Average supply current and the count of d_cosim time reversals from an ngspice log."""
+    """Average supply current, d_cosim time reversals, Newton iterations and timepoints from an ngspice log."""
     text = log.read_text(errors="replace")
     supply = None
+    counts = {}
     for line in text.splitlines():
         words = line.replace("=", " ").split()
         if len(words) >= 2 and words[0] == "supply_a":
             supply = float(words[1])
-    if supply is None:
-        sys.stderr.write(f"no supply current in {log}\n")
+        if line.startswith("Transient iterations") or line.startswith("Transient timepoints"):
+            counts[words[1]] = int(words[-1])
+    if supply is None or len(counts) != 2:
+        sys.stderr.write(f"no supply current or iteration count in {log}\n")
         sys.exit(1)
     # The Icarus shim reports a step that ngspice rejected after the logic had moved on; the
     # logic is then a few ps ahead, far from the mid-phase sampling, so it is counted, not fatal.
-    return supply, text.count("time reversal")
+    return supply, text.count("time reversal"), counts["iterations"], counts["timepoints"]
 
 
 def edges_before(record, seconds):
@@ -354,9 +358,11 @@ def main():
     scale = float(os.environ.get("SARVESSA_TOLERANCE_SCALE", "1"))
 
     deck, samples, cycles = build_deck(args.mode, vdd, header, netlist, folder, scale)
-    seconds, supply, reversals = run_ngspice(deck, folder)
+    seconds, supply, reversals, iterations, timepoints = run_ngspice(deck, folder)
     print(f"cycles = {cycles}")
     print(f"cosim_time_reversals = {reversals}")
+    print(f"newton_iterations = {iterations}")
+    print(f"timepoints = {timepoints}")
     print(f"s_per_cycle = {seconds / cycles:.3f}")
     if args.mode == "power5":
         print(f"power_mw = {abs(supply) * vdd * 1e3:.4f}")
