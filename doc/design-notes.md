@@ -231,3 +231,36 @@ that gave no value, not as a catch. Cause: the logic bench and the reset test ex
 whenever their figure was non-zero. Fix: both exit 0 once their figure is printed, since the row
 judges the figure, and non-zero only when they cannot run (no simulator, an unparsed line, a
 bench that did not finish).
+
+
+## Corners on the real environment
+
+**A whole-converter cycle cost 17.6 s.** Symptom: the first clean-clone CI took 102 minutes, with
+17.6 s of ngspice time per 50 ns cycle. Cause: ngspice sets trtol to 1 whenever XSPICE devices
+are in the deck (the d_cosim logic and its bridges), so the local truncation error control
+forced many small steps, and the deck also capped the step at 0.5 ns. Fix: `set xtrtol=7`
+before the run and a 2 ns step limit. The settings were chosen by a tolerance study
+(`make tolerance`): convert at tt, schematic, once as set (reltol 1e-3, abstol 1e-10,
+vntol 1e-5, xtrtol 7, step limit 2 ns) and once with every one of them halved.
+
+| figure | as set | halved |
+|---|---|---|
+| ramp_dev_lsb | 0.9321 | 0.9445 |
+| W1, W2, W3 (LSB) | 60.325, 30.486, 15.625 | 60.325, 30.486, 15.625 |
+| offset_mv | -1.717 | -1.679 |
+| gain_lsb_per_lsb | 0.94543 | 0.94525 |
+| s_per_cycle (machine shared with other runs) | 11.2 | 19.3 |
+
+The ramp moved by 0.012 LSB and the weights not at all, inside the 0.05 LSB allowed. These two
+runs were made on the netlists before the reference and switch changes below.
+
+**The common-mode references drifted by 100-180 mV in the whole converter.** Symptom: the
+convert bench, which now records VCMO, VCMI and each residue's common mode at the end of its
+amplify phase, read VCMO at 0.69-0.72 V and VCMI at 0.35-0.36 V at tt (targets 0.60 and
+0.30), and VCMO at 0.75 V and VCMI at 0.38 V at ss_cold (targets 0.57 and 0.285), with back-stage
+output common modes moving between 0.47 and 0.79 V (convert, ss_cold, schematic:
+vcmo_err_mv = 191.6, vcmi_err_mv = 99.3, cm_err6_mv = 366.9). Cause: the 25 kohm dividers carry
+the net current of every Cf plate and summing node that the MDACs switch onto them, about
+7 uA at ss_cold; with VCMO 180 mV high at 1.14 V the OTA output sources and tails lose their
+headroom and the stage gains fall to about 1.7, which is where the 7.29 LSB ramp at ss_cold
+came from (W1 = 51.9, gain_lsb_per_lsb = 0.813 in the same run). Fix: see the bias cell below.
