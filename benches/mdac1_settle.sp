@@ -1,98 +1,140 @@
 mdac1_settle: stage-1 residue settling at 20 MS/s against a stretched amplify phase
-* Cycles 0-3 warm up on input A, 4 converts A (24 ns amplify), 5 converts A with a
-* 224 ns amplify phase (the final value), 6-7 convert B. d = +1 through SAP and SB0.
-* P1/P1E/P2: 0.2 ns edges, 0.5 ns non-overlap, P1E falls 0.3 ns before P1, 100 ohm each.
+* Stage 1 as the converter wires it (bootstrapped switches, mdac1, comparators, sub-DAC
+* multiplexer) on the bias cell and the clock generator, loaded by stage 2's sampling network.
+* Cycles 0-5 warm up on input A, 6 converts A (normal amplify), 7 converts A with a
+* 224 ns amplify phase (its final value); B, then C and D the same way.
+* A = +0.18 V, B = +0.14 V (d = +1, small residues); C = +0.39 V (d = +1) and
+* D = -0.39 V (d = -1) leave a residue of about 0.38 V, so the OTA slews.
+* Decisions come from stage 1's own comparators (FEN low).
+
 Vdd VDD 0 {vdd}
-* bias lines as in the bias cell: diode references, 10 uA (20 MS/s)
-Ibn VDD VBN 10u
-XDN VBN VBN 0 0 sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Ibp VBP 0 10u
-XDP VBP VBP VDD VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* common modes through 2 kohm with 5 pF decoupling, references through 50 ohm with 50 pF
-Vcmi0 vcmi0 0 0.3
-Rcmi vcmi0 VCMI 2k
-Ccmi VCMI 0 5p
-Vcmo0 vcmo0 0 0.6
-Rcmo vcmo0 VCMO 2k
-Ccmo VCMO 0 5p
-Vrp0 vrp0 0 0.8
+Vspeed SPEED 0 {vdd}
+Vfen FEN 0 0
+
+* clock: 20 MHz, 0.2 ns edges, 50 ohm; low (amplify) stretched to 225 ns for the final values
+Vclk clks 0 PWL(0n {vdd} 24.8n {vdd} 25n 0 49.8n 0 50n {vdd} 74.8n {vdd} 75n 0 99.8n 0 100n {vdd} 124.8n {vdd} 125n 0 149.8n 0 150n {vdd} 174.8n {vdd} 175n 0 199.8n 0 200n {vdd} 224.8n {vdd} 225n 0 249.8n 0 250n {vdd} 274.8n {vdd} 275n 0 299.8n 0 300n {vdd} 324.8n {vdd} 325n 0 349.8n 0 350n {vdd} 374.8n {vdd} 375n 0 599.8n 0 600n {vdd} 624.8n {vdd} 625n 0 649.8n 0 650n {vdd} 674.8n {vdd} 675n 0 699.8n 0 700n {vdd} 724.8n {vdd} 725n 0 749.8n 0 750n {vdd} 774.8n {vdd} 775n 0 799.8n 0 800n {vdd} 824.8n {vdd} 825n 0 1049.8n 0 1050n {vdd} 1074.8n {vdd} 1075n 0 1099.8n 0 1100n {vdd} 1124.8n {vdd} 1125n 0 1149.8n 0 1150n {vdd} 1174.8n {vdd} 1175n 0 1399.8n 0 1400n {vdd})
+Rclk clks CLK 50
+
+* references 0.8 / 0.4 V through 50 ohm, on-chip decoupling as in the converter
+Vrp vrp0 0 0.8
 Rrp vrp0 VREFP 50
-Crp VREFP 0 50p
-Vrn0 vrn0 0 0.4
+Vrn vrn0 0 0.4
 Rrn vrn0 VREFN 50
-Crn VREFN 0 50p
-* phases
-Vp1 p1s 0 PWL(0n {vdd} 24.3n {vdd} 24.5n 0 50n 0 50.2n {vdd} 74.3n {vdd} 74.5n 0 100n 0 100.2n {vdd} 124.3n {vdd} 124.5n 0 150n 0 150.2n {vdd} 174.3n {vdd} 174.5n 0 200n 0 200.2n {vdd} 224.3n {vdd} 224.5n 0 250n 0 250.2n {vdd} 274.3n {vdd} 274.5n 0 500n 0 500.2n {vdd} 524.3n {vdd} 524.5n 0 550n 0 550.2n {vdd} 574.3n {vdd} 574.5n 0)
-Vp1e p1es 0 PWL(0n {vdd} 24n {vdd} 24.2n 0 50n 0 50.2n {vdd} 74n {vdd} 74.2n 0 100n 0 100.2n {vdd} 124n {vdd} 124.2n 0 150n 0 150.2n {vdd} 174n {vdd} 174.2n 0 200n 0 200.2n {vdd} 224n {vdd} 224.2n 0 250n 0 250.2n {vdd} 274n {vdd} 274.2n 0 500n 0 500.2n {vdd} 524n {vdd} 524.2n 0 550n 0 550.2n {vdd} 574n {vdd} 574.2n 0)
-Vp2 p2s 0 PWL(0n 0 25n 0 25.2n {vdd} 49.3n {vdd} 49.5n 0 75n 0 75.2n {vdd} 99.3n {vdd} 99.5n 0 125n 0 125.2n {vdd} 149.3n {vdd} 149.5n 0 175n 0 175.2n {vdd} 199.3n {vdd} 199.5n 0 225n 0 225.2n {vdd} 249.3n {vdd} 249.5n 0 275n 0 275.2n {vdd} 499.3n {vdd} 499.5n 0 525n 0 525.2n {vdd} 549.3n {vdd} 549.5n 0 575n 0 575.2n {vdd} 599.3n {vdd} 599.5n 0)
-Vsap saps 0 PWL(0n 0 26n 0 26.2n {vdd} 49.3n {vdd} 49.5n 0 76n 0 76.2n {vdd} 99.3n {vdd} 99.5n 0 126n 0 126.2n {vdd} 149.3n {vdd} 149.5n 0 176n 0 176.2n {vdd} 199.3n {vdd} 199.5n 0 226n 0 226.2n {vdd} 249.3n {vdd} 249.5n 0 276n 0 276.2n {vdd} 499.3n {vdd} 499.5n 0 526n 0 526.2n {vdd} 549.3n {vdd} 549.5n 0 576n 0 576.2n {vdd} 599.3n {vdd} 599.5n 0)
-Rp1 p1s P1 100
-Rp1e p1es P1E 100
-Rp2 p2s P2 100
-Rsap saps SAP 100
-Rsb0 saps SB0 100
-Bp1b p1bs 0 v='{vdd}-v(p1s)'
-Rp1b p1bs P1B 100
-Bp2b p2bs 0 v='{vdd}-v(p2s)'
-Rp2b p2bs P2B 100
-XWP1 P1 0 cparasitic c=20f
-XWP1E P1E 0 cparasitic c=10f
-XWP2 P2 0 cparasitic c=20f
-Vsan SAN 0 0
-Vsbp SBP 0 0
-Vsa0 SA0 0 0
-Vsbn SBN 0 0
-* input: A = +0.18 V (0.45 Vref), B = +0.14 V differential, 50 ohm per side
-Vip vip 0 PWL(0 0.69 499.6n 0.69 499.8n 0.67)
-Vin vin 0 PWL(0 0.51 499.6n 0.51 499.8n 0.53)
+XCREF1 VREFP VREFN cap_cmim w=92u l=92u
+XCREF2 VREFP VREFN cap_cmim w=92u l=92u
+XCREF3 VREFP VREFN cap_cmim w=92u l=92u
+XCREF4 VREFP VREFN cap_cmim w=92u l=92u
+
+* input around 0.6 V, 50 ohm per side; changes 10 ns into an amplify phase
+Vip vip 0 PWL(0n 0.69 385n 0.69 385.2n 0.67 685n 0.67 685.2n 0.795 835n 0.795 835.2n 0.405)
+Vin vin 0 PWL(0n 0.51 385n 0.51 385.2n 0.53 685n 0.53 685.2n 0.405 835n 0.405 835.2n 0.795)
 Rip vip INP 50
 Rin vin INN 50
-* sampling switch stand-in: transmission gates of kit MOS
-XSP1 INP P1 BPP 0 sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.7u pd=20.7u
-XSP2 INP P1B BPP VDD sg13_lv_pmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.7u pd=40.7u
-XSN1 INN P1 BPN 0 sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.7u pd=20.7u
-XSN2 INN P1B BPN VDD sg13_lv_pmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.7u pd=40.7u
-XWBP BPP 0 cparasitic c=15f
-XWBN BPN 0 cparasitic c=15f
-* device under test
-XDUT VDD 0 BPP BPN OUTP OUTN VREFP VREFN VCMI VCMO VBP VBN P1 P1E P2 SAP SAN SA0 SBP SBN SB0 mdac1
-* next stage: samples on 2 x 0.2 pF per side in P2, applies its sub-DAC (+1) in P1;
-* two comparators of 80 fF per side
-XLSP1 OUTP P2 LP 0 sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XLSP2 OUTP P2B LP VDD sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.7u pd=12.7u
-XLSN1 OUTN P2 LN 0 sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XLSN2 OUTN P2B LN VDD sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.7u pd=12.7u
-XLDP LP P1B VREFP VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XLDN LN P1 VREFN 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XLCP LP LSP cap_cmim w=16.3u l=16.3u
-XLCN LN LSN cap_cmim w=16.3u l=16.3u
-XLTP LSP P2 VCMI 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XLTN LSN P2 VCMI 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-RLTP LSP VCMI 100Meg
-RLTN LSN VCMI 100Meg
-XKP OUTP KP cap_cmim w=7.2u l=7.2u
-XKN OUTN KN cap_cmim w=7.2u l=7.2u
-XKP2 OUTP KP cap_cmim w=7.2u l=7.2u
-XKN2 OUTN KN cap_cmim w=7.2u l=7.2u
-Vk KP 0 0.6
-Vk2 KN 0 0.6
-XWLP LP 0 cparasitic c=10f
-XWLN LN 0 cparasitic c=10f
-.ic v(xdut.CMFB)=0.36
-.save v(OUTP) v(OUTN) v(xdut.SP) v(xdut.SN) v(xdut.CMFB) v(P2) v(BPP) v(BPN)
+
+XBIAS VDD 0 SPEED VBP VBN VCMI VCMO bias
+XCLK VDD 0 CLK P1 P1E P2 P2E P1B P2B clkgen
+XS1 VDD 0 INP INN R1P R1N VREFP VREFN VCMI VCMO VBP VBN P1 P1E P1B P2 FEN FEN H1 L1 stage1
+* next stage as stage 2 wires it (sampling in P2): transmission gates, Cs = 2 x 0.2 pF per
+* side with the summing-node switch to VCMI, its sub-DAC step in P1, two comparators
+XT2P VDD 0 P2 P2B R1P B2P tgswitch
+XT2N VDD 0 P2 P2B R1N B2N tgswitch
+XC2AP S2P B2P cap_cmim w=11.5u l=11.5u
+XC2BP S2P B2P cap_cmim w=11.5u l=11.5u
+XC2AN S2N B2N cap_cmim w=11.5u l=11.5u
+XC2BN S2N B2N cap_cmim w=11.5u l=11.5u
+XM2SP S2P P2E VCMI 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM2SN S2N P2E VCMI 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM2DP B2P P1B VREFP VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM2DN B2N P1 VREFN 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCMPH2 VDD 0 R1P R1N VREFP VREFN P2 P2E P1 H2 H2N comparator ratio=0.25
+XCMPL2 VDD 0 R1N R1P VREFP VREFN P2 P2E P1 L2 L2N comparator ratio=0.25
+* stage 2's own summing-node feedback is not modelled: S2P/S2N float in P1
+RS2P S2P VCMI 100Meg
+RS2N S2N VCMI 100Meg
+
+* wire loads as in the converter
+XWR1P R1P 0 cparasitic c=20f
+XWR1N R1N 0 cparasitic c=20f
+XWB2P B2P 0 cparasitic c=8f
+XWB2N B2N 0 cparasitic c=8f
+XWVCMI VCMI 0 cparasitic c=50f
+XWVCMO VCMO 0 cparasitic c=50f
+
+.include $ROOT/cells/stage1.spice
+
+* The operating point with four undecided latches does not converge at every corner, so
+* the run starts from these levels and warms up for 6 cycles.
+.ic v(VBN)=0.4 v(VBP)={vdd-0.55} v(VCMI)={vdd/4} v(VCMO)={vdd/2} v(VREFP)=0.8 v(VREFN)=0.4
+.ic v(xbias.na)=0.45 v(xbias.nb)={vdd-0.5} v(INP)=0.69 v(INN)=0.51 v(CLK)={vdd}
+.ic v(H1)=0 v(xs1.hn)={vdd} v(L1)=0 v(xs1.ln)={vdd} v(H2)=0 v(H2N)={vdd} v(L2)=0 v(L2N)={vdd}
+.ic v(xs1.xmdac.CMFB)=0.36
+.save v(R1P) v(R1N) v(xs1.xmdac.SP) v(xs1.xmdac.SN) v(P2) v(VCMO) v(VCMI) v(VDD) v(VBN)
 .control
-tran 20p 600n 0 20p
-let vo = v(OUTP)-v(OUTN)
-let vs = (v(xdut.SP)+v(xdut.SN))/2
-meas tran va20 find vo at=245n
-meas tran vafin find vo at=499n
-meas tran vb20 find vo at=595n
-meas tran vscm find vs at=225n
-let err_pct = 100*abs(va20-vafin)/abs(vafin)
+tran 50p 1405n 0 0.2n uic
+let vo = v(R1P)-v(R1N)
+let vs = (v(xs1.xmdac.SP)+v(xs1.xmdac.SN))/2
+let ocm = (v(R1P)+v(R1N))/2 - v(VCMO)
+let hv = v(VDD)/2
+meas tran tha find hv at=1n
+* amplify phases by their P2 rise (cycle i is rise i+1). The final values are read 223 ns
+* into the stretched phase: at its end the next stage's early phase opens and kicks the output.
+meas tran ta when v(P2)=tha rise=7
+meas tran taf when v(P2)=tha rise=8
+meas tran tb when v(P2)=tha rise=10
+meas tran tc when v(P2)=tha rise=12
+meas tran tcf when v(P2)=tha rise=13
+meas tran td when v(P2)=tha rise=15
+meas tran tdf when v(P2)=tha rise=16
+let t1 = ta + 20n
+let t2 = taf + 223n
+let t3 = tb + 20n
+let t4 = tc + 20n
+let t5 = tcf + 223n
+let t6 = td + 20n
+let t7 = tdf + 223n
+set s1 = "$&t1"
+set s2 = "$&t2"
+set s3 = "$&t3"
+set s4 = "$&t4"
+set s5 = "$&t5"
+set s6 = "$&t6"
+set s7 = "$&t7"
+set s8 = "$&ta"
+meas tran va20 find vo at=$s1
+meas tran vafin find vo at=$s2
+meas tran vb20 find vo at=$s3
+meas tran vc20 find vo at=$s4
+meas tran vcfin find vo at=$s5
+meas tran vd20 find vo at=$s6
+meas tran vdfin find vo at=$s7
+meas tran vscm find vs at=$s8
+meas tran ocma find ocm at=$s1
+meas tran ocmc find ocm at=$s4
+let err_a_pct = 100*abs(va20-vafin)/abs(vafin)
+let err_c_pct = 100*abs(vc20-vcfin)/abs(vcfin)
+let err_d_pct = 100*abs(vd20-vdfin)/abs(vdfin)
+let err_pct = max(err_a_pct, max(err_c_pct, err_d_pct))
 let gain = (va20-vb20)/0.04
 let vsum_cm_mv = 1000*vscm
+let out_cm_a_mv = 1000*ocma
+let out_cm_c_mv = 1000*ocmc
+echo "err_a_pct = $&err_a_pct"
+echo "err_c_pct = $&err_c_pct"
+echo "err_d_pct = $&err_d_pct"
+echo "residue_a_v = $&vafin"
+echo "residue_c_v = $&vcfin"
+echo "residue_d_v = $&vdfin"
 echo "err_pct = $&err_pct"
 echo "gain = $&gain"
 echo "vsum_cm_mv = $&vsum_cm_mv"
+echo "out_cm_a_mv = $&out_cm_a_mv"
+echo "out_cm_c_mv = $&out_cm_c_mv"
+meas tran vcmo_end find v(VCMO) at=1399n
+meas tran vcmi_end find v(VCMI) at=1399n
+meas tran vdd_end find v(VDD) at=1399n
+let vcmo_err_mv = 1000*(vcmo_end - vdd_end/2)
+let vcmi_err_mv = 1000*(vcmi_end - vdd_end/4)
+echo "vcmo_err_mv = $&vcmo_err_mv"
+echo "vcmi_err_mv = $&vcmi_err_mv"
 .endc
 .end

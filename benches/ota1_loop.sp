@@ -1,36 +1,29 @@
 ota1_loop: stage-1 amplify-phase loop gain, Middlebrook double injection
 * Amplify-phase (P2) network of mdac1 with d = +1 around ota k=1, cmfb k=1;
-* load: stage-2 sampling (2 x 0.2 pF per side through its switch) and two 80 fF comparators.
+* on the bias cell at {speed}; load: stage 2's sampling network and its two comparators.
 .param speed=1
 .param spd={speed}
-.param ib={2.5u + 7.5u*spd}
 Vdd VDD 0 {vdd}
-* bias lines as in the bias cell: diode references
-Ibn VDD VBN {ib}
-XDN VBN VBN 0 0 sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Ibp VBP 0 {ib}
-XDP VBP VBP VDD VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* references and common modes, through source resistance
-Vcmi0 vcmi0 0 0.3
-Rcmi vcmi0 VCMI 2k
-Ccmi VCMI 0 10p
-Vcmo0 vcmo0 0 0.6
-Rcmo vcmo0 VCMO 2k
-Ccmo VCMO 0 10p
+Vspeed SPEED 0 {spd*vdd}
+XBIAS VDD 0 SPEED VBP VBN VCMI VCMO bias
+* references through 50 ohm, on-chip decoupling as in the converter
 Vrp0 vrp0 0 0.8
 Rrp vrp0 VREFP 50
-Crp VREFP 0 50p
 Vrn0 vrn0 0 0.4
 Rrn vrn0 VREFN 50
-Crn VREFN 0 50p
+XCREF1 VREFP VREFN cap_cmim w=92u l=92u
+XCREF2 VREFP VREFN cap_cmim w=92u l=92u
+XCREF3 VREFP VREFN cap_cmim w=92u l=92u
+XCREF4 VREFP VREFN cap_cmim w=92u l=92u
 * static amplify phase
 Vp2 P2 0 {vdd}
 Vp1 P1 0 0
 * the amplifier and its common-mode loop
 XA VDD 0 GN GP OUTP OUTN CMFB VBP VBN ota k=1
 XCM VDD 0 OUTP OUTN VCMO VBN P1 P2 CMFB cmfb k=1
-* DC for the floating control node (bench only): slow ideal loop through 1 Gohm
-Ecm cmr 0 vol='v(VBN)+10*((v(OUTP)+v(OUTN))/2-0.6)'
+* DC for the floating control node, which the switched-capacitor CMFB sets in a transient
+* and an AC analysis cannot: a slow loop through 1 Gohm (bench only, below 1 kHz)
+Ecm cmr 0 vol='v(VBN)+10*((v(OUTP)+v(OUTN))/2-v(VCMO))'
 Rcm cmr CMFB 1G
 * capacitors as in mdac1
 XCAP SP BPP cap_cmim w=16.3u l=16.3u
@@ -71,23 +64,28 @@ XWBBP BBP 0 cparasitic c=20f
 XWBBN BBN 0 cparasitic c=20f
 XWBP BPP 0 cparasitic c=15f
 XWBN BPN 0 cparasitic c=15f
-* next-stage load: switch on, 2 x 0.2 pF to a summing node held at VCMI, two comparators
-XLSP1 OUTP VDD LP 0 sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XLSP2 OUTP 0 LP VDD sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.7u pd=12.7u
-XLSN1 OUTN VDD LN 0 sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XLSN2 OUTN 0 LN VDD sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.7u pd=12.7u
-XLCP LP LSP cap_cmim w=16.3u l=16.3u
-XLCN LN LSN cap_cmim w=16.3u l=16.3u
+* input switches, off in amplify, on a 50 ohm source at 0.6 V
+Vin0 vin0 0 0.6
+Rinp vin0 INP 50
+Rinn vin0 INN 50
+XSWP VDD 0 0 VDD INP BPP bootstrap
+XSWN VDD 0 0 VDD INN BPN bootstrap
+* next stage sampling in the amplify phase: transmission gates on, Cs = 2 x 0.2 pF per side
+* to its summing node held at VCMI, two comparators tracking (their P1 and P1E high)
+XT2P VDD 0 VDD 0 OUTP LP tgswitch
+XT2N VDD 0 VDD 0 OUTN LN tgswitch
+XLCAP LSP LP cap_cmim w=11.5u l=11.5u
+XLCBP LSP LP cap_cmim w=11.5u l=11.5u
+XLCAN LSN LN cap_cmim w=11.5u l=11.5u
+XLCBN LSN LN cap_cmim w=11.5u l=11.5u
 XLTP LSP VDD VCMI 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XLTN LSN VDD VCMI 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XKP OUTP KP cap_cmim w=7.2u l=7.2u
-XKN OUTN KN cap_cmim w=7.2u l=7.2u
-XKP2 OUTP KP cap_cmim w=7.2u l=7.2u
-XKN2 OUTN KN cap_cmim w=7.2u l=7.2u
-Vk KP 0 0.6
-Vk2 KN 0 0.6
+XCMPH2 VDD 0 OUTP OUTN VREFP VREFN VDD VDD 0 H2 H2N comparator ratio=0.25
+XCMPL2 VDD 0 OUTN OUTP VREFP VREFN VDD VDD 0 L2 L2N comparator ratio=0.25
+XWLP LP 0 cparasitic c=8f
+XWLN LN 0 cparasitic c=8f
 * loop break between summing nodes and OTA inputs: SP drives INN (GN), SN drives INP (GP)
-* DC: inputs held at VCMI through 1 Gohm (bench only; corner ~kHz)
+* inputs' DC through 1 Gohm (bench only; corner near 1 kHz)
 Rbp GN VCMI 1G
 Rbn GP VCMI 1G
 .param vi=1 ii=0
@@ -99,7 +97,7 @@ Van NN GP 0
 Iin 0 NN dc 0 ac {-ii/2}
 .control
 op
-print v(OUTP) v(OUTN) v(CMFB) v(GN) v(xa.d1)
+print v(OUTP) v(OUTN) v(CMFB) v(GN) v(VBN) v(VBP) v(VCMO) v(VCMI)
 ac dec 20 1e5 1e10
 let tv = -(v(SP)-v(SN))/(v(GN)-v(GP))
 alterparam vi=0

@@ -4,27 +4,19 @@ ota_back_loop: stage-2 (k=1/2) and stage 3-6 (k=1/4) amplify-phase loops and gai
 * (80 ns at 5 MS/s), against the ideal gain of 2.
 .param speed=1
 .param spd={speed}
-.param ib={2.5u + 7.5u*spd}
 .param tu={4 - 3*spd}
 Vdd VDD 0 {vdd}
-* bias lines as in the bias cell: diode references
-Ibn VDD VBN {ib}
-XDN VBN VBN 0 0 sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Ibp VBP 0 {ib}
-XDP VBP VBP VDD VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* references and common modes, through source resistance
-Vcmi0 vcmi0 0 0.3
-Rcmi vcmi0 VCMI 2k
-Ccmi VCMI 0 10p
-Vcmo0 vcmo0 0 0.6
-Rcmo vcmo0 VCMO 2k
-Ccmo VCMO 0 10p
+Vspeed SPEED 0 {spd*vdd}
+XBIAS VDD 0 SPEED VBP VBN VCMI VCMO bias
+* references through 50 ohm, on-chip decoupling as in the converter
 Vrp0 vrp0 0 0.8
 Rrp vrp0 VREFP 50
-Crp VREFP 0 50p
 Vrn0 vrn0 0 0.4
 Rrn vrn0 VREFN 50
-Crn VREFN 0 50p
+XCREF1 VREFP VREFN cap_cmim w=92u l=92u
+XCREF2 VREFP VREFN cap_cmim w=92u l=92u
+XCREF3 VREFP VREFN cap_cmim w=92u l=92u
+XCREF4 VREFP VREFN cap_cmim w=92u l=92u
 
 * ---- amplify-phase loop of one stage (bench only), d = +1 ------------------------------
 * cu: this stage's unit; cn: next stage's unit; two 80 fF comparators per side load it.
@@ -32,8 +24,9 @@ Crn VREFN 0 50p
 .param sw={max(cu/0.4p, 0.25)} cs={sqrt(cu/1.5e-3)} csn={sqrt(cn/1.5e-3)}
 XA VDD 0 GP GN OUTP OUTN CMFB VBP VBN ota k={k}
 XCM VDD 0 OUTP OUTN VCMO VBN 0 VDD CMFB cmfb k={k}
-* DC of the floating control node: slow ideal loop through 1 Gohm
-Ecm cmr 0 vol='v(VBN)+10*((v(OUTP)+v(OUTN))/2-0.6)'
+* DC for the floating control node, which the switched-capacitor CMFB sets in a transient
+* and an AC analysis cannot: a slow loop through 1 Gohm (bench only, below 1 kHz)
+Ecm cmr 0 vol='v(VBN)+10*((v(OUTP)+v(OUTN))/2-v(VCMO))'
 Rcm cmr CMFB 1G
 * capacitors as in mdac
 XCAP SP BPP cap_cmim w={cs} l={cs}
@@ -73,21 +66,22 @@ XWBBP BBP 0 cparasitic c={5f+15f*sw}
 XWBBN BBN 0 cparasitic c={5f+15f*sw}
 XWBP BPP 0 cparasitic c=8f
 XWBN BPN 0 cparasitic c=8f
-* next stage: transmission-gate switch on, 2 cn to its summing node at VCMI, comparators
-XLSP1 OUTP VDD LP 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XLSP2 OUTP 0 LP VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XLSN1 OUTN VDD LN 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XLSN2 OUTN 0 LN VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XLCP LP LSP cap_cmim w={csn*1.414} l={csn*1.414}
-XLCN LN LSN cap_cmim w={csn*1.414} l={csn*1.414}
+* input switch off in amplify, on a 50 ohm source at 0.6 V
+Vin0 vin0 0 0.6
+Rinp vin0 INP 50
+Rinn vin0 INN 50
+XSWP VDD 0 0 VDD INP BPP tgswitch
+XSWN VDD 0 0 VDD INN BPN tgswitch
+* next stage sampling: transmission gates on, 2 cn per side to its summing node at VCMI,
+* two comparators tracking (their P1 and P1E high)
+XT2P VDD 0 VDD 0 OUTP LP tgswitch
+XT2N VDD 0 VDD 0 OUTN LN tgswitch
+XLCP LSP LP cap_cmim w={csn*1.414} l={csn*1.414}
+XLCN LSN LN cap_cmim w={csn*1.414} l={csn*1.414}
 XLTP LSP VDD VCMI 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XLTN LSN VDD VCMI 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XKP OUTP KP cap_cmim w=7.2u l=7.2u
-XKN OUTN KN cap_cmim w=7.2u l=7.2u
-XKP2 OUTP KP cap_cmim w=7.2u l=7.2u
-XKN2 OUTN KN cap_cmim w=7.2u l=7.2u
-Vk KP 0 0.6
-Vk2 KN 0 0.6
+XCMPH VDD 0 OUTP OUTN VREFP VREFN VDD VDD 0 H HN comparator ratio=0.25
+XCMPL VDD 0 OUTN OUTP VREFP VREFN VDD VDD 0 L LN comparator ratio=0.25
 * OTA inputs held at VCMI through 1 Gohm (corner ~kHz)
 Rbp GN VCMI 1G
 Rbn GP VCMI 1G
@@ -118,55 +112,52 @@ Vc1 c1 0 PULSE({vdd} 0 {24.5n*tu-0.2n} 0.2n 0.2n {25.5n*tu-0.2n} {50n*tu})
 Vc1e c1e 0 PULSE({vdd} 0 {24.5n*tu-0.5n} 0.2n 0.2n {25.5n*tu+0.1n} {50n*tu})
 Vc2 c2 0 PULSE(0 {vdd} {25n*tu} 0.2n 0.2n {24.5n*tu-0.4n} {50n*tu})
 Vcs cs 0 PULSE(0 {vdd} {25n*tu+1n} 0.2n 0.2n {24.5n*tu-1.4n} {50n*tu})
+Vc2e c2e 0 PULSE(0 {vdd} {25n*tu} 0.2n 0.2n {24.5n*tu-0.7n} {50n*tu})
 Vc1b c1b 0 PULSE(0 {vdd} {24.5n*tu-0.2n} 0.2n 0.2n {25.5n*tu-0.2n} {50n*tu})
 Vc2b c2b 0 PULSE({vdd} 0 {25n*tu} 0.2n 0.2n {24.5n*tu-0.4n} {50n*tu})
 Rp1 c1 P1 100
 Rp1e c1e P1E 100
 Rp2 c2 P2 100
+Rp2e c2e P2E 100
 Rsap cs SAP 100
 Rsb0 cs SB0 100
 Rp1b c1b P1B 100
 Rp2b c2b P2B 100
 XWP1 P1 0 cparasitic c=20f
 XWP2 P2 0 cparasitic c=20f
+XWP2E P2E 0 cparasitic c=10f
 Vlo LO 0 0
 * input A = +0.18 V for three conversions, then B = +0.14 V differential (d = +1)
 Vip vip 0 PWL(0 0.69 {150n*tu-0.3n} 0.69 {150n*tu-0.1n} 0.67)
 Vin vin 0 PWL(0 0.51 {150n*tu-0.3n} 0.51 {150n*tu-0.1n} 0.53)
 Rip vip INP 50
 Rin vin INN 50
-.subckt gstage VDD VBP VBN VCMI VCMO VREFP VREFN P1 P1E P2 P1B P2B SAP SB0 LO INP INN OUTP OUTN
+.subckt gstage VDD VBP VBN VCMI VCMO VREFP VREFN P1 P1E P2 P2E P1B P2B SAP SB0 LO INP INN OUTP OUTN
 + cu=0.2p k=0.5 cn=0.1p
 .param csn={sqrt(cn/1.5e-3)}
-* sampling switch stand-in (transmission gate of kit MOS)
-XSP1 INP P1 BPP 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSP2 INP P1B BPP VDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.7u pd=16.7u
-XSN1 INN P1 BPN 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSN2 INN P1B BPN VDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+* input switches as the parent stage wires them
+XSWP VDD 0 P1 P1B INP BPP tgswitch
+XSWN VDD 0 P1 P1B INN BPN tgswitch
 XD VDD 0 BPP BPN OUTP OUTN VREFP VREFN VCMI VCMO VBP VBN P1 P1E P2 SAP LO LO LO LO SB0 mdac cu={cu} k={k}
-* next stage: samples in P2 on 2 cn, applies +1 in P1; two 80 fF comparators per side
-XLSP1 OUTP P2 LP 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XLSP2 OUTP P2B LP VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XLSN1 OUTN P2 LN 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XLSN2 OUTN P2B LN VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* next stage: samples in P2 on 2 cn, applies +1 in P1; two comparators as its parent wires them
+XT2P VDD 0 P2 P2B OUTP LP tgswitch
+XT2N VDD 0 P2 P2B OUTN LN tgswitch
 XLDP LP P1B VREFP VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XLDN LN P1 VREFN 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XLCP LP LSP cap_cmim w={csn*1.414} l={csn*1.414}
 XLCN LN LSN cap_cmim w={csn*1.414} l={csn*1.414}
-XLTP LSP P2 VCMI 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XLTN LSN P2 VCMI 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XLTP LSP P2E VCMI 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XLTN LSN P2E VCMI 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 RLTP LSP VCMI 100Meg
 RLTN LSN VCMI 100Meg
-XKP OUTP KP cap_cmim w=7.2u l=7.2u
-XKN OUTN KN cap_cmim w=7.2u l=7.2u
-XKP2 OUTP KP cap_cmim w=7.2u l=7.2u
-XKN2 OUTN KN cap_cmim w=7.2u l=7.2u
-Vk KP 0 0.6
-Vk2 KN 0 0.6
+XCMPH VDD 0 OUTP OUTN VREFP VREFN P2 P2E P1 H HN comparator ratio=0.25
+XCMPL VDD 0 OUTN OUTP VREFP VREFN P2 P2E P1 L LN comparator ratio=0.25
 .ends gstage
-XG2 VDD VBP VBN VCMI VCMO VREFP VREFN P1 P1E P2 P1B P2B SAP SB0 LO INP INN O2P O2N gstage cu=0.2p k=0.5 cn=0.1p
-XG3 VDD VBP VBN VCMI VCMO VREFP VREFN P1 P1E P2 P1B P2B SAP SB0 LO INP INN O3P O3N gstage cu=0.1p k=0.25 cn=0.1p
+XG2 VDD VBP VBN VCMI VCMO VREFP VREFN P1 P1E P2 P2E P1B P2B SAP SB0 LO INP INN O2P O2N gstage cu=0.2p k=0.5 cn=0.1p
+XG3 VDD VBP VBN VCMI VCMO VREFP VREFN P1 P1E P2 P2E P1B P2B SAP SB0 LO INP INN O3P O3N gstage cu=0.1p k=0.25 cn=0.1p
 .ic v(xg2.xd.CMFB)=0.4 v(xg3.xd.CMFB)=0.4
+.nodeset v(xg2.H)=0 v(xg2.HN)={vdd} v(xg2.L)=0 v(xg2.LN)={vdd} v(xg3.H)=0 v(xg3.HN)={vdd} v(xg3.L)=0 v(xg3.LN)={vdd}
+.nodeset v(xl2.H)=0 v(xl2.HN)={vdd} v(xl2.L)=0 v(xl2.LN)={vdd} v(xl3.H)=0 v(xl3.HN)={vdd} v(xl3.L)=0 v(xl3.LN)={vdd}
 .save v(O2P) v(O2N) v(O3P) v(O3N) v(SP2) v(SN2) v(GP2) v(GN2) v(SP3) v(SN3) v(GP3) v(GN3) v(tuv)
 .save vvp2#branch vvn2#branch vap2#branch van2#branch vvp3#branch vvn3#branch vap3#branch van3#branch
 

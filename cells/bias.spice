@@ -26,11 +26,13 @@ XMBP VBP VBP VDD VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68
 XCBN VBN VSS cap_cmim w=20u l=20u
 XCBP VBP VDD cap_cmim w=20u l=20u
 
-* common-mode references: VDD/2 and VDD/4 from four 25 kohm rhigh
-XR1 VDD T3 VSS rhigh w=0.5u l=9.2u
-XR2 T3 VCMO VSS rhigh w=0.5u l=9.2u
-XR3 VCMO VCMI VSS rhigh w=0.5u l=9.2u
-XR4 VCMI VSS VSS rhigh w=0.5u l=9.2u
+* common-mode references: VDD/2 and VDD/4 from four 3 kohm rppd (0.12 mW at 1.2 V)
+* The MDACs draw about a microampere from each reference through its switched capacitors,
+* and the chain's 3 kohm keeps that shift under 10 mV; a 25 kohm chain moved them 45-70 mV.
+XR1 VDD T3 VSS rppd w=1u l=11.5u
+XR2 T3 VCMO VSS rppd w=1u l=11.5u
+XR3 VCMO VCMI VSS rppd w=1u l=11.5u
+XR4 VCMI VSS VSS rppd w=1u l=11.5u
 XCMO VCMO VSS cap_cmim w=50u l=50u
 XCMI VCMI VSS cap_cmim w=50u l=50u
 
