@@ -39,6 +39,12 @@ meas tran idd find i(vdd) at=5.9u
 meas tran vddv find v(vdd) at=5.9u
 let power_mw = -idd*vddv*1e3
 print power_mw vcmo_v vcmi_v vbn_v vbp_v
+* common-mode references 0.65 us after the ramp, when a calibration could start
+meas tran vcmo_e find v(vcmo) at=1.65u
+meas tran vcmi_e find v(vcmi) at=1.65u
+let vcmo_1u65_mv = 1000*(vcmo_e - vddv/2)
+let vcmi_1u65_mv = 1000*(vcmi_e - vddv/4)
+print vcmo_1u65_mv vcmi_1u65_mv
 alterparam ramp = 0
 reset
 tran 5n 6u

@@ -116,6 +116,10 @@ Vc2e c2e 0 PULSE(0 {vdd} {25n*tu} 0.2n 0.2n {24.5n*tu-0.7n} {50n*tu})
 Vc1b c1b 0 PULSE(0 {vdd} {24.5n*tu-0.2n} 0.2n 0.2n {25.5n*tu-0.2n} {50n*tu})
 Vc2b c2b 0 PULSE({vdd} 0 {25n*tu} 0.2n 0.2n {24.5n*tu-0.4n} {50n*tu})
 Rp1 c1 P1 100
+* the next stages' latch phase skips the first P1, so their latches start in reset and the
+* operating point has no undecided latch
+Vc1l c1l 0 PULSE(0 {vdd} {50n*tu-0.2n} 0.2n 0.2n {25.5n*tu-0.2n} {50n*tu})
+Rp1l c1l P1L 100
 Rp1e c1e P1E 100
 Rp2 c2 P2 100
 Rp2e c2e P2E 100
@@ -132,7 +136,7 @@ Vip vip 0 PWL(0 0.69 {150n*tu-0.3n} 0.69 {150n*tu-0.1n} 0.67)
 Vin vin 0 PWL(0 0.51 {150n*tu-0.3n} 0.51 {150n*tu-0.1n} 0.53)
 Rip vip INP 50
 Rin vin INN 50
-.subckt gstage VDD VBP VBN VCMI VCMO VREFP VREFN P1 P1E P2 P2E P1B P2B SAP SB0 LO INP INN OUTP OUTN
+.subckt gstage VDD VBP VBN VCMI VCMO VREFP VREFN P1 P1E P2 P2E P1B P2B P1L SAP SB0 LO INP INN OUTP OUTN
 + cu=0.2p k=0.5 cn=0.1p
 .param csn={sqrt(cn/1.5e-3)}
 * input switches as the parent stage wires them
@@ -150,13 +154,16 @@ XLTP LSP P2E VCMI 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68
 XLTN LSN P2E VCMI 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 RLTP LSP VCMI 100Meg
 RLTN LSN VCMI 100Meg
-XCMPH VDD 0 OUTP OUTN VREFP VREFN P2 P2E P1 H HN comparator ratio=0.25
-XCMPL VDD 0 OUTN OUTP VREFP VREFN P2 P2E P1 L LN comparator ratio=0.25
+XCMPH VDD 0 OUTP OUTN VREFP VREFN P2 P2E P1L H HN comparator ratio=0.25
+XCMPL VDD 0 OUTN OUTP VREFP VREFN P2 P2E P1L L LN comparator ratio=0.25
 .ends gstage
-XG2 VDD VBP VBN VCMI VCMO VREFP VREFN P1 P1E P2 P2E P1B P2B SAP SB0 LO INP INN O2P O2N gstage cu=0.2p k=0.5 cn=0.1p
-XG3 VDD VBP VBN VCMI VCMO VREFP VREFN P1 P1E P2 P2E P1B P2B SAP SB0 LO INP INN O3P O3N gstage cu=0.1p k=0.25 cn=0.1p
+XG2 VDD VBP VBN VCMI VCMO VREFP VREFN P1 P1E P2 P2E P1B P2B P1L SAP SB0 LO INP INN O2P O2N gstage cu=0.2p k=0.5 cn=0.1p
+XG3 VDD VBP VBN VCMI VCMO VREFP VREFN P1 P1E P2 P2E P1B P2B P1L SAP SB0 LO INP INN O3P O3N gstage cu=0.1p k=0.25 cn=0.1p
 .ic v(xg2.xd.CMFB)=0.4 v(xg3.xd.CMFB)=0.4
 .nodeset v(xg2.H)=0 v(xg2.HN)={vdd} v(xg2.L)=0 v(xg2.LN)={vdd} v(xg3.H)=0 v(xg3.HN)={vdd} v(xg3.L)=0 v(xg3.LN)={vdd}
+* The gain stages' comparator plates float until their first sample; 1 Tohm from every node
+* gives the operating point a path (below 1 Hz with the smallest capacitance here).
+.options rshunt=1e12
 .nodeset v(xl2.H)=0 v(xl2.HN)={vdd} v(xl2.L)=0 v(xl2.LN)={vdd} v(xl3.H)=0 v(xl3.HN)={vdd} v(xl3.L)=0 v(xl3.LN)={vdd}
 .save v(O2P) v(O2N) v(O3P) v(O3N) v(SP2) v(SN2) v(GP2) v(GN2) v(SP3) v(SN3) v(GP3) v(GN3) v(tuv)
 .save vvp2#branch vvn2#branch vap2#branch van2#branch vvp3#branch vvn3#branch vap3#branch van3#branch

@@ -231,3 +231,56 @@ that gave no value, not as a catch. Cause: the logic bench and the reset test ex
 whenever their figure was non-zero. Fix: both exit 0 once their figure is printed, since the row
 judges the figure, and non-zero only when they cannot run (no simulator, an unparsed line, a
 bench that did not finish).
+
+
+## Bias, common-mode references and the block benches on them
+
+The block benches (mdac1_settle, cmfb, ota1_loop, ota_back_loop) now run on the bias cell with
+SPEED driven, the clock generator from a 50 ohm CLK source (mdac1_settle, cmfb) or bench pulses
+through 100 ohm (ota_back_loop), the references through 50 ohm with the converter's 50.8 pF
+on-chip decoupling, the real input switches and stage 2's sampling network (tgswitch pair,
+Cs with its summing-node switch, two ratio 0.25 comparators). The figures below are schematic
+runs of those benches.
+
+**Stage-1 output common mode 150-190 mV low at ss_cold.** Symptom: mdac1_settle on the bias
+cell at ss_cold read the stage-1 output common mode 189 mV below VCMO 20 ns into amplify, a
+residue of -0.142 V for -0.040 V and a gain of 0.43. Cause: the CMFB refresh pMOS (XMRP/XMRN,
+1 um, well at VDD) is near 500 kohm at 0.57 V, ss, -40 C, and the P2 transfer pMOS
+(XMTP2/XMTN2, 0.6 um, well at VDD) is as weak, so the refresh capacitors never reached
+VCMO - VBN. Fix: refresh pMOS 2 um with their wells on VCMO, transfer pMOS 1 um with their
+wells on tp/tn. The same bench then reads between -14 and +10 mV at the four corners (cases A
+and C).
+
+**VCMO and VCMI pulled by the switched capacitors.** Symptom: with stage 1 and stage 2's
+sampling network on the 25 kohm rhigh chain, VCMO sat 23 mV and VCMI 14 mV under their targets
+at ss_cold (+11 and +8.5 mV at tt). Cause: every phase the summing nodes and the Cf plates are
+recharged from these nodes, about a microampere each, through 25 kohm. Fix: the chain is four
+3 kohm rppd, so both references hold within 1 mV at every corner in mdac1_settle. The bias cell
+now takes 0.152 mW at tt (0.181 mW at ff_cold) against about 0.05 mW before.
+
+**Operating point of the stage-1 bench failed at ss_cold.** Symptom: gmin and source stepping
+and the transient fallback failed. Cause: four undecided latches and the capacitor-only nodes,
+as in the whole converter. Fix: the bench starts from initial conditions (uic) on the bias,
+reference, input and latch nodes and warms up for six cycles.
+
+**Final value read after the next stage's early phase.** Symptom: case A (40 mV residue) read
+1.0% at ss_cold. Cause: the stretched-phase value was taken 0.5 ns before P2 fell, after P2E had
+opened stage 2's summing node, and that switch's charge kicked the residue by 0.26 mV. Fix: the
+final value is read 223 ns after the P2 rise.
+
+**Residue error at 20 ns set by the reference network.** Symptom: mdac1_settle misses in case A
+(40 mV residue): 0.287% at tt and 0.471% at ss_hot, against 0.201% at ss_cold and 0.185% at
+ff_cold; the full-scale cases C and D stay under 0.07%. Cause: the sub-DAC charge dips
+VREFP - VREFN, which recovers through 2 x 50 ohm into the 50.8 pF decoupling (5 ns): at ss_hot
+the Csa bottom plates are still 116 uV short of Vref 20 ns into amplify, 270 uV at 15 ns. With
+0.5 ohm reference sources (a diagnostic run, not a bench) the same case reads 0.096%. Raising
+the bias reference 1.4x (XRS 60 um) moved ss_cold from 0.201 to 0.171% and ss_hot from 0.471 to
+0.495%, so the amplifier current is not the limit and was left as it was. The error at 20 ns
+goes as exp(-t/RC)/C, so a larger on-chip decoupling helps only at several nF; a smaller one
+settles faster but dips further. Open.
+
+**Back-stage loop bench operating point failed with real comparators.** Symptom: gmin and
+source stepping failed in ota_back_loop at ss_cold (tt converged). Cause: the gain stages'
+comparators latched on the P1 present at time zero, and their plates float until their first
+sample. Fix: their latch phase skips the first P1, the held outputs have nodesets, and
+`rshunt = 1e12` gives the floating plates a DC path (far below any loop frequency).
