@@ -249,13 +249,15 @@ residue of -0.142 V for -0.040 V and a gain of 0.43. Cause: the CMFB refresh pMO
 (XMTP2/XMTN2, 0.6 um, well at VDD) is as weak, so the refresh capacitors never reached
 VCMO - VBN. Fix: refresh pMOS 2 um with their wells on VCMO, transfer pMOS 1 um with their
 wells on tp/tn. The same bench then reads between -14 and +10 mV at the four corners (cases A
-and C).
+and C), and the cmfb bench (stage 1 and a k = 1/4 stage, 2 us after power-up) reads 2.8 to
+15.1 mV for stage 1 and 3.1 to 22.1 mV for k = 1/4.
 
 **VCMO and VCMI pulled by the switched capacitors.** Symptom: with stage 1 and stage 2's
 sampling network on the 25 kohm rhigh chain, VCMO sat 23 mV and VCMI 14 mV under their targets
 at ss_cold (+11 and +8.5 mV at tt). Cause: every phase the summing nodes and the Cf plates are
 recharged from these nodes, about a microampere each, through 25 kohm. Fix: the chain is four
-3 kohm rppd, so both references hold within 1 mV at every corner in mdac1_settle. The bias cell
+3 kohm rppd, so both references hold within 1 mV at every corner in mdac1_settle and within
+1.6 mV in the cmfb bench, and they are settled 0.65 us after the supply ramp (bias_start). The bias cell
 now takes 0.152 mW at tt (0.181 mW at ff_cold) against about 0.05 mW before.
 
 **Operating point of the stage-1 bench failed at ss_cold.** Symptom: gmin and source stepping
@@ -276,8 +278,9 @@ the Csa bottom plates are still 116 uV short of Vref 20 ns into amplify, 270 uV 
 0.5 ohm reference sources (a diagnostic run, not a bench) the same case reads 0.096%. Raising
 the bias reference 1.4x (XRS 60 um) moved ss_cold from 0.201 to 0.171% and ss_hot from 0.471 to
 0.495%, so the amplifier current is not the limit and was left as it was. The error at 20 ns
-goes as exp(-t/RC)/C, so a larger on-chip decoupling helps only at several nF; a smaller one
-settles faster but dips further. Open.
+goes as exp(-t/RC)/C, so a larger on-chip decoupling helps only at several nF, and a smaller one
+settles faster although it dips further: with half the decoupling (two 12.7 pF units, a
+diagnostic run) ss_hot reads 0.088%. The decoupling is the converter's, so this stays open.
 
 **Back-stage loop bench operating point failed with real comparators.** Symptom: gmin and
 source stepping failed in ota_back_loop at ss_cold (tt converged). Cause: the gain stages'
