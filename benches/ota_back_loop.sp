@@ -118,7 +118,7 @@ Vc2b c2b 0 PULSE({vdd} 0 {25n*tu} 0.2n 0.2n {24.5n*tu-0.4n} {50n*tu})
 Rp1 c1 P1 100
 * the next stages' latch phase skips the first P1, so their latches start in reset and the
 * operating point has no undecided latch
-Vc1l c1l 0 PULSE(0 {vdd} {50n*tu-0.2n} 0.2n 0.2n {25.5n*tu-0.2n} {50n*tu})
+Vc1l c1l 0 PULSE(0 {vdd} {50n*tu-0.2n} 0.2n 0.2n {24.5n*tu-0.2n} {50n*tu})
 Rp1l c1l P1L 100
 Rp1e c1e P1E 100
 Rp2 c2 P2 100
