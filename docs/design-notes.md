@@ -244,7 +244,8 @@ runs of those benches.
 
 **Stage-1 output common mode 150-190 mV low at ss_cold.** Symptom: mdac1_settle on the bias
 cell at ss_cold read the stage-1 output common mode 189 mV below VCMO 20 ns into amplify, a
-residue of -0.142 V for -0.040 V and a gain of 0.43. Cause: the CMFB refresh pMOS (XMRP/XMRN,
+residue of -0.142 V for -0.040 V and a gain of 0.43; the cmfb bench read -133 mV for stage 1
+and -109 mV for a k = 1/4 stage 2 us after power-up. Cause: the CMFB refresh pMOS (XMRP/XMRN,
 1 um, well at VDD) is near 500 kohm at 0.57 V, ss, -40 C, and the P2 transfer pMOS
 (XMTP2/XMTN2, 0.6 um, well at VDD) is as weak, so the refresh capacitors never reached
 VCMO - VBN. Fix: refresh pMOS 2 um with their wells on VCMO, transfer pMOS 1 um with their
@@ -254,7 +255,7 @@ and C), and the cmfb bench (stage 1 and a k = 1/4 stage, 2 us after power-up) re
 
 **VCMO and VCMI pulled by the switched capacitors.** Symptom: with stage 1 and stage 2's
 sampling network on the 25 kohm rhigh chain, VCMO sat 23 mV and VCMI 14 mV under their targets
-at ss_cold (+11 and +8.5 mV at tt). Cause: every phase the summing nodes and the Cf plates are
+at ss_cold (+11 and +8.5 mV at tt), and 25.5 and 13.2 mV under in the cmfb bench. Cause: every phase the summing nodes and the Cf plates are
 recharged from these nodes, about a microampere each, through 25 kohm. Fix: the chain is four
 3 kohm rppd, so both references hold within 1 mV at every corner in mdac1_settle and within
 1.6 mV in the cmfb bench, and they are settled 0.65 us after the supply ramp (bias_start). The bias cell
@@ -287,3 +288,8 @@ source stepping failed in ota_back_loop at ss_cold (tt converged). Cause: the ga
 comparators latched on the P1 present at time zero, and their plates float until their first
 sample. Fix: their latch phase skips the first P1, the held outputs have nodesets, and
 `rshunt = 1e12` gives the floating plates a DC path (far below any loop frequency).
+
+**Back-stage gain error of 32% and 56% at tt, 5 MS/s.** Symptom: ota_back_loop printed
+gain_err2_pct = 31.8 and gain_err3_pct = 56.0 at speed 0 while the loops were sound. Cause: the
+bench's latch-phase pulse was as wide as the P1 low time, so at 5 MS/s it stayed high 1.6 ns into
+P2 and the next stages' comparators latched while sampling. Fix: the pulse is exactly P1.
