@@ -293,3 +293,11 @@ sample. Fix: their latch phase skips the first P1, the held outputs have nodeset
 gain_err2_pct = 31.8 and gain_err3_pct = 56.0 at speed 0 while the loops were sound. Cause: the
 bench's latch-phase pulse was as wide as the P1 low time, so at 5 MS/s it stayed high 1.6 ns into
 P2 and the next stages' comparators latched while sampling. Fix: the pulse is exactly P1.
+
+**Back-stage output common mode falls to 0.1-0.2 V at 5 MS/s.** Symptom: in ota_back_loop's
+gain-error transient at speed 0 the stage-2 and stage-3 outputs sit at 0.07-0.21 V 80 ns into
+amplify (tt and ff_cold; gain_err 5.7-25%), and the k = 1/4 stage reads 0.41 V in its first
+conversion at ff_cold, 20 MS/s. The same run with the previous cmfb cell gives the same figures,
+so the refresh change is not the cause. The loops themselves keep 72-77 deg. Cause: not found
+yet; the cmfb row is judged at 20 MS/s only, where the stage-1 and k = 1/4 common modes hold
+within 23 mV. Open.
