@@ -1,0 +1,107 @@
+stage_sample: stage-2 sampling of the stage-1 residue, error at the sampling instant
+* Stage 1 (bootstrap pair, mdac1, comparators, multiplexer) converts +0.345 V and -0.345 V
+* in turn, so its residue alternates +0.29 V and -0.29 V and each sample follows one of the
+* opposite sign. Stage 2 (tgswitch pair, mdac k=1/2 cu=0.2p, comparators, multiplexer)
+* samples that residue in P2 and opens its summing node at P2E. Bias cell, clock generator,
+* references 0.8/0.4 V through 50 ohm, input through 50 ohm; stage 2 drives a stage-3 load.
+* Error: the charge-weighted mean of the Cs bottom plates against the stage-1 output at the
+* falling P2E, differential, in mV; also the Csa plates alone, and the stage-1 output's
+* own motion in the last ns (the error is about the sampling time constant times it).
+
+.include cells/stage1.spice
+.include cells/stage.spice
+
+.param supply={vdd}
+.param vin=0.345
+
+VDD vdd 0 {supply}
+VSS vss 0 0
+
+* references through 50 ohm, 50 pF on chip
+VRP vrp_s 0 0.8
+VRN vrn_s 0 0.4
+RRP vrp_s vrefp 50
+RRN vrn_s vrefn 50
+XCRF vrefp vrefn cparasitic c=50p
+
+* clock: rising edges at 5 + 50 n ns open P1; 0.6 pF of switch load on each phase line
+VCK ck_s 0 PULSE(0 {supply} 4.9n 0.2n 0.2n 24.8n 50n)
+RCK ck_s clk 50
+XCLK vdd vss clk p1 p1e p2 p2e p1b p2b clkgen
+XLP1 p1 0 cparasitic c=0.6p
+XLP2 p2 0 cparasitic c=0.6p
+XLP1B p1b 0 cparasitic c=0.6p
+XLP2B p2b 0 cparasitic c=0.6p
+XLP1E p1e 0 cparasitic c=0.2p
+XLP2E p2e 0 cparasitic c=0.2p
+
+VSPD speed 0 {supply}
+XBIAS vdd vss speed vbp vbn vcmi vcmo bias
+
+* input: +vin in even cycles, -vin in odd ones, changed in the middle of P2
+VINP inp_s 0 PWL(0 {0.6+vin/2} 39.9n {0.6+vin/2} 40.1n {0.6-vin/2} 89.9n {0.6-vin/2} 90.1n {0.6+vin/2}
++ 139.9n {0.6+vin/2} 140.1n {0.6-vin/2} 189.9n {0.6-vin/2} 190.1n {0.6+vin/2}
++ 239.9n {0.6+vin/2} 240.1n {0.6-vin/2} 289.9n {0.6-vin/2} 290.1n {0.6+vin/2}
++ 339.9n {0.6+vin/2} 340.1n {0.6-vin/2} 389.9n {0.6-vin/2} 390.1n {0.6+vin/2})
+VINN inn_s 0 PWL(0 {0.6-vin/2} 39.9n {0.6-vin/2} 40.1n {0.6+vin/2} 89.9n {0.6+vin/2} 90.1n {0.6-vin/2}
++ 139.9n {0.6-vin/2} 140.1n {0.6+vin/2} 189.9n {0.6+vin/2} 190.1n {0.6-vin/2}
++ 239.9n {0.6-vin/2} 240.1n {0.6+vin/2} 289.9n {0.6+vin/2} 290.1n {0.6-vin/2}
++ 339.9n {0.6-vin/2} 340.1n {0.6+vin/2} 389.9n {0.6+vin/2} 390.1n {0.6-vin/2})
+RINP inp_s vinp 50
+RINN inn_s vinn 50
+
+XS1 vdd vss vinp vinn r1p r1n vrefp vrefn vcmi vcmo vbp vbn p1 p1e p1b p2 vss vss h1 l1 stage1
+XS2 vdd vss r1p r1n r2p r2n vrefp vrefn vcmi vcmo vbp vbn p2 p2e p2b p1 vss vss h2 l2 stage cu=0.2p k=0.5
+XWR1P r1p 0 cparasitic c=20f
+XWR1N r1n 0 cparasitic c=20f
+* stage-3 sampling load on stage 2: 2 x 0.1 pF plus two comparators
+XWR2P r2p 0 cparasitic c=0.4p
+XWR2N r2n 0 cparasitic c=0.4p
+
+* the operating point fails at ss_hot (gmin and source stepping, then the transient
+* fallback); the run starts from these values instead (uic), in P2 with the stage-1
+* comparators decided, and warms up for seven cycles
+.ic v(vbn)=0.4 v(vbp)={supply-0.545} v(vcmi)={supply/4} v(vcmo)={supply/2}
+.ic v(vrefp)=0.8 v(vrefn)=0.4 v(vinp)={0.6+vin/2} v(vinn)={0.6-vin/2}
+.ic v(xs1.xmdac.cmfb)=0.37 v(xs2.xmdac.cmfb)=0.3 v(r1p)={supply/2} v(r1n)={supply/2}
+.ic v(r2p)={supply/2} v(r2n)={supply/2}
+.ic v(xclk.clkb)={supply} v(xclk.n1)=0 v(xclk.d1)=0 v(xclk.x1)={supply} v(xclk.xb1)=0
+.ic v(xclk.e1b)={supply} v(xclk.n2)={supply} v(xclk.d2)={supply} v(xclk.x2)=0 v(xclk.xb2)={supply}
+.ic v(xclk.e2b)=0 v(p1)=0 v(p1e)=0 v(p1b)={supply} v(p2)={supply} v(p2e)={supply} v(p2b)=0
+.ic v(h1)={supply} v(xs1.hn)=0 v(l1)=0 v(xs1.ln)={supply}
+.ic v(h2)=0 v(xs2.hn)={supply} v(l2)=0 v(xs2.ln)={supply}
+.save v(vdd) v(p2e) v(r1p) v(r1n) v(xs2.bpp) v(xs2.bpn) v(xs2.xmdac.bbp) v(xs2.xmdac.bbn) v(h1) v(l1)
+.tran 20p 410n 0 20p uic
+.control
+run
+let half = 0.5*v(vdd)[0]
+* stage-2 samples close at the P2E falls at about 55 + 50 n ns (the first fall is the
+* one at 5 ns); the last two are compared: 355 ns (+vin) and 405 ns (-vin)
+meas tran tpos when v(p2e)=half fall=8
+meas tran tneg when v(p2e)=half fall=9
+let vs = (v(xs2.bpp)+v(xs2.xmdac.bbp)-v(xs2.bpn)-v(xs2.xmdac.bbn))/2
+let vo = v(r1p)-v(r1n)
+let va = v(xs2.bpp)-v(xs2.bpn)
+meas tran apos find va at=tpos
+meas tran aneg find va at=tneg
+meas tran spos find vs at=tpos
+meas tran opos find vo at=tpos
+meas tran sneg find vs at=tneg
+meas tran oneg find vo at=tneg
+* the stage-1 output's own motion 1 ns before the sampling instant
+let tpos1 = tpos - 1n
+let tneg1 = tneg - 1n
+meas tran opos1 find vo at=tpos1
+meas tran oneg1 find vo at=tneg1
+let res_pos_v = opos
+let res_neg_v = oneg
+let err_pos_mv = 1000*(spos-opos)
+let err_neg_mv = 1000*(sneg-oneg)
+let slope_pos_mv_ns = 1000*(opos-opos1)
+let slope_neg_mv_ns = 1000*(oneg-oneg1)
+* Csa plates alone: the tgswitch without the mdac's own gate to Csb
+let erra_pos_mv = 1000*(apos-opos)
+let erra_neg_mv = 1000*(aneg-oneg)
+print res_pos_v res_neg_v err_pos_mv err_neg_mv erra_pos_mv erra_neg_mv slope_pos_mv_ns slope_neg_mv_ns
+.endc
+.end
