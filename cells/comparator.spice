@@ -1,10 +1,12 @@
 * Capacitor-ratio comparator, dynamic latch and static hold
-.subckt comparator VDD VSS INP INN VREFP VREFN P1 P1E LATCH OUTH OUTL ratio=0.25
+.subckt comparator VDD VSS INP INN VREFP VREFN P1 P1B P1E LATCH OUTH OUTL ratio=0.25
 * square cap_cmim side in um for a value in fF (1.5 fF/um^2 plus 40 aF/um edge)
 .param cin=80 crn=50
 * the latch's kick reaches the top plates through the reference difference
-* and pulls every trip point 14% towards zero; the reference caps carry it
-.param cref={max(1.14*ratio*cin, 1)}
+* and pulls every trip point towards zero; the reference caps carry it.
+* 1.14 left every trip 4-6% outside its threshold at all four corners once
+* the input gates and the short were fast (comp_step); 1.09 centres them
+.param cref={max(1.09*ratio*cin, 1)}
 .param cd={cref}
 .param crp={crn+cref}
 .param sci={(sqrt(0.0256+6*cin)-0.16)/3}
@@ -23,11 +25,18 @@ XCRN XN BR cap_cmim w={srn*1u} l={srn*1u}
 * static trim keeps both top plates at equal total capacitance
 XCD XN VREFN cap_cmim w={sd*1u} l={sd*1u}
 
-* bottom-plate switches: NMOS is enough near the trip points (0.55-0.65 V)
-XMSP BP P1 INP VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMSN BN P1 INN VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* bottom plates shorted after P1; wide for a 0.1 ns redistribution
-XMSH BP P1 BN VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* bottom-plate switches: transmission gates over the whole input range (0.4-0.8 V), pMOS
+* well on the plate; at most 4.6 kohm at 0.55 V, ss, 1.14 V, -40 C, tau 0.4 ns into 85 fF
+* (an nMOS alone was 212 kohm at 0.65 V there)
+XMSP1 BP P1 INP VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMSP2 BP P1B INP BP sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=8.72u pd=3.02u
+XMSN1 BN P1 INN VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMSN2 BN P1B INN BN sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=8.72u pd=3.02u
+* bottom plates shorted after P1: this short moves the input onto the top plates, and
+* it must finish within the 0.3-0.8 ns gap before LATCH. A pMOS with its well at VDD was
+* 20-100 kohm at 0.55-0.6 V, ss, -40 C; this gate is about 2 kohm, tau 0.1 ns
+XMSH1 BP P1B BN VSS sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=8.72u pd=3.02u
+XMSH2 BP P1 BN BN sg13_lv_pmos w=12u l=0.13u ng=4 as=2.72p ad=2.04p ps=9.36u pd=4.08u
 
 * reference step; BR must be stiff when the latch kicks the top plates
 XMRN BR P1 VREFN VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -64,8 +73,9 @@ XMLN OUTL OUTH VSS VSS sg13_lv_nmos w=0.15u l=0.26u as=0.05p ad=0.05p ps=0.98u p
 * wire loads
 XCP1 XP VSS cparasitic c=2f
 XCP2 XN VSS cparasitic c=2f
-XCP3 BP VSS cparasitic c=3f
-XCP4 BN VSS cparasitic c=3f
+* bottom plates: wire plus the n-wells of the plate-side pMOS
+XCP3 BP VSS cparasitic c=6f
+XCP4 BN VSS cparasitic c=9f
 XCP5 BR VSS cparasitic c=3f
 XCP6 AP VSS cparasitic c=1f
 XCP7 AN VSS cparasitic c=1f

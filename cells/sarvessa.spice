@@ -18,7 +18,7 @@ XS3 VDD VSS R2P R2N R3P R3N VREFP VREFN VCMI VCMO VBP VBN P1 P1E P1B P2 FEN3 FVA
 XS4 VDD VSS R3P R3N R4P R4N VREFP VREFN VCMI VCMO VBP VBN P2 P2E P2B P1 VSS VSS H4 L4 stage cu=0.1p k=0.25
 XS5 VDD VSS R4P R4N R5P R5N VREFP VREFN VCMI VCMO VBP VBN P1 P1E P1B P2 VSS VSS H5 L5 stage cu=0.1p k=0.25
 XS6 VDD VSS R5P R5N R6P R6N VREFP VREFN VCMI VCMO VBP VBN P2 P2E P2B P1 VSS VSS H6 L6 stage cu=0.1p k=0.25
-XFL VDD VSS R6P R6N VREFP VREFN P1 P1E P2 FL2 FL1 FL0 flash
+XFL VDD VSS R6P R6N VREFP VREFN P1 P1B P1E P2 FL2 FL1 FL0 flash
 
 * calibration and correction logic, clocked by P1
 XLOGIC VDD VSS P1 RST_N CAL SPEED H1 L1 H2 L2 H3 L3 H4 L4 H5 L5 H6 L6 FL2 FL1 FL0

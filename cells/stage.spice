@@ -2,17 +2,17 @@
 .subckt stage VDD VSS INP INN OUTP OUTN VREFP VREFN VCMI VCMO VBP VBN P1 P1E P1B P2 FEN FVAL H L
 + cu=0.1p k=0.25
 
-* input sampling onto the Cs bottom plates
-XSWP VDD VSS P1 P1B INP BPP tgswitch
-XSWN VDD VSS P1 P1B INN BPN tgswitch
+* input sampling onto the Cs bottom plates; switch width follows cu
+XSWP VDD VSS P1 P1B INP BPP tgswitch s={cu/0.2p}
+XSWN VDD VSS P1 P1B INN BPN tgswitch s={cu/0.2p}
 
 XMDAC VDD VSS BPP BPN OUTP OUTN VREFP VREFN VCMI VCMO VBP VBN P1 P1E P2
 + SAP SAN SA0 SBP SBN SB0 mdac cu={cu} k={k}
 
 * thresholds +Vref/4 and -Vref/4; the lower one sees the input swapped,
 * since the top plates reset to the VREFN pin
-XCMPH VDD VSS INP INN VREFP VREFN P1 P1E P2 H HN comparator ratio=0.25
-XCMPL VDD VSS INN INP VREFP VREFN P1 P1E P2 L LN comparator ratio=0.25
+XCMPH VDD VSS INP INN VREFP VREFN P1 P1B P1E P2 H HN comparator ratio=0.25
+XCMPL VDD VSS INN INP VREFP VREFN P1 P1B P1E P2 L LN comparator ratio=0.25
 
 XMUX VDD VSS H L FEN FVAL P2 SAP SAN SA0 SBP SBN SB0 submux
 

@@ -10,8 +10,8 @@ XMDAC VDD VSS BPP BPN OUTP OUTN VREFP VREFN VCMI VCMO VBP VBN P1 P1E P2
 
 * thresholds +Vref/4 and -Vref/4; the lower one sees the input swapped,
 * since the top plates reset to the VREFN pin
-XCMPH VDD VSS INP INN VREFP VREFN P1 P1E P2 H HN comparator ratio=0.25
-XCMPL VDD VSS INN INP VREFP VREFN P1 P1E P2 L LN comparator ratio=0.25
+XCMPH VDD VSS INP INN VREFP VREFN P1 P1B P1E P2 H HN comparator ratio=0.25
+XCMPL VDD VSS INN INP VREFP VREFN P1 P1B P1E P2 L LN comparator ratio=0.25
 
 XMUX VDD VSS H L FEN FVAL P2 SAP SAN SA0 SBP SBN SB0 submux
 
