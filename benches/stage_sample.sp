@@ -58,20 +58,18 @@ XWR1N r1n 0 cparasitic c=20f
 XWR2P r2p 0 cparasitic c=0.4p
 XWR2N r2n 0 cparasitic c=0.4p
 
-* the operating point fails at ss_hot (gmin and source stepping, then the transient
-* fallback); the run starts from these values instead (uic), in P2 with the stage-1
-* comparators decided, and warms up for seven cycles
+* the generator's operating point in P2 (CLK low at t = 0) and the stage-1 comparators
+* decided (their LATCH is P2); without these gmin and source stepping fail
+.nodeset v(xclk.clkb)={supply} v(xclk.n1)=0 v(xclk.d1)=0 v(xclk.x1)={supply} v(xclk.xb1)=0
+.nodeset v(xclk.e1b)={supply} v(xclk.n2)={supply} v(xclk.d2)={supply} v(xclk.x2)=0 v(xclk.xb2)={supply}
+.nodeset v(xclk.e2b)=0 v(p1)=0 v(p1e)=0 v(p1b)={supply} v(p2)={supply} v(p2e)={supply} v(p2b)=0
+.nodeset v(xs1.xcmph.ap)={supply} v(xs1.xcmph.an)=0 v(h1)={supply} v(xs1.hn)=0
+.nodeset v(xs1.xcmpl.ap)=0 v(xs1.xcmpl.an)={supply} v(l1)=0 v(xs1.ln)={supply}
+.nodeset v(xs2.xcmph.ap)={supply} v(xs2.xcmph.an)={supply} v(h2)=0 v(xs2.hn)={supply}
+.nodeset v(xs2.xcmpl.ap)={supply} v(xs2.xcmpl.an)={supply} v(l2)=0 v(xs2.ln)={supply}
 .ic v(vbn)=0.4 v(vbp)={supply-0.545} v(vcmi)={supply/4} v(vcmo)={supply/2}
-.ic v(vrefp)=0.8 v(vrefn)=0.4 v(vinp)={0.6+vin/2} v(vinn)={0.6-vin/2}
-.ic v(xs1.xmdac.cmfb)=0.37 v(xs2.xmdac.cmfb)=0.3 v(r1p)={supply/2} v(r1n)={supply/2}
-.ic v(r2p)={supply/2} v(r2n)={supply/2}
-.ic v(xclk.clkb)={supply} v(xclk.n1)=0 v(xclk.d1)=0 v(xclk.x1)={supply} v(xclk.xb1)=0
-.ic v(xclk.e1b)={supply} v(xclk.n2)={supply} v(xclk.d2)={supply} v(xclk.x2)=0 v(xclk.xb2)={supply}
-.ic v(xclk.e2b)=0 v(p1)=0 v(p1e)=0 v(p1b)={supply} v(p2)={supply} v(p2e)={supply} v(p2b)=0
-.ic v(h1)={supply} v(xs1.hn)=0 v(l1)=0 v(xs1.ln)={supply}
-.ic v(h2)=0 v(xs2.hn)={supply} v(l2)=0 v(xs2.ln)={supply}
 .save v(vdd) v(p2e) v(r1p) v(r1n) v(xs2.bpp) v(xs2.bpn) v(xs2.xmdac.bbp) v(xs2.xmdac.bbn) v(h1) v(l1)
-.tran 20p 410n 0 20p uic
+.tran 20p 410n 0 20p
 .control
 run
 let half = 0.5*v(vdd)[0]

@@ -32,9 +32,9 @@ XMSP1 BP P1 INP VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68
 XMSP2 BP P1B INP BP sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=8.72u pd=3.02u
 XMSN1 BN P1 INN VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMSN2 BN P1B INN BN sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=8.72u pd=3.02u
-* bottom plates shorted after P1: this short moves the input onto the top plates, and
-* it must finish within the 0.3-0.8 ns gap before LATCH. A pMOS with its well at VDD was
-* 20-100 kohm at 0.55-0.6 V, ss, -40 C; this gate is about 2 kohm, tau 0.1 ns
+* bottom plates shorted after P1: this short moves the input onto the top plates within
+* the 0.3-0.8 ns gap before LATCH. A pMOS with its well at VDD was 20-100 kohm at
+* 0.55-0.6 V, ss, -40 C (trips up to 2.5 mV inside); this gate is about 2 kohm, tau 0.1 ns
 XMSH1 BP P1B BN VSS sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=8.72u pd=3.02u
 XMSH2 BP P1 BN BN sg13_lv_pmos w=12u l=0.13u ng=4 as=2.72p ad=2.04p ps=9.36u pd=4.08u
 

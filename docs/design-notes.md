@@ -231,3 +231,82 @@ that gave no value, not as a catch. Cause: the logic bench and the reset test ex
 whenever their figure was non-zero. Fix: both exit 0 once their figure is printed, since the row
 judges the figure, and non-zero only when they cannot run (no simulator, an unparsed line, a
 bench that did not finish).
+
+
+## Mid-rail switches of the back stages and the comparators
+
+**Stage 2 sampled 8-9 mV beyond the stage-1 residue.** Symptom: stage_sample at ss_cold
+(schematic, first form of the bench) read the Cs bottom plates 9.3 mV beyond a -0.28 V
+residue and 8.0 mV beyond a +0.28 V one, each after a residue of the other sign. Cause: the
+tgswitch was 10.8 kohm at 0.6 V at 1.14 V, ss, -40 C (its pMOS well at VDD: 0.54 V of body
+effect on a device with little overdrive), so the 0.43 pF of Cs lagged the still-moving OTA
+output by a time constant near 4.7 ns. Fix: the pMOS well is tied to the Cs side and the gate
+is 8 um / 16 um for stage 2 (width follows cu through parameter s): at most 1.9 kohm at 0.55 V
+at that corner, 0.7 kohm at ss, 85 C. What is left is the sampling time constant (with the
+summing-node switch and the mdac's own gate to Csb) times the OTA output's motion at the
+sampling instant; stage_sample prints both.
+
+**Comparator input switches did not pass the upper half of the range.** Symptom: comp_step at
+ss_cold (schematic) found the stage-1 +Vref/4 trip 29.9 mV high after a step from -0.4 V, the
+flash +Vref/2 trip at least 100 mV high (the edge of the search window) and the -Vref/2 trip
+73.6 mV low. Cause: XMSP/XMSN were nMOS only, 212 kohm at 0.65 V and 1.8 Mohm at 0.7 V into
+80 fF at 1.14 V, ss, -40 C, so a plate that had to rise did not reach its input in 24 ns. Fix:
+transmission gates (3 um nMOS, 6 um pMOS with its well on the plate), at most 4.6 kohm at 0.55 V
+there. The comparator has a P1B port; stage, stage1, flash and the converter's flash instance
+pass it. After: every +-Vref/4 trip within 1.8 mV and every +-Vref/2 trip within 3.7 mV at the
+four corners.
+
+**The bottom-plate short was as weak as the input switches, but cost little.** Symptom: the
+short that moves the sampled difference onto the top plates was a 4 um pMOS with its well at
+VDD, 20-100 kohm at 0.55-0.6 V at 1.14 V, ss, -40 C, against 40 fF (two plates in series) and a
+0.6 ns gap before LATCH. Measured at ss_cold by comp_step with the new input gates and 1.09
+(scratch run, the old short put back): the +-Vref/4 trips 0.6-2.5 mV inside their thresholds,
+the +-Vref/2 trips within 4.1 mV; with the gate below, within 1.4 and 3.7 mV. Cause: the same
+body effect at mid-rail; the latch's integration time hides most of it. Fix: a transmission
+gate anyway (6 um nMOS on P1B, 12 um pMOS on P1 with its well on BN), about 2 kohm there, since
+it passes a mid-rail signal; one more device per comparator.
+
+**Trips 4-6% outside their thresholds once the switches were fast.** Symptom: with the new
+gates and the reference capacitors at 1.14 times the ratio, comp_step put the +-Vref/4 trips
+3-6 mV and the +-Vref/2 trips 7-13 mV outside their thresholds at all four corners. Cause: the
+1.14 had been fitted to the netlist with the slow short. Fix: 1.09; the trips then sit within
+the figures above.
+
+**The flash zero comparator trips 3-5 mV high.** Symptom: comp_step reads the 0 threshold at
++3.3 to +5.3 mV at every corner, independent of the step. Cause: cref is max(1.09*ratio*cin, 1)
+fF, so at ratio 0 one plate carries 1 fF more reference capacitance, which the 0.4 V reference
+step turns into about 5 mV at the input. Fix: open; it is 0.02 LSB of the flash.
+
+**The operating point of a bench with the clock generator failed.** Symptom: comp_step with the
+real clkgen stopped at time zero ("gmin stepping failed", "source stepping failed", "Transient
+op failed, timestep too small"), and stage_sample did the same at tt, ss_hot and ff_cold.
+Cause: the generator's cross-coupled NOR pair and the comparator latches have more than one
+state, and Newton found none. Fix: .nodeset of the generator's state at time zero (both
+benches) and of the stage-1 and stage-2 comparator latches (stage_sample). stage_sample still
+fails its operating point at ss_hot. A start from initial conditions (uic) ran there (-1.75 and
++1.84 mV, scratch run), but seven cycles from uic did not warm stage 1 up at ss_cold (residue
+0.15 V instead of 0.28 V), so the bench keeps the operating-point start and ss_hot is open.
+
+**The clock generator tripled the cost of the offset bench.** Symptom: a comp_offset sample took
+2.5-4 minutes with clkgen driving the phases, against 10 s without it, so 30 seeds did not fit
+the session. Fix: comp_offset uses independent phase sources with the generator's edges and
+gaps (0.2 ns edges, P1E 0.3 ns ahead of P1, P1B just ahead of P1, 0.6 ns gaps, LATCH = P2);
+comp_step keeps the generator.
+
+**A bench comparison wrote a file.** Symptom: comp_step left a file named "half" in its run
+folder and read no decisions. Cause: in ngspice's control language `>` redirects output, so
+`let d = q > half` wrote to a file. Fix: the relational operator `gt`.
+
+**Vectors kept across transient runs.** `vector(n)` holds 0..n-1, not zeros, and a `let` made
+while a transient plot is current belongs to that plot. The comp_step bisection keeps its state
+in the const plot, which every later plot can read, and starts from `0*vector(n)`.
+
+**stage_sample at ss_cold depends on how the run starts.** Symptom: with the new switch, the
+same netlist gave 0.21 and -0.66 mV at ss_cold from an operating point found without the clock
+generator's .nodeset, and 5.74 and -5.09 mV (Csa plates alone 4.25 and -3.81 mV) from one
+found with it, with 20 ps and with 0.1 ns step limits alike. At tt (0.72, -0.73 mV) and ff_cold
+(0.18, -0.24 mV) both step limits give the same figures. Cause: not found. In the second run
+the stage-1 output still moves by about 0.5 mV/ns at the sampling instant (0.06 mV/ns in the
+first), and the error is ten times that motion times the 0.85 ns sampling time constant, so
+something slower than the switch (the stage-1 loop or its common mode after seven cycles) is
+still settling. Fix: open; a longer warm-up and a tolerance study were not run.
