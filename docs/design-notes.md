@@ -309,4 +309,6 @@ found with it, with 20 ps and with 0.1 ns step limits alike. At tt (0.72, -0.73 
 the stage-1 output still moves by about 0.5 mV/ns at the sampling instant (0.06 mV/ns in the
 first), and the error is ten times that motion times the 0.85 ns sampling time constant, so
 something slower than the switch (the stage-1 loop or its common mode after seven cycles) is
-still settling. Fix: open; a longer warm-up and a tolerance study were not run.
+still settling. Twelve warm-up cycles in place of seven (scratch run) gave 4.69 and -4.53 mV
+with the output still moving 0.45 mV/ns, so it is not the warm-up. Fix: open; no tolerance
+study (halved reltol) was run.
