@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all deps rtl convert sine test check clean
+.PHONY: all deps rtl convert sine test check clean layout
 
 all: rtl
 
@@ -28,6 +28,16 @@ sine: deps rtl
 
 test: deps rtl
 	$(PYTHON) -m pytest -q tests
+
+# stage-1 MDAC layout from the kit's PCells, and its picture
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: build/layout/mdac1.gds
+
+build/layout/mdac1.gds: layout/mdac1.py
+	mkdir -p $(@D)
+	klayout -zz -r layout/mdac1.py
 
 # tests, then every signoff configuration
 check: test

@@ -4,13 +4,14 @@
 * amplifier and common-mode loop (p summing node drives INN: OUTP rises with BPP)
 XA VDD VSS SN SP OUTP OUTN CMFB VBP VBN ota k=1
 XCM VDD VSS OUTP OUTN VCMO VBN P1 P2 CMFB cmfb k=1
-* capacitors: 16.3 um squares, 0.40 pF each; top plate on the summing node
-XCAP SP BPP cap_cmim w=16.3u l=16.3u
-XCBP SP BBP cap_cmim w=16.3u l=16.3u
-XCFP SP FP cap_cmim w=16.3u l=16.3u
-XCAN SN BPN cap_cmim w=16.3u l=16.3u
-XCBN SN BBN cap_cmim w=16.3u l=16.3u
-XCFN SN FN cap_cmim w=16.3u l=16.3u
+* capacitors: two 11.5 um squares each (0.20 pF units: a common-centroid 3 x 2 array per
+* half in the layout), 0.40 pF; top plate on the summing node
+XCAP SP BPP cap_cmim w=11.5u l=11.5u m=2
+XCBP SP BBP cap_cmim w=11.5u l=11.5u m=2
+XCFP SP FP cap_cmim w=11.5u l=11.5u m=2
+XCAN SN BPN cap_cmim w=11.5u l=11.5u m=2
+XCBN SN BBN cap_cmim w=11.5u l=11.5u m=2
+XCFN SN FN cap_cmim w=11.5u l=11.5u m=2
 * P1E: summing nodes to VCMI (0.3 V, Vgs 0.9 V: ~250 ohm)
 XMSP SP P1E VCMI VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMSN SN P1E VCMI VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -1,0 +1,414 @@
+# Stage-1 MDAC (mdac1 with its ota and cmfb, k=1) drawn from the kit's PCells.
+# Run: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/mdac1.py
+# Floorplan, bottom to top: resistors, nMOS row, channel N, channel P, pMOS row, capacitors.
+# Each device terminal reaches its net's Metal4 track in the channel next to its row by a
+# Metal3 stub; capacitors, resistors and links between the two channels are Metal5 spines.
+import os
+import pya
+
+OUT = os.environ.get("MDAC1_GDS", "build/layout/mdac1.gds")
+
+# ---- sizes (um) --------------------------------------------------------------------------------
+# name: (type, drain, gate, source, well, w, l, drawn fingers); drawn in units of at most 2 fingers
+MOS = {
+    # ota k=1
+    "M0": ("p", "tail", "VBP", "VDD", "VDD", 40, 0.5, 8),    # tail, 100 uA
+    "M1": ("p", "d1", "SN", "tail", "tail", 40, 0.5, 8),     # input pair, bulk on the tail
+    "M2": ("p", "d2", "SP", "tail", "tail", 40, 0.5, 8),
+    "M3": ("n", "d1", "cm1", "VSS", "", 8, 1, 4),            # first-stage loads
+    "M4": ("n", "d2", "cm1", "VSS", "", 8, 1, 4),
+    "M5": ("n", "OUTP", "d1", "VSS", "", 22, 1, 10),         # second-stage drivers
+    "M6": ("n", "OUTN", "d2", "VSS", "", 22, 1, 10),
+    "M5C": ("n", "OUTP", "CMFB", "VSS", "", 5, 0.5, 2),      # CM control
+    "M6C": ("n", "OUTN", "CMFB", "VSS", "", 5, 0.5, 2),
+    "M7": ("p", "OUTP", "VBP", "VDD", "VDD", 70, 0.5, 8),    # output sources
+    "M8": ("p", "OUTN", "VBP", "VDD", "VDD", 70, 0.5, 8),
+    # cmfb k=1
+    "MTP1": ("n", "OUTP", "P2", "tp", "", 0.3, 0.13, 1),
+    "MTP2": ("p", "OUTP", "P1", "tp", "VDD", 0.6, 0.13, 1),
+    "MTN1": ("n", "OUTN", "P2", "tn", "", 0.3, 0.13, 1),
+    "MTN2": ("p", "OUTN", "P1", "tn", "VDD", 0.6, 0.13, 1),
+    "MB": ("n", "CMFB", "P2", "rb", "", 0.3, 0.13, 1),
+    "MRP": ("p", "tp", "P2", "VCMO", "VDD", 1, 0.13, 1),
+    "MRN": ("p", "tn", "P2", "VCMO", "VDD", 1, 0.13, 1),
+    "MRB": ("n", "rb", "P1", "VBN", "", 0.5, 0.13, 1),
+    # mdac1 switches; single-finger schematic devices drawn as 2 fingers
+    "MSP": ("n", "SP", "P1E", "VCMI", "", 4, 0.13, 2),
+    "MSN": ("n", "SN", "P1E", "VCMI", "", 4, 0.13, 2),
+    "MFP": ("p", "FP", "P2", "VCMO", "VCMO", 8, 0.13, 2),
+    "MFN": ("p", "FN", "P2", "VCMO", "VCMO", 8, 0.13, 2),
+    "MGP1": ("n", "FP", "P2", "OUTP", "", 6, 0.13, 2),
+    "MGP2": ("p", "FP", "P1", "OUTP", "FP", 12, 0.13, 2),
+    "MGN1": ("n", "FN", "P2", "OUTN", "", 6, 0.13, 2),
+    "MGN2": ("p", "FN", "P1", "OUTN", "FN", 12, 0.13, 2),
+    "MOS": ("p", "OUTP", "P2", "OUTN", "VDD", 4, 0.13, 2),
+    "MBP1": ("n", "BBP", "P1", "BPP", "", 6, 0.13, 2),
+    "MBP2": ("p", "BBP", "P2", "BPP", "BBP", 12, 0.13, 2),
+    "MBN1": ("n", "BBN", "P1", "BPN", "", 6, 0.13, 2),
+    "MBN2": ("p", "BBN", "P2", "BPN", "BBN", 12, 0.13, 2),
+    "MAP": ("p", "BPP", "SAPB", "VREFP", "VDD", 8, 0.13, 2),
+    "MA0": ("n", "BPP", "SA0", "VREFN", "", 4, 0.13, 2),
+    "MAN": ("n", "BPN", "P2", "VREFN", "", 4, 0.13, 2),
+    "MBNP": ("n", "BBP", "P2", "VREFN", "", 4, 0.13, 2),
+    "MBNN": ("p", "BBN", "SBNB", "VREFP", "VDD", 8, 0.13, 2),
+    "MB0": ("n", "BBN", "SB0", "VREFN", "", 4, 0.13, 2),
+    "MI1N": ("n", "SAPB", "SAP", "VSS", "", 0.5, 0.13, 1),
+    "MI1P": ("p", "SAPB", "SAP", "VDD", "VDD", 1, 0.13, 1),
+    "MI2N": ("n", "SBNB", "SBN", "VSS", "", 0.5, 0.13, 1),
+    "MI2P": ("p", "SBNB", "SBN", "VDD", "VDD", 1, 0.13, 1),
+}
+# capacitors: (top plate, bottom plate, side um, units); the array units are 0.2 pF
+CU = 11.5                                     # 2 x 11.5 um squares: 0.40 pF, as one 16.3 um square
+CAPS = {
+    "CAP": ("SP", "BPP", CU, 2), "CBP": ("SP", "BBP", CU, 2), "CFP": ("SP", "FP", CU, 2),
+    "CAN": ("SN", "BPN", CU, 2), "CBN": ("SN", "BBN", CU, 2), "CFN": ("SN", "FN", CU, 2),
+    "CC1": ("c1", "OUTP", 13, 1), "CC2": ("c2", "OUTN", 13, 1),        # Miller, 0.26 pF
+    "CSP": ("OUTP", "CMFB", 6.3, 1), "CSN": ("OUTN", "CMFB", 6.3, 1),  # CMFB sense, 60 fF
+    "CRP": ("tp", "rb", 5.5, 1), "CRN": ("tn", "rb", 5.5, 1),          # CMFB refresh, 45 fF
+}
+# resistors: (kind, a, b, w, l)
+RES = {
+    "R1": ("rhigh", "d1", "cm1", 0.5, 110.29),   # 300 kohm CM sense
+    "R2": ("rhigh", "d2", "cm1", 0.5, 110.29),
+    "RC1": ("rppd", "d1", "c1", 1, 10),          # ~2.6 kohm zero
+    "RC2": ("rppd", "d2", "c2", 1, 10),
+}
+# common-centroid assignment of the 3 x 2 active units of each half (column, row)
+ARRAY = {"CAP": [(1, 1), (3, 2)], "CBP": [(2, 1), (2, 2)], "CFP": [(3, 1), (1, 2)],
+         "CAN": [(6, 1), (4, 2)], "CBN": [(5, 1), (5, 2)], "CFN": [(4, 1), (6, 2)]}
+
+# rows, left to right: a device's units, a pair's units by pattern (a dummy at each end),
+# a tap, or a new well (pMOS only; wells of different nets are 2 um apart)
+ABBA4 = "ABBABAAB"
+PROW = [("well", "BBP"), ("tap",), ("dev", "MBP2"),
+        ("well", "FP"), ("tap",), ("dev", "MGP2"),
+        ("well", "VDD"), ("tap",), ("dev", "MI1P"), ("dev", "MAP"), ("dev", "MTP2"), ("dev", "MRP"),
+        ("dev", "M0", 0, 2), ("tap",), ("pair", "M7", "M8", ABBA4), ("tap",),
+        ("dev", "MOS"), ("dev", "MRN"), ("dev", "MTN2"), ("dev", "MBNN"), ("dev", "MI2P"),
+        ("dev", "M0", 2, 4), ("tap",),
+        ("well", "tail"), ("tap",), ("pair", "M1", "M2", ABBA4), ("tap",),
+        ("well", "VCMO"), ("tap",), ("dev", "MFP"), ("dev", "MFN"),
+        ("well", "FN"), ("tap",), ("dev", "MGN2"),
+        ("well", "BBN"), ("tap",), ("dev", "MBN2")]
+NROW = [("tap",), ("dev", "MBP1"), ("dev", "MGP1"), ("dev", "MA0"), ("dev", "MBNP"), ("dev", "MSP"),
+        ("dev", "MI1N"), ("dev", "MTP1"), ("dev", "MB"), ("dev", "MRB"), ("tap",),
+        ("pair", "M3", "M4", "ABBA"), ("tap",), ("pair", "M5", "M6", "ABBAABBAAB"), ("tap",),
+        ("dev", "M5C"), ("dev", "M6C"), ("tap",),
+        ("dev", "MTN1"), ("dev", "MI2N"), ("dev", "MSN"), ("dev", "MB0"), ("dev", "MAN"),
+        ("dev", "MGN1"), ("dev", "MBN1"), ("tap",)]
+# channel tracks from the row outwards; SP/SN between quiet DC nets, clocks at the far side
+PTRACKS = ["P1", "P2", "SAP", "SBN", "SAPB", "SBNB", "VREFP", "BPP", "BPN", "BBP", "BBN", "FP",
+           "FN", "tp", "tn", "VCMO", "OUTP", "OUTN", "d1", "d2", "VBP", "tail", "VDD", "SP", "SN"]
+NTRACKS = ["P2", "P1", "P1E", "SAN", "SBP", "SA0", "SB0", "SAP", "SBN", "SAPB", "SBNB", "VREFN",
+           "BPP", "BPN", "BBP", "BBN", "FP", "FN", "tp", "tn", "OUTP", "OUTN", "c1", "c2", "rb",
+           "VBN", "CMFB", "cm1", "d1", "d2", "VSS", "VCMI", "SP", "SN"]
+WIDE = {"VDD": 1.0, "VSS": 1.0}               # supply tracks; others 0.3
+PORTS = "VDD VSS BPP BPN OUTP OUTN VREFP VREFN VCMI VCMO VBP VBN P1 P1E P2 SAP SAN SA0 SBP SBN SB0"
+PROBES = ["SP", "SN", "CMFB"]                 # inner nets the benches read
+
+# ---- layout and layers -------------------------------------------------------------------------
+ly = pya.Layout()
+ly.dbu = 0.001
+top = ly.create_cell("mdac1")
+lay = lambda n, d=0: ly.layer(n, d)
+MET = {1: lay(8), 2: lay(10), 3: lay(30), 4: lay(50), 5: lay(67)}
+VIA = {1: lay(19), 2: lay(29), 3: lay(49), 4: lay(66)}
+CONT, POLY, NWELL = lay(6), lay(5), lay(31)
+TV1, TM1, TV2, TM2 = lay(125), lay(126), lay(133), lay(134)
+
+
+def um(v):
+    return int(round(v * 200)) * 5          # 5 nm grid
+
+
+def rect(layer, x1, y1, x2, y2):
+    top.shapes(layer).insert(pya.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2))))
+
+
+def cut(layer, x, y, s=0.19):
+    rect(layer, x - s / 2, y - s / 2, x + s / 2, y + s / 2)
+
+
+def pcell(name, params, trans):
+    cell = ly.create_cell(name, "SG13_dev", params)
+    top.insert(pya.CellInstArray(cell.cell_index(), trans))
+    return cell
+
+
+def shapes(cell, layer):
+    return [s.shape().bbox().transformed(s.trans()).to_dtype(ly.dbu) for s in cell.begin_shapes_rec(layer)
+            if not s.shape().is_text()]
+
+
+# terminals: net -> [(kind, x, y)]; kind "m3" is a stub top/bottom end, "m5" a spine end
+pterm, nterm, spines = {}, {}, []
+
+
+# ---- transistors -------------------------------------------------------------------------------
+def unit(x0, y0, sy, kind, w, l, ng, d, g, s):
+    """One PCell of ng fingers at x0; sy=+1 (pMOS, row above) or -1 (nMOS, mirrored below).
+    Source bar below the active area, drain bar across it, gate bar beyond it, all Metal2;
+    Metal3 stubs at 0.12, 0.58, 1.04 um from the unit's left edge. Returns its width."""
+    t = pya.Trans(0, sy < 0, um(x0), um(y0))
+    cell = pcell("nmos" if kind == "n" else "pmos", {"w": f"{w:g}u", "l": f"{l:g}u", "ng": ng}, t)
+    wf = w / ng
+    strips = sorted({(round(b.left, 3), round(b.right, 3)) for b in shapes(cell, MET[1])
+                     if abs(b.height() - wf) < 0.01})
+    gates = sorted({(round(b.left, 3), round(b.right, 3)) for b in shapes(cell, POLY)})
+    aw = max(b.right for b in shapes(cell, lay(1)))
+    fw = max(aw, 1.2)
+    R = lambda layer, a, b, c, e: rect(layer, x0 + a, y0 + sy * b, x0 + c, y0 + sy * e)
+    for i, (a, b) in enumerate(strips):
+        c = (a + b) / 2
+        if i % 2 == 0:                       # source strips: extended beyond the active area
+            R(MET[1], a, -0.6, b, 0)
+            R(MET[1], c - 0.13, -0.6, c + 0.13, -0.3)
+            R(VIA[1], c - 0.095, -0.545, c + 0.095, -0.355)
+        else:
+            R(MET[1], c - 0.13, wf / 2 - 0.2, c + 0.13, wf / 2 + 0.2)      # 0.09 um2 on 0.3 um fingers
+            R(VIA[1], c - 0.095, wf / 2 - 0.095, c + 0.095, wf / 2 + 0.095)
+    R(MET[2], 0, -0.6, fw, -0.3)
+    R(MET[2], 0, wf / 2 - 0.15, fw, wf / 2 + 0.15)
+    gx1, gx2 = gates[0][0] - 0.1, gates[-1][1] + 0.1
+    R(POLY, gx1, wf + 0.1, gx2, wf + 0.6)
+    R(MET[1], gx1, wf + 0.27, gx2, wf + 0.53)
+    for a, b in gates:
+        c = (a + b) / 2
+        R(CONT, c - 0.08, wf + 0.32, c + 0.08, wf + 0.48)
+    c = (gates[0][0] + gates[0][1]) / 2
+    R(MET[1], c - 0.15, wf + 0.25, c + 0.15, wf + 0.55)
+    R(VIA[1], c - 0.095, wf + 0.305, c + 0.095, wf + 0.495)
+    R(MET[2], 0, wf + 0.25, fw, wf + 0.55)
+    terms = pterm if sy > 0 else nterm
+    for net, xs, ys in ((s, 0.12, -0.45), (d, 0.58, wf / 2), (g, 1.04, wf + 0.4)):
+        terms.setdefault(net, []).append(("m3", x0 + xs, y0 + sy * ys))
+    return fw
+
+
+def tap(x0, y0, sy, net):
+    t = pya.Trans(0, sy < 0, um(x0), um(y0))
+    pcell("ntap1" if sy > 0 else "ptap1", {"w": "1u", "l": "1u"}, t)
+    R = lambda layer, a, b, c, e: rect(layer, x0 + a, y0 + sy * b, x0 + c, y0 + sy * e)
+    R(VIA[1], 0.405, 0.205, 0.595, 0.395)
+    R(MET[2], 0.3, 0.1, 0.7, 0.9)
+    (pterm if sy > 0 else nterm).setdefault(net, []).append(("m3", x0 + 0.5, y0 + sy * 0.7))
+    return 1.0
+
+
+def units_of(name):
+    kind, d, g, s, well, w, l, nf = MOS[name]
+    ng = min(nf, 2)
+    return [(kind, w * ng / nf, l, ng, d, g, s)] * (nf // ng)
+
+
+def row(spec, y0, sy):
+    """Place a row from x = 0; returns the pMOS wells as (net, x1, x2) and the row's height."""
+    x, wells, well, hmax = 0.0, [], None, 0.0
+    for item in spec:
+        if item[0] == "well":
+            if well:
+                wells.append((well[0], well[1], x - 0.7 + 0.35))
+                x += 2.0
+            well = (item[1], x - 0.35)
+            continue
+        if item[0] == "tap":
+            x += tap(x, y0, sy, well[0] if sy > 0 else "VSS") + 0.8
+            continue
+        if item[0] == "dev":
+            us = units_of(item[1])
+            us = us[item[2]:item[3]] if len(item) > 2 else us
+        else:                                # pair with a dummy at each end, all on the tail or VSS
+            a, b = units_of(item[1]), units_of(item[2])
+            dnet = MOS[item[1]][3]
+            k, d, g, s = a[0][0], dnet, dnet, dnet
+            dummy = (k, a[0][1], a[0][2], a[0][3], d, g, s)
+            ia, ib = iter(a), iter(b)
+            us = [dummy] + [next(ia) if c == "A" else next(ib) for c in item[3]] + [dummy]
+        for u in us:
+            x += unit(x, y0, sy, *u) + 0.7            # pSD 0.31 apart
+            hmax = max(hmax, u[1] / u[3])
+    if well:
+        wells.append((well[0], well[1], x - 0.7 + 0.35))
+    return wells, x - 0.7, hmax + 0.6
+
+
+# ---- rows and channels -------------------------------------------------------------------------
+PITCH = 0.6
+def tracks(names, y_start, direction):
+    ys, y = {}, y_start
+    for n in names:
+        h = WIDE.get(n, 0.3)
+        y += direction * (h / 2)
+        ys[n] = y
+        y += direction * (h / 2 + PITCH - 0.3)
+    return ys, y
+
+
+ntrack_y, y_low = tracks(NTRACKS[::-1], -0.4, -1)
+ptrack_y, y_high = tracks(PTRACKS[::-1], 0.4, +1)
+YP = y_high + 0.5 + 0.6                       # pMOS unit origins (source bars 0.6 below)
+YN = y_low - 0.5 - 0.6
+pwells, pwidth, ph = row(PROW, YP, +1)
+_, nwidth, nh = row(NROW, YN, -1)
+for net, x1, x2 in pwells:                     # wells cover the PCells' own and the taps
+    rect(NWELL, x1, YP - 0.4, x2, YP + ph - 0.2)
+
+# ---- capacitors --------------------------------------------------------------------------------
+P = 13.4                                      # array pitch: 12.7 um of Metal5 plate and 0.7 um gap
+YC = YP + ph + 3.0                            # array row 0
+XC = 0.0
+
+
+def cmim(x, y, side):
+    pcell("cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}, pya.Trans(um(x), um(y)))
+
+
+def spine(net, x, y):
+    """A Metal5 spine from (x, y) to the net's track in the nearer channel."""
+    spines.append((net, x, y))
+
+
+active = {pos: name for name, ps in ARRAY.items() for pos in ps}
+for c in range(8):
+    for r in range(4):
+        x, y = XC + c * P, YC + r * P
+        cmim(x, y, CU)
+        if (c, r) in active:                  # bottom plate: Via4 down to a Metal4 line that leaves below
+            net = CAPS[active[(c, r)]][1]
+            xl = x + (3.0 if r == 1 else 8.5)
+            for k in range(3):
+                cut(VIA[4], xl, y + 4.0 + 1.5 * k)
+            rect(MET[4], xl - 0.3, YC - 1.8, xl + 0.3, y + 7.3)
+            cut(VIA[4], xl, YC - 1.5)
+            rect(MET[5], xl - 0.3, YC - 1.8, xl + 0.3, YC - 1.2)
+            spine(net, xl, YC - 1.8)
+ring = [(c, 0) for c in range(8)] + [(7, r) for r in (1, 2, 3)] + [(c, 3) for c in range(6, -1, -1)] \
+    + [(0, 2), (0, 1)]
+def bridge(a, b, layer_sets):
+    """Join neighbouring units a, b on Metal5 (across the gap) and TopMetal1 (mid band)."""
+    (c1, r1), (c2, r2) = sorted([a, b])
+    x1, y1 = XC + c1 * P, YC + r1 * P
+    if r1 == r2:
+        if "m5" in layer_sets:
+            rect(MET[5], x1 + CU + 0.6, y1 - 0.6, x1 + P - 0.6, y1 + CU + 0.6)
+        rect(TM1, x1 + CU - 0.08, y1 + 4.0, x1 + P + 0.08, y1 + 7.5)
+        if "tv1" in layer_sets:
+            cut(TV1, x1 + (CU + P) / 2, y1 + 5.75, 0.42)
+    else:
+        if "m5" in layer_sets:
+            rect(MET[5], x1 - 0.6, y1 + CU + 0.6, x1 + CU + 0.6, y1 + P - 0.6)
+        rect(TM1, x1 + 4.0, y1 + CU - 0.08, x1 + 7.5, y1 + P + 0.08)
+
+
+for a, b in zip(ring, ring[1:]):              # dummy ring: both plates joined, on VSS
+    bridge(a, b, {"m5", "tv1"})
+spine("VSS", XC + 6.0, YC - 0.6)
+for half, cols, xe in (("SP", (1, 2, 3), 2), ("SN", (4, 5, 6), 5)):
+    for c in cols:                            # top plates of a half joined on TopMetal1
+        bridge((c, 1), (c, 2), set())
+        if c != cols[-1]:
+            bridge((c, 1), (c + 1, 1), set())
+            bridge((c, 2), (c + 1, 2), set())
+    xm = XC + xe * P + CU / 2                 # out over the ring on TopMetal2, down to Metal5
+    rect(TM2, xm - 1.0, YC - 4.6, xm + 1.0, YC + P + 4.0)
+    cut(TV2, xm, YC + P + 3.0, 0.9)
+    cut(TV2, xm, YC - 3.4, 0.9)
+    rect(TM1, xm - 1.5, YC - 4.6, xm + 1.5, YC - 1.8)
+    cut(TV1, xm, YC - 2.6, 0.42)
+    rect(MET[5], xm - 0.5, YC - 3.1, xm + 0.5, YC - 2.1)
+    spine(half, xm, YC - 3.1)
+
+x = XC + 8 * P + 1.0                          # single capacitors to the right of the array
+for name in ("CC1", "CSP", "CRP", "CRN", "CSN", "CC2"):
+    tnet, bnet, side, _ = CAPS[name]
+    cmim(x, YC, side)
+    rect(MET[5], x + 0.6, YC - 1.0, x + 1.2, YC)
+    spine(bnet, x + 0.9, YC - 1.0)
+    xt = x + side - 1.5
+    rect(TM1, xt - 0.82, YC - 2.6, xt + 0.82, YC + 1.0)
+    cut(TV1, xt, YC - 1.8, 0.42)
+    rect(MET[5], xt - 0.5, YC - 2.3, xt + 0.5, YC - 1.3)
+    spine(tnet, xt, YC - 2.3)
+    x += side + 2.5
+
+# ---- resistors, below the nMOS row, horizontal -------------------------------------------------
+yr = YN - nh - 3.0
+for i, name in enumerate(("R1", "R2", "RC1", "RC2")):
+    kind, a, b, w, l = RES[name]
+    y, x0 = yr - 3.0 * i, 14.0 + 3.0 * i
+    while any(abs(sx - t) < 1.0 for _, sx, _ in spines for t in (x0 + 0.42, x0 + l + 0.98)):
+        x0 += 0.5                             # clear of the spines already placed
+    pcell(kind, {"w": f"{w:g}u", "l": f"{l:g}u", "b": 0}, pya.Trans(1, False, um(x0 + l + 0.7), um(y)))
+    for net, xt in ((a, x0 + l + 0.98), (b, x0 + 0.42)):      # Metal1 heads, 0.28 um past the body
+        yt = y + w / 2
+        for n in (1, 2, 3, 4):
+            cut(VIA[n], xt, yt)
+            rect(MET[n + 1], xt - 0.2, yt - 0.2, xt + 0.2, yt + 0.2)
+        spine(net, xt, yt)
+
+# ---- wires: stubs, spines, links, tracks -------------------------------------------------------
+track_x = {}                                   # (channel, net) -> x of every connection
+
+
+def on_track(ch, net, x):
+    track_x.setdefault((ch, net), []).append(x)
+
+
+for terms, ty, ch, sy in ((pterm, ptrack_y, "p", 1), (nterm, ntrack_y, "n", -1)):
+    for net, pts in terms.items():
+        yt = ty[net]
+        for _, xs, ys in pts:
+            cut(VIA[2], xs, ys)
+            rect(MET[3], xs - 0.12, yt - 0.15 * sy, xs + 0.12, ys + 0.15 * sy)
+            cut(VIA[3], xs, yt)
+            on_track(ch, net, xs)
+
+used = []
+def put_spine(net, x, y1, y2):
+    for u in used:
+        assert abs(u - x) > 0.85, (net, x, u)
+    used.append(x)
+    rect(MET[5], x - 0.2, min(y1, y2), x + 0.2, max(y1, y2))
+
+
+for net, x, y in spines:                       # from above to P (or through to N), from below to N
+    if y > 0:
+        ch, yt = ("p", ptrack_y[net]) if net in ptrack_y else ("n", ntrack_y[net])
+    else:
+        ch, yt = ("n", ntrack_y[net]) if net in ntrack_y else ("p", ptrack_y[net])
+    put_spine(net, x, yt - 0.15 if yt < y else yt + 0.15, y)
+    cut(VIA[4], x, yt)
+    on_track(ch, net, x)
+
+for net in PTRACKS:                            # nets on both channels: a Metal5 link
+    if net in NTRACKS and ("p", net) in track_x and ("n", net) in track_x:
+        xs = track_x[("p", net)] + track_x[("n", net)]
+        mid = sum(xs) / len(xs)
+        cand = sorted((round(k * 0.9, 3) for k in range(2, int(max(pwidth, nwidth) / 0.9))),
+                      key=lambda v: abs(v - mid))
+        xl = next(v for v in cand if all(abs(v - u) > 0.85 for u in used))
+        put_spine(net, xl, ptrack_y[net] + 0.15, ntrack_y[net] - 0.15)
+        for ch, ty in (("p", ptrack_y), ("n", ntrack_y)):
+            cut(VIA[4], xl, ty[net])
+            on_track(ch, net, xl)
+
+labels = {}
+for (ch, net), xs in track_x.items():
+    yt = (ptrack_y if ch == "p" else ntrack_y)[net]
+    h = WIDE.get(net, 0.3) / 2
+    rect(MET[4], min(xs) - 0.3, yt - h, max(xs) + 0.3, yt + h)
+    labels.setdefault(net, (min(xs) - 0.15, yt, h))
+for net in ("SAN", "SBP"):                     # ports the 1.5-bit coding leaves unused
+    labels[net] = (-3.0, ntrack_y[net], 0.15)
+    rect(MET[4], -3.3, ntrack_y[net] - 0.15, -1.3, ntrack_y[net] + 0.15)
+for net in PORTS.split() + PROBES:
+    x, y, h = labels[net]
+    top.shapes(lay(50, 25)).insert(pya.Text(net, um(x), um(y)))
+    if net in PORTS.split():
+        rect(lay(50, 2), x - 0.15, y - h, x + 0.15, y + h)
+
+os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
+top.flatten(True)
+top.shapes(lay(32)).clear()                  # ntap1's nBuLay: these wells are plain, not isolated
+ly.write(OUT)
+print(f"mdac1: {top.bbox().width() / 1000:.1f} x {top.bbox().height() / 1000:.1f} um -> {OUT}")
