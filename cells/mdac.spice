@@ -54,6 +54,8 @@ XMI2N SBNB SBN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd
 XMI2P SBNB SBN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * wire loads (FP/FN and BBP/BBN: wire plus cap bottom plate)
 XWSP SP VSS cparasitic c={3f+5f*sw}
+* the CMFB control net's wire load (kept here: the cmfb cell is also drawn inside mdac1)
+XWCM CMFB VSS cparasitic c=3f
 XWSN SN VSS cparasitic c={3f+5f*sw}
 XWOP OUTP VSS cparasitic c=10f
 XWON OUTN VSS cparasitic c=10f

@@ -52,15 +52,4 @@ XMI1N SAPB SAP VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd
 XMI1P SAPB SAP VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMI2N SBNB SBN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMI2P SBNB SBN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* wire loads (FP/FN and BBP/BBN: wire plus cap bottom plate)
-XWSP SP VSS cparasitic c=8f
-XWSN SN VSS cparasitic c=8f
-XWOP OUTP VSS cparasitic c=10f
-XWON OUTN VSS cparasitic c=10f
-XWFP FP VSS cparasitic c=20f
-XWFN FN VSS cparasitic c=20f
-XWBBP BBP VSS cparasitic c=20f
-XWBBN BBN VSS cparasitic c=20f
-XWSA SAPB VSS cparasitic c=2f
-XWSB SBNB VSS cparasitic c=2f
 .ends mdac1
