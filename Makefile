@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all deps rtl convert sine test check clean layout
+.PHONY: all deps rtl convert sine test check clean layout layout-png
 
 all: rtl
 
@@ -38,6 +38,10 @@ layout: build/layout/mdac1.gds
 build/layout/mdac1.gds: layout/mdac1.py
 	mkdir -p $(@D)
 	klayout -zz -r layout/mdac1.py
+
+# the committed picture (docs/), redrawn on request
+layout-png: build/layout/mdac1.gds
+	$(PYTHON_EXE) layout/mdac1_png.py $< docs/mdac1_layout.png $(KLAYOUT_PATH)/tech/sg13g2.lyp
 
 # tests, then every signoff configuration
 check: test

@@ -83,25 +83,27 @@ ABBA4 = "ABBABAAB"
 PROW = [("well", "BBP"), ("tap",), ("dev", "MBP2"),
         ("well", "FP"), ("tap",), ("dev", "MGP2"),
         ("well", "VDD"), ("tap",), ("dev", "MI1P"), ("dev", "MAP"), ("dev", "MTP2"), ("dev", "MRP"),
-        ("dev", "M0", 0, 2), ("tap",), ("pair", "M7", "M8", ABBA4), ("tap",),
-        ("dev", "MOS"), ("dev", "MRN"), ("dev", "MTN2"), ("dev", "MBNN"), ("dev", "MI2P"),
-        ("dev", "M0", 2, 4), ("tap",),
+        ("dev", "M0"), ("tap",),
         ("well", "tail"), ("tap",), ("pair", "M1", "M2", ABBA4), ("tap",),
+        ("well", "VDD"), ("tap",), ("pair", "M7", "M8", ABBA4), ("tap",),
+        ("dev", "MOS"), ("dev", "MRN"), ("dev", "MTN2"), ("dev", "MBNN"), ("dev", "MI2P"),
         ("well", "VCMO"), ("tap",), ("dev", "MFP"), ("dev", "MFN"),
         ("well", "FN"), ("tap",), ("dev", "MGN2"),
         ("well", "BBN"), ("tap",), ("dev", "MBN2")]
-NROW = [("tap",), ("dev", "MBP1"), ("dev", "MGP1"), ("dev", "MA0"), ("dev", "MBNP"), ("dev", "MSP"),
-        ("dev", "MI1N"), ("dev", "MTP1"), ("dev", "MB"), ("dev", "MRB"), ("tap",),
-        ("pair", "M3", "M4", "ABBA"), ("tap",), ("pair", "M5", "M6", "ABBAABBAAB"), ("tap",),
-        ("dev", "M5C"), ("dev", "M6C"), ("tap",),
-        ("dev", "MTN1"), ("dev", "MI2N"), ("dev", "MSN"), ("dev", "MB0"), ("dev", "MAN"),
+NROW = [("tap",), ("dev", "MBP1"), ("dev", "MGP1"), ("dev", "MA0"), ("dev", "MBNP"),
+        ("dev", "MI1N"), ("dev", "MTP1"), ("dev", "MB"), ("dev", "MRB"), ("tap",), ("dev", "M5C"), ("tap",),
+        ("pair", "M3", "M4", "ABBA"), ("tap",), ("dev", "MSP"), ("dev", "MSN"), ("tap",),
+        ("pair", "M5", "M6", "ABBAABBAAB"), ("tap",), ("dev", "M6C"), ("tap",),
+        ("dev", "MTN1"), ("dev", "MI2N"), ("dev", "MB0"), ("dev", "MAN"),
         ("dev", "MGN1"), ("dev", "MBN1"), ("tap",)]
-# channel tracks from the row outwards; SP/SN between quiet DC nets, clocks at the far side
+# channel tracks from the row outwards; SP and SN between supply shields (NET~k: a shield
+# track of NET, joined at the left end), clocks at the far side
 PTRACKS = ["P1", "P2", "SAP", "SBN", "SAPB", "SBNB", "VREFP", "BPP", "BPN", "BBP", "BBN", "FP",
-           "FN", "tp", "tn", "VCMO", "OUTP", "OUTN", "d1", "d2", "VBP", "tail", "VDD", "SP", "SN"]
+           "FN", "tp", "tn", "VCMO", "OUTP", "OUTN", "VBP", "d1", "d2", "tail", "VDD", "SP",
+           "VDD~1", "SN", "VDD~2"]
 NTRACKS = ["P2", "P1", "P1E", "SAN", "SBP", "SA0", "SB0", "SAP", "SBN", "SAPB", "SBNB", "VREFN",
            "BPP", "BPN", "BBP", "BBN", "FP", "FN", "tp", "tn", "OUTP", "OUTN", "c1", "c2", "rb",
-           "VBN", "CMFB", "cm1", "d1", "d2", "VSS", "VCMI", "SP", "SN"]
+           "VBN", "CMFB", "cm1", "d1", "d2", "VCMI", "VSS", "SN", "VSS~2", "SP", "VSS~1"]
 WIDE = {"VDD": 1.0, "VSS": 1.0}               # supply tracks; others 0.3
 PORTS = "VDD VSS BPP BPN OUTP OUTN VREFP VREFN VCMI VCMO VBP VBN P1 P1E P2 SAP SAN SA0 SBP SBN SB0"
 PROBES = ["SP", "SN", "CMFB"]                 # inner nets the benches read
@@ -148,7 +150,8 @@ pterm, nterm, spines = {}, {}, []
 def unit(x0, y0, sy, kind, w, l, ng, d, g, s):
     """One PCell of ng fingers at x0; sy=+1 (pMOS, row above) or -1 (nMOS, mirrored below).
     Source bar below the active area, drain bar across it, gate bar beyond it, all Metal2;
-    Metal3 stubs at 0.12, 0.58, 1.04 um from the unit's left edge. Returns its width."""
+    Metal3 stubs of drain, source and gate at 0.12, 0.58, 1.04 um from the unit's left edge (the
+    source stub between the other two: no drain-gate coupling along the stubs). Returns its width."""
     t = pya.Trans(0, sy < 0, um(x0), um(y0))
     cell = pcell("nmos" if kind == "n" else "pmos", {"w": f"{w:g}u", "l": f"{l:g}u", "ng": ng}, t)
     wf = w / ng
@@ -180,7 +183,7 @@ def unit(x0, y0, sy, kind, w, l, ng, d, g, s):
     R(VIA[1], c - 0.095, wf + 0.305, c + 0.095, wf + 0.495)
     R(MET[2], 0, wf + 0.25, fw, wf + 0.55)
     terms = pterm if sy > 0 else nterm
-    for net, xs, ys in ((s, 0.12, -0.45), (d, 0.58, wf / 2), (g, 1.04, wf + 0.4)):
+    for net, xs, ys in ((d, 0.12, wf / 2), (s, 0.58, -0.45), (g, 1.04, wf + 0.4)):
         terms.setdefault(net, []).append(("m3", x0 + xs, y0 + sy * ys))
     return fw
 
@@ -217,7 +220,9 @@ def row(spec, y0, sy):
         if item[0] == "dev":
             us = units_of(item[1])
             us = us[item[2]:item[3]] if len(item) > 2 else us
-        else:                                # pair with a dummy at each end, all on the tail or VSS
+        else:
+            print(f"{item[1]}/{item[2]} from x = {x:.1f}")
+                                             # pair with a dummy at each end, all on the tail or VSS
             a, b = units_of(item[1]), units_of(item[2])
             dnet = MOS[item[1]][3]
             k, d, g, s = a[0][0], dnet, dnet, dnet
@@ -303,7 +308,7 @@ def bridge(a, b, layer_sets):
 for a, b in zip(ring, ring[1:]):              # dummy ring: both plates joined, on VSS
     bridge(a, b, {"m5", "tv1"})
 spine("VSS", XC + 6.0, YC - 0.6)
-for half, cols, xe in (("SP", (1, 2, 3), 2), ("SN", (4, 5, 6), 5)):
+for half, cols, xe in (("SP", (1, 2, 3), 3), ("SN", (4, 5, 6), 4)):
     for c in cols:                            # top plates of a half joined on TopMetal1
         bridge((c, 1), (c, 2), set())
         if c != cols[-1]:
@@ -391,6 +396,18 @@ for net in PTRACKS:                            # nets on both channels: a Metal5
         for ch, ty in (("p", ptrack_y), ("n", ntrack_y)):
             cut(VIA[4], xl, ty[net])
             on_track(ch, net, xl)
+
+for ch, ty in (("p", ptrack_y), ("n", ntrack_y)):   # shield tracks, joined at x = -1
+    right = max(max(xs) for (c, n), xs in track_x.items() if c == ch)
+    shields = [n for n in ty if "~" in n]
+    net = shields[0].split("~")[0]
+    for name in shields:
+        track_x[(ch, name)] = [-1.0, right]
+    ys = [ty[net]] + [ty[n] for n in shields]
+    rect(MET[3], -1.12, min(ys) - 0.15, -0.88, max(ys) + 0.15)
+    for y in ys:
+        cut(VIA[3], -1.0, y)
+    on_track(ch, net, -1.0)
 
 labels = {}
 for (ch, net), xs in track_x.items():
