@@ -9,7 +9,8 @@ import pya
 OUT = os.environ.get("MDAC1_GDS", "build/layout/mdac1.gds")
 
 # ---- sizes (um) --------------------------------------------------------------------------------
-# name: (type, drain, gate, source, well, w, l, drawn fingers); drawn in units of at most 2 fingers
+# name: (type, drain, gate, source, well, w, l, drawn fingers); drawn in units of 2 fingers
+# (UNIT_NG: of 1)
 MOS = {
     # ota k=1
     "M0": ("p", "tail", "VBP", "VDD", "VDD", 40, 0.5, 8),    # tail, 100 uA
@@ -41,7 +42,7 @@ MOS = {
     "MGP2": ("p", "FP", "P1", "OUTP", "FP", 12, 0.13, 2),
     "MGN1": ("n", "FN", "P2", "OUTN", "", 6, 0.13, 2),
     "MGN2": ("p", "FN", "P1", "OUTN", "FN", 12, 0.13, 2),
-    "MOS": ("p", "OUTP", "P2", "OUTN", "VDD", 4, 0.13, 2),
+    "MOS": ("p", "OUTP", "P2", "OUTN", "VDD", 4, 0.13, 2),    # one finger beside each output
     "MBP1": ("n", "BBP", "P1", "BPP", "", 6, 0.13, 2),
     "MBP2": ("p", "BBP", "P2", "BPP", "BBP", 12, 0.13, 2),
     "MBN1": ("n", "BBN", "P1", "BPN", "", 6, 0.13, 2),
@@ -57,6 +58,7 @@ MOS = {
     "MI2N": ("n", "SBNB", "SBN", "VSS", "", 0.5, 0.13, 1),
     "MI2P": ("p", "SBNB", "SBN", "VDD", "VDD", 1, 0.13, 1),
 }
+UNIT_NG = {"MOS": 1}
 # capacitors: (top plate, bottom plate, side um, units); the array units are 0.2 pF
 CU = 11.5                                     # 2 x 11.5 um squares: 0.40 pF, as one 16.3 um square
 CAPS = {
@@ -77,33 +79,52 @@ RES = {
 ARRAY = {"CAP": [(1, 1), (3, 2)], "CBP": [(2, 1), (2, 2)], "CFP": [(3, 1), (1, 2)],
          "CAN": [(6, 1), (4, 2)], "CBN": [(5, 1), (5, 2)], "CFN": [(4, 1), (6, 2)]}
 
-# rows, left to right: a device's units, a pair's units by pattern (a dummy at each end),
-# a tap, or a new well (pMOS only; wells of different nets are 2 um apart)
-ABBA4 = "ABBABAAB"
-PROW = [("well", "BBP"), ("tap",), ("dev", "MBP2"),
-        ("well", "FP"), ("tap",), ("dev", "MGP2"),
-        ("well", "VDD"), ("tap",), ("dev", "MI1P"), ("dev", "MAP"), ("dev", "MTP2"), ("dev", "MRP"),
-        ("dev", "M0"), ("tap",),
-        ("well", "tail"), ("tap",), ("pair", "M1", "M2", ABBA4), ("tap",),
-        ("well", "VDD"), ("tap",), ("pair", "M7", "M8", ABBA4), ("tap",),
-        ("dev", "MOS"), ("dev", "MRN"), ("dev", "MTN2"), ("dev", "MBNN"), ("dev", "MI2P"),
-        ("well", "VCMO"), ("tap",), ("dev", "MFP"), ("dev", "MFN"),
-        ("well", "FN"), ("tap",), ("dev", "MGN2"),
-        ("well", "BBN"), ("tap",), ("dev", "MBN2")]
-NROW = [("tap",), ("dev", "MBP1"), ("dev", "MGP1"), ("dev", "MA0"), ("dev", "MBNP"),
-        ("dev", "MI1N"), ("dev", "MTP1"), ("dev", "MB"), ("dev", "MRB"), ("tap",), ("dev", "M5C"), ("tap",),
-        ("pair", "M3", "M4", "ABBA"), ("tap",), ("dev", "MSP"), ("dev", "MSN"), ("tap",),
-        ("pair", "M5", "M6", "ABBAABBAAB"), ("tap",), ("dev", "M6C"), ("tap",),
-        ("dev", "MTN1"), ("dev", "MI2N"), ("dev", "MB0"), ("dev", "MAN"),
-        ("dev", "MGN1"), ("dev", "MBN1"), ("tap",)]
-# channel tracks from the row outwards; SP and SN between supply shields (NET~k: a shield
-# track of NET, joined at the left end), clocks at the far side
-PTRACKS = ["P1", "P2", "SAP", "SBN", "SAPB", "SBNB", "VREFP", "BPP", "BPN", "BBP", "BBN", "FP",
-           "FN", "tp", "tn", "VCMO", "OUTP", "OUTN", "VBP", "d1", "d2", "tail", "VDD", "SP",
-           "VDD~1", "SN", "VDD~2"]
+# rows: the left half as wells (net, items), the centre, and the right half mirrored from the
+# left (p and n devices exchanged). Items: a device's units (or a slice of them), a pair's
+# units by pattern with a dummy at each end, a tap. Wells of different nets are 2 um apart.
+MIRROR = {"MBP2": "MBN2", "MFP": "MFN", "MGP2": "MGN2", "MI1P": "MI2P", "MAP": "MBNN",
+          "MRP": "MRN", "MTP2": "MTN2", "M7": "M8", "MBP1": "MBN1", "MBNP": "MAN", "MA0": "MB0",
+          "MI1N": "MI2N", "MRB": "MB", "MGP1": "MGN1", "MTP1": "MTN1", "M5C": "M6C", "M5": "M6",
+          "MSP": "MSN", "M0": "M0", "MOS": "MOS", "BBP": "BBN", "FP": "FN", "VCMO": "VCMO",
+          "VDD": "VDD", "": ""}
+PLEFT = [("BBP", [("tap",), ("dev", "MBP2")]),
+         ("VCMO", [("tap",), ("dev", "MFP")]),
+         ("FP", [("tap",), ("dev", "MGP2")]),
+         ("VDD", [("tap",), ("dev", "MI1P"), ("dev", "MAP"), ("dev", "MRP"), ("dev", "MTP2"),
+                  ("dev", "M7"), ("tap",), ("dev", "M0", 0, 2), ("dev", "MOS", 0, 1), ("tap",)])]
+PCENTRE = ("tail", [("tap",), ("pair", "M1", "M2", "ABBABAAB"), ("tap",)])
+NLEFT = [("", [("tap",), ("dev", "MBP1"), ("dev", "MBNP"), ("dev", "MA0"), ("dev", "MI1N"),
+               ("dev", "MRB"), ("dev", "MGP1"), ("dev", "MTP1"), ("tap",), ("dev", "M5C"),
+               ("dev", "M5"), ("tap",), ("dev", "MSP")])]
+NCENTRE = ("", [("pair", "M3", "M4", "ABBA")])
+
+
+def mirrored(left, centre):
+    def item(it):
+        if it[0] != "dev":
+            return it
+        n = len(units_of(it[1]))
+        if len(it) > 2:                       # a slice of a device shared by both halves
+            return ("dev", MIRROR[it[1]], n - it[3], n - it[2], "swap")
+        return ("dev", MIRROR[it[1]])
+    right = [(MIRROR[net], [item(it) for it in reversed(items)]) for net, items in reversed(left)]
+    return left + [centre] + right
+
+
+# the input pair's gates: Metal4 buses above the pMOS row, fed by the array's spines
+BUS = {"SP": 0.5, "SN": 1.3}                  # height above the pair's gate bars
+# channel tracks from the row outwards. Each p net sits beside its n net, and each such pair
+# between two AC grounds (NET~k: a shield track of NET, joined at the left end), so both halves
+# see the same load; the summing nodes and the outputs between shields, clocks at the far side.
+PTRACKS = ["P1", "P2", "SAP", "SBN", "SAPB", "SBNB", "VREFP", "BPP", "BPN", "BBP", "BBN", "VCMO",
+           "tp", "tn", "VCMO~1", "FP", "FN", "VDD~1", "OUTP", "OUTN", "VDD~2", "d1", "d2", "VBP",
+           "tail", "VDD"]
 NTRACKS = ["P2", "P1", "P1E", "SAN", "SBP", "SA0", "SB0", "SAP", "SBN", "SAPB", "SBNB", "VREFN",
-           "BPP", "BPN", "BBP", "BBN", "FP", "FN", "tp", "tn", "OUTP", "OUTN", "c1", "c2", "rb",
-           "VBN", "CMFB", "cm1", "d1", "d2", "VCMI", "VSS", "SN", "VSS~2", "SP", "VSS~1"]
+           "BPP", "BPN", "BBP", "BBN", "VBN", "tp", "tn", "VSS~1", "FP", "FN", "VSS~2", "OUTP",
+           "OUTN", "VSS~3", "c1", "c2", "rb", "CMFB", "cm1", "VSS~4", "d1", "d2", "VCMI", "VSS",
+           "SP", "SN", "VSS~5"]
+PAIRS = [("BPP", "BPN"), ("BBP", "BBN"), ("tp", "tn"), ("FP", "FN"), ("OUTP", "OUTN"),
+         ("d1", "d2"), ("c1", "c2"), ("SP", "SN"), ("SAP", "SBN"), ("SAPB", "SBNB")]
 WIDE = {"VDD": 1.0, "VSS": 1.0}               # supply tracks; others 0.3
 PORTS = "VDD VSS BPP BPN OUTP OUTN VREFP VREFN VCMI VCMO VBP VBN P1 P1E P2 SAP SAN SA0 SBP SBN SB0"
 PROBES = ["SP", "SN", "CMFB"]                 # inner nets the benches read
@@ -143,7 +164,7 @@ def shapes(cell, layer):
 
 
 # terminals: net -> [(kind, x, y)]; kind "m3" is a stub top/bottom end, "m5" a spine end
-pterm, nterm, spines = {}, {}, []
+pterm, nterm, spines, bus = {}, {}, [], {}
 
 
 # ---- transistors -------------------------------------------------------------------------------
@@ -184,7 +205,10 @@ def unit(x0, y0, sy, kind, w, l, ng, d, g, s):
     R(MET[2], 0, wf + 0.25, fw, wf + 0.55)
     terms = pterm if sy > 0 else nterm
     for net, xs, ys in ((d, 0.12, wf / 2), (s, 0.58, -0.45), (g, 1.04, wf + 0.4)):
-        terms.setdefault(net, []).append(("m3", x0 + xs, y0 + sy * ys))
+        if net in BUS and net == g and sy > 0:
+            bus.setdefault(net, []).append((x0 + xs, y0 + ys))
+        else:
+            terms.setdefault(net, []).append(("m3", x0 + xs, y0 + sy * ys))
     return fw
 
 
@@ -200,41 +224,52 @@ def tap(x0, y0, sy, net):
 
 def units_of(name):
     kind, d, g, s, well, w, l, nf = MOS[name]
-    ng = min(nf, 2)
+    ng = UNIT_NG.get(name, min(nf, 2))
     return [(kind, w * ng / nf, l, ng, d, g, s)] * (nf // ng)
 
 
-def row(spec, y0, sy):
-    """Place a row from x = 0; returns the pMOS wells as (net, x1, x2) and the row's height."""
-    x, wells, well, hmax = 0.0, [], None, 0.0
-    for item in spec:
-        if item[0] == "well":
-            if well:
-                wells.append((well[0], well[1], x - 0.7 + 0.35))
-                x += 2.0
-            well = (item[1], x - 0.35)
-            continue
-        if item[0] == "tap":
-            x += tap(x, y0, sy, well[0] if sy > 0 else "VSS") + 0.8
-            continue
-        if item[0] == "dev":
-            us = units_of(item[1])
-            us = us[item[2]:item[3]] if len(item) > 2 else us
-        else:
-            print(f"{item[1]}/{item[2]} from x = {x:.1f}")
-                                             # pair with a dummy at each end, all on the tail or VSS
-            a, b = units_of(item[1]), units_of(item[2])
-            dnet = MOS[item[1]][3]
-            k, d, g, s = a[0][0], dnet, dnet, dnet
-            dummy = (k, a[0][1], a[0][2], a[0][3], d, g, s)
-            ia, ib = iter(a), iter(b)
-            us = [dummy] + [next(ia) if c == "A" else next(ib) for c in item[3]] + [dummy]
-        for u in us:
-            x += unit(x, y0, sy, *u) + 0.7            # pSD 0.31 apart
-            hmax = max(hmax, u[1] / u[3])
-    if well:
-        wells.append((well[0], well[1], x - 0.7 + 0.35))
+def row(groups, y0, sy, x0):
+    """Place a row from x0; returns the wells as (net, x1, x2), its end and its height."""
+    x, wells, hmax = x0, [], 0.0
+    for gi, (net, items) in enumerate(groups):
+        if gi and net != groups[gi - 1][0]:
+            x += 2.0                          # wells of different nets
+        start = x - 0.35
+        for item in items:
+            if item[0] == "tap":
+                x += tap(x, y0, sy, net or "VSS") + 0.8
+                continue
+            if item[0] == "dev":
+                us = units_of(item[1])
+                us = us[item[2]:item[3]] if len(item) > 2 else us
+                if len(item) > 4:             # mirrored copy: drain and source exchanged
+                    us = [(k, w, l, ng, s, g, d) for k, w, l, ng, d, g, s in us]
+            else:                             # pair with a dummy at each end, all on its source net
+                a, b = units_of(item[1]), units_of(item[2])
+                dn = MOS[item[1]][3]
+                dummy = a[0][:4] + (dn, dn, dn)
+                ia, ib = iter(a), iter(b)
+                us = [dummy] + [next(ia) if c == "A" else next(ib) for c in item[3]] + [dummy]
+            for u in us:
+                x += unit(x, y0, sy, *u) + 0.7       # pSD 0.31 apart
+                hmax = max(hmax, u[1] / u[3])
+        if gi + 1 == len(groups) or groups[gi + 1][0] != net:
+            wells.append((net, start, x - 0.7 + 0.35))
     return wells, x - 0.7, hmax + 0.6
+
+
+def centred_row(groups, y0, sy, xc):
+    """Place a row so that its middle falls on xc (a dry run first measures it)."""
+    global top
+    keep, saved = top, (dict(pterm), dict(nterm), dict(bus))
+    top = ly.create_cell("dry")
+    _, end, _ = row(groups, y0, sy, 0.0)
+    ly.delete_cell(top.cell_index())
+    top = keep
+    for store, old in zip((pterm, nterm, bus), saved):
+        store.clear()
+        store.update(old)
+    return row(groups, y0, sy, xc - end / 2)
 
 
 # ---- rows and channels -------------------------------------------------------------------------
@@ -253,15 +288,17 @@ ntrack_y, y_low = tracks(NTRACKS[::-1], -0.4, -1)
 ptrack_y, y_high = tracks(PTRACKS[::-1], 0.4, +1)
 YP = y_high + 0.5 + 0.6                       # pMOS unit origins (source bars 0.6 below)
 YN = y_low - 0.5 - 0.6
-pwells, pwidth, ph = row(PROW, YP, +1)
-_, nwidth, nh = row(NROW, YN, -1)
+LEFT, RIGHT = ("CRP", "CSP", "CC1"), ("CC2", "CSN", "CRN")   # single capacitors beside the array
+P = 13.4                                      # array pitch: 12.7 um of Metal5 plate and 0.7 um gap
+XC = sum(CAPS[n][2] + 2.5 for n in LEFT)     # array column 0
+XM = XC + (7 * P + CU) / 2                    # the axis of the p and n halves
+pwells, pwidth, ph = centred_row(mirrored(PLEFT, PCENTRE), YP, +1, XM)
+_, nwidth, nh = centred_row(mirrored(NLEFT, NCENTRE), YN, -1, XM)
 for net, x1, x2 in pwells:                     # wells cover the PCells' own and the taps
     rect(NWELL, x1, YP - 0.4, x2, YP + ph - 0.2)
 
 # ---- capacitors --------------------------------------------------------------------------------
-P = 13.4                                      # array pitch: 12.7 um of Metal5 plate and 0.7 um gap
 YC = YP + ph + 3.0                            # array row 0
-XC = 0.0
 
 
 def cmim(x, y, side):
@@ -280,7 +317,7 @@ for c in range(8):
         cmim(x, y, CU)
         if (c, r) in active:                  # bottom plate: Via4 down to a Metal4 line that leaves below
             net = CAPS[active[(c, r)]][1]
-            xl = x + (3.0 if r == 1 else 8.5)
+            xl = x + (3.0 if (r == 1) == (c < 4) else 8.5)      # mirrored between the halves
             for k in range(3):
                 cut(VIA[4], xl, y + 4.0 + 1.5 * k)
             rect(MET[4], xl - 0.3, YC - 1.8, xl + 0.3, y + 7.3)
@@ -323,28 +360,44 @@ for half, cols, xe in (("SP", (1, 2, 3), 3), ("SN", (4, 5, 6), 4)):
     rect(MET[5], xm - 0.5, YC - 3.1, xm + 0.5, YC - 2.1)
     spine(half, xm, YC - 3.1)
 
-x = XC + 8 * P + 1.0                          # single capacitors to the right of the array
-for name in ("CC1", "CSP", "CRP", "CRN", "CSN", "CC2"):
+x = 0.0                                       # single capacitors: p side left, n side mirrored right
+for name in LEFT + RIGHT:
+    if name == RIGHT[0]:
+        x = XC + 7 * P + CU + 2.5
     tnet, bnet, side, _ = CAPS[name]
     cmim(x, YC, side)
-    rect(MET[5], x + 0.6, YC - 1.0, x + 1.2, YC)
-    spine(bnet, x + 0.9, YC - 1.0)
-    xt = x + side - 1.5
+    xb, xt = (x + 0.9, x + side - 1.5) if name in LEFT else (x + side - 0.9, x + 1.5)
+    rect(MET[5], xb - 0.3, YC - 1.0, xb + 0.3, YC)
+    spine(bnet, xb, YC - 1.0)
     rect(TM1, xt - 0.82, YC - 2.6, xt + 0.82, YC + 1.0)
     cut(TV1, xt, YC - 1.8, 0.42)
     rect(MET[5], xt - 0.5, YC - 2.3, xt + 0.5, YC - 1.3)
     spine(tnet, xt, YC - 2.3)
     x += side + 2.5
 
+# input-pair gate buses: stubs up from the gate bars, the array's spine drops onto the bus
+for net, pts in bus.items():
+    yb = YP + MOS["M1"][5] / MOS["M1"][7] + 0.55 + BUS[net]
+    xm = next(sx for n, sx, _ in spines if n == net)
+    for xs, ys in pts:
+        cut(VIA[2], xs, ys)
+        rect(MET[3], xs - 0.12, ys - 0.15, xs + 0.12, yb + 0.15)
+        cut(VIA[3], xs, yb)
+    xs = [p[0] for p in pts] + [xm]
+    rect(MET[4], min(xs) - 0.3, yb - 0.15, max(xs) + 0.3, yb + 0.15)
+    cut(VIA[4], xm, yb)
+
 # ---- resistors, below the nMOS row, horizontal -------------------------------------------------
 yr = YN - nh - 3.0
-for i, name in enumerate(("R1", "R2", "RC1", "RC2")):
+# (row, centre of the body, head nets left and right): R1/R2 across the axis with d1 and d2
+# at mirrored ends; RC1/RC2 mirrored about the axis
+RPLACE = {"R1": (0, XM - 2.5, ("d1", "cm1")), "R2": (1, XM + 2.5, ("cm1", "d2")),
+          "RC1": (2, XM - 40.0, ("c1", "d1")), "RC2": (2, XM + 40.0, ("d2", "c2"))}
+for name, (i, xmid, nets) in RPLACE.items():
     kind, a, b, w, l = RES[name]
-    y, x0 = yr - 3.0 * i, 14.0 + 3.0 * i
-    while any(abs(sx - t) < 1.0 for _, sx, _ in spines for t in (x0 + 0.42, x0 + l + 0.98)):
-        x0 += 0.5                             # clear of the spines already placed
+    y, x0 = yr - 3.0 * i, xmid - (l + 1.4) / 2
     pcell(kind, {"w": f"{w:g}u", "l": f"{l:g}u", "b": 0}, pya.Trans(1, False, um(x0 + l + 0.7), um(y)))
-    for net, xt in ((a, x0 + l + 0.98), (b, x0 + 0.42)):      # Metal1 heads, 0.28 um past the body
+    for net, xt in zip(nets, (x0 + 0.42, x0 + l + 0.98)):      # Metal1 heads, 0.28 um past the body
         yt = y + w / 2
         for n in (1, 2, 3, 4):
             cut(VIA[n], xt, yt)
@@ -385,29 +438,41 @@ for net, x, y in spines:                       # from above to P (or through to 
     cut(VIA[4], x, yt)
     on_track(ch, net, x)
 
-for net in PTRACKS:                            # nets on both channels: a Metal5 link
-    if net in NTRACKS and ("p", net) in track_x and ("n", net) in track_x:
-        xs = track_x[("p", net)] + track_x[("n", net)]
-        mid = sum(xs) / len(xs)
-        cand = sorted((round(k * 0.9, 3) for k in range(2, int(max(pwidth, nwidth) / 0.9))),
-                      key=lambda v: abs(v - mid))
-        xl = next(v for v in cand if all(abs(v - u) > 0.85 for u in used))
-        put_spine(net, xl, ptrack_y[net] + 0.15, ntrack_y[net] - 0.15)
-        for ch, ty in (("p", ptrack_y), ("n", ntrack_y)):
-            cut(VIA[4], xl, ty[net])
-            on_track(ch, net, xl)
+def link(net, xl):
+    put_spine(net, xl, ptrack_y[net] + 0.15, ntrack_y[net] - 0.15)
+    for ch, ty in (("p", ptrack_y), ("n", ntrack_y)):
+        cut(VIA[4], xl, ty[net])
+        on_track(ch, net, xl)
 
-for ch, ty in (("p", ptrack_y), ("n", ntrack_y)):   # shield tracks, joined at x = -1
+
+both = [n for n in PTRACKS if n in NTRACKS and ("p", n) in track_x and ("n", n) in track_x]
+mate = {a: b for a, b in PAIRS} | {b: a for a, b in PAIRS}
+free = lambda v: all(abs(v - u) > 0.85 for u in used)
+for net in both:                               # nets on both channels: a Metal5 link, mirrored for pairs
+    if net in mate and mate[net] in both and net not in dict(PAIRS):
+        continue                               # the n net is placed with its p net
+    xs = track_x[("p", net)] + track_x[("n", net)]
+    mid = sum(xs) / len(xs)
+    cand = sorted((round(XM + k * 0.45, 3) for k in range(-300, 300)), key=lambda v: abs(v - mid))
+    if net in mate and mate[net] in both:
+        xl = next(v for v in cand if free(v) and free(2 * XM - v) and abs(v - XM) > 0.5)
+        link(net, xl)
+        link(mate[net], round(2 * XM - xl, 3))
+    else:
+        link(net, next(v for v in cand if free(v)))
+
+for ch, ty in (("p", ptrack_y), ("n", ntrack_y)):   # shield tracks, joined left of the rows
     right = max(max(xs) for (c, n), xs in track_x.items() if c == ch)
-    shields = [n for n in ty if "~" in n]
-    net = shields[0].split("~")[0]
-    for name in shields:
-        track_x[(ch, name)] = [-1.0, right]
-    ys = [ty[net]] + [ty[n] for n in shields]
-    rect(MET[3], -1.12, min(ys) - 0.15, -0.88, max(ys) + 0.15)
-    for y in ys:
-        cut(VIA[3], -1.0, y)
-    on_track(ch, net, -1.0)
+    for k, net in enumerate(sorted({n.split("~")[0] for n in ty if "~" in n})):
+        xj = -1.0 - 0.6 * k
+        shields = [n for n in ty if n.split("~")[0] == net and "~" in n]
+        for name in shields:
+            track_x[(ch, name)] = [xj, right]
+        ys = [ty[net]] + [ty[n] for n in shields]
+        rect(MET[3], xj - 0.12, min(ys) - 0.15, xj + 0.12, max(ys) + 0.15)
+        for y in ys:
+            cut(VIA[3], xj, y)
+        on_track(ch, net, xj)
 
 labels = {}
 for (ch, net), xs in track_x.items():
@@ -426,6 +491,9 @@ for net in PORTS.split() + PROBES:
 
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
 top.flatten(True)
+for cell in list(ly.top_cells()):             # PCells left over from the dry runs
+    if cell.cell_index() != top.cell_index():
+        ly.delete_cell_rec(cell.cell_index())
 top.shapes(lay(32)).clear()                  # ntap1's nBuLay: these wells are plain, not isolated
 ly.write(OUT)
 print(f"mdac1: {top.bbox().width() / 1000:.1f} x {top.bbox().height() / 1000:.1f} um -> {OUT}")
