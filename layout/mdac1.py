@@ -116,13 +116,14 @@ BUS = {"SP": 0.5, "SN": 1.3}                  # height above the pair's gate bar
 # channel tracks from the row outwards. Each p net sits beside its n net, and each such pair
 # between two AC grounds (NET~k: a shield track of NET, joined at the left end), so both halves
 # see the same load; the summing nodes and the outputs between shields, clocks at the far side.
+# cm1 has its own shields: coupled to CMFB it closes a positive common-mode loop.
 PTRACKS = ["P1", "P2", "SAP", "SBN", "SAPB", "SBNB", "VREFP", "BPP", "BPN", "BBP", "BBN", "VCMO",
            "tp", "tn", "VCMO~1", "FP", "FN", "VDD~1", "OUTP", "OUTN", "VDD~2", "d1", "d2", "VBP",
            "tail", "VDD"]
 NTRACKS = ["P2", "P1", "P1E", "SAN", "SBP", "SA0", "SB0", "SAP", "SBN", "SAPB", "SBNB", "VREFN",
            "BPP", "BPN", "BBP", "BBN", "VBN", "tp", "tn", "VSS~1", "FP", "FN", "VSS~2", "OUTP",
-           "OUTN", "VSS~3", "c1", "c2", "rb", "CMFB", "cm1", "VSS~4", "d1", "d2", "VCMI", "VSS",
-           "SP", "SN", "VSS~5"]
+           "OUTN", "VSS~3", "c1", "c2", "rb", "CMFB", "VSS~4", "cm1", "VSS~6", "d1", "d2", "VCMI",
+           "VSS", "SP", "SN", "VSS~5"]
 PAIRS = [("BPP", "BPN"), ("BBP", "BBN"), ("tp", "tn"), ("FP", "FN"), ("OUTP", "OUTN"),
          ("d1", "d2"), ("c1", "c2"), ("SP", "SN"), ("SAP", "SBN"), ("SAPB", "SBNB")]
 WIDE = {"VDD": 1.0, "VSS": 1.0}               # supply tracks; others 0.3
