@@ -289,9 +289,9 @@ ntrack_y, y_low = tracks(NTRACKS[::-1], -0.4, -1)
 ptrack_y, y_high = tracks(PTRACKS[::-1], 0.4, +1)
 YP = y_high + 0.5 + 0.6                       # pMOS unit origins (source bars 0.6 below)
 YN = y_low - 0.5 - 0.6
-LEFT, RIGHT = ("CRP", "CSP", "CC1"), ("CC2", "CSN", "CRN")   # single capacitors beside the array
+LEFT, RIGHT = ("CC1", "CSP", "CRP"), ("CC2", "CSN", "CRN")   # single capacitors below; mirror pairs
 P = 13.4                                      # array pitch: 12.7 um of Metal5 plate and 0.7 um gap
-XC = sum(CAPS[n][2] + 2.5 for n in LEFT)     # array column 0
+XC = 25.0                                     # array column 0
 XM = XC + (7 * P + CU) / 2                    # the axis of the p and n halves
 pwells, pwidth, ph = centred_row(mirrored(PLEFT, PCENTRE), YP, +1, XM)
 _, nwidth, nh = centred_row(mirrored(NLEFT, NCENTRE), YN, -1, XM)
@@ -361,21 +361,6 @@ for half, cols, xe in (("SP", (1, 2, 3), 3), ("SN", (4, 5, 6), 4)):
     rect(MET[5], xm - 0.5, YC - 3.1, xm + 0.5, YC - 2.1)
     spine(half, xm, YC - 3.1)
 
-x = 0.0                                       # single capacitors: p side left, n side mirrored right
-for name in LEFT + RIGHT:
-    if name == RIGHT[0]:
-        x = XC + 7 * P + CU + 2.5
-    tnet, bnet, side, _ = CAPS[name]
-    cmim(x, YC, side)
-    xb, xt = (x + 0.9, x + side - 1.5) if name in LEFT else (x + side - 0.9, x + 1.5)
-    rect(MET[5], xb - 0.3, YC - 1.0, xb + 0.3, YC)
-    spine(bnet, xb, YC - 1.0)
-    rect(TM1, xt - 0.82, YC - 2.6, xt + 0.82, YC + 1.0)
-    cut(TV1, xt, YC - 1.8, 0.42)
-    rect(MET[5], xt - 0.5, YC - 2.3, xt + 0.5, YC - 1.3)
-    spine(tnet, xt, YC - 2.3)
-    x += side + 2.5
-
 # input-pair gate buses: stubs up from the gate bars, the array's spine drops onto the bus
 for net, pts in bus.items():
     yb = YP + MOS["M1"][5] / MOS["M1"][7] + 0.55 + BUS[net]
@@ -405,6 +390,24 @@ for name, (i, xmid, nets) in RPLACE.items():
             rect(MET[n + 1], xt - 0.2, yt - 0.2, xt + 0.2, yt + 0.2)
         spine(net, xt, yt)
 
+# single capacitors below the resistors, p side left of the axis and n side mirrored: the
+# CMFB node and the Miller loop stay short. Plates leave upwards on Metal5 spines.
+ytop, x = yr - 10.0, XM - 1.5
+for name in reversed(LEFT):
+    x -= CAPS[name][2]
+    for nm, xc, mir in ((name, x, False), (RIGHT[LEFT.index(name)], 2 * XM - x - CAPS[name][2], True)):
+        tnet, bnet, side, _ = CAPS[nm]
+        y = ytop - side
+        cmim(xc, y, side)
+        xb, xt = (xc + side - 0.9, xc + 1.5) if mir else (xc + 0.9, xc + side - 1.5)
+        rect(MET[5], xb - 0.3, ytop, xb + 0.3, ytop + 1.0)
+        spine(bnet, xb, ytop + 1.0)
+        rect(TM1, xt - 0.82, ytop - 1.0, xt + 0.82, ytop + 2.6)
+        cut(TV1, xt, ytop + 1.8, 0.42)
+        rect(MET[5], xt - 0.5, ytop + 1.3, xt + 0.5, ytop + 2.3)
+        spine(tnet, xt, ytop + 2.3)
+    x -= 2.5
+
 # ---- wires: stubs, spines, links, tracks -------------------------------------------------------
 track_x = {}                                   # (channel, net) -> x of every connection
 
@@ -422,12 +425,13 @@ for terms, ty, ch, sy in ((pterm, ptrack_y, "p", 1), (nterm, ntrack_y, "n", -1))
             cut(VIA[3], xs, yt)
             on_track(ch, net, xs)
 
-used = []
+used = []                                      # Metal5 verticals: (x, y low, y high)
 def put_spine(net, x, y1, y2):
-    for u in used:
-        assert abs(u - x) > 0.85, (net, x, u)
-    used.append(x)
-    rect(MET[5], x - 0.2, min(y1, y2), x + 0.2, max(y1, y2))
+    y1, y2 = min(y1, y2), max(y1, y2)
+    for u, a, b in used:
+        assert abs(u - x) > 0.85 or b < y1 - 0.5 or a > y2 + 0.5, (net, x, u)
+    used.append((x, y1, y2))
+    rect(MET[5], x - 0.2, y1, x + 0.2, y2)
 
 
 for net, x, y in spines:                       # from above to P (or through to N), from below to N
@@ -448,7 +452,7 @@ def link(net, xl):
 
 both = [n for n in PTRACKS if n in NTRACKS and ("p", n) in track_x and ("n", n) in track_x]
 mate = {a: b for a, b in PAIRS} | {b: a for a, b in PAIRS}
-free = lambda v: all(abs(v - u) > 0.85 for u in used)
+free = lambda v: all(abs(v - u) > 0.85 for u, _, _ in used)
 for net in both:                               # nets on both channels: a Metal5 link, mirrored for pairs
     if net in mate and mate[net] in both and net not in dict(PAIRS):
         continue                               # the n net is placed with its p net
