@@ -375,24 +375,35 @@ for net, pts in bus.items():
 
 # ---- resistors, below the nMOS row, horizontal -------------------------------------------------
 yr = YN - nh - 3.0
-# (row, centre of the body, head nets left and right): R1/R2 across the axis with d1 and d2
-# at mirrored ends; RC1/RC2 mirrored about the axis
-RPLACE = {"R1": (0, XM - 2.5, ("d1", "cm1")), "R2": (1, XM + 2.5, ("cm1", "d2")),
-          "RC1": (2, XM - 40.0, ("c1", "d1")), "RC2": (2, XM + 40.0, ("d2", "c2"))}
-for name, (i, xmid, nets) in RPLACE.items():
+def stack(net, xt, yt):
+    """Metal1 head up to a Metal5 spine."""
+    for n in (1, 2, 3, 4):
+        cut(VIA[n], xt, yt)
+        rect(MET[n + 1], xt - 0.2, yt - 0.2, xt + 0.2, yt + 0.2)
+    spine(net, xt, yt)
+
+
+# R1/R2: two series segments each (one U), heads at the axis so that cm1 and d1/d2 stay short;
+# R2 is R1 turned about the axis. The outer head of each U is taken 1.3 um towards the axis.
+kind, _, _, w, l = RES["R1"]
+half = {"w": f"{w:g}u", "l": f"{l / 2:g}u", "b": 0, "NumberOfSegments": 2, "SegmentConnection": "Serial"}
+for rot, sgn, dnet in ((1, -1, "d1"), (3, +1, "d2")):
+    ox, oy = XM + sgn * 3.5, yr + (0 if sgn < 0 else 2.5)
+    pcell(kind, half, pya.Trans(rot, False, um(ox), um(oy)))
+    xh = ox - sgn * 0.28                      # heads 0.28 um past the bodies
+    rect(MET[1], xh, yr + 0.12, xh - sgn * 1.5, yr + 0.38)
+    stack(dnet, xh - sgn * 1.3, yr + 0.25)
+    stack("cm1", xh, yr + 2.25)
+for name, sgn in (("RC1", -1), ("RC2", +1)):   # Rc straight, mirrored
     kind, a, b, w, l = RES[name]
-    y, x0 = yr - 3.0 * i, xmid - (l + 1.4) / 2
+    y, x0 = yr - 4.0, XM + sgn * 45.0 - (l + 1.4) / 2
     pcell(kind, {"w": f"{w:g}u", "l": f"{l:g}u", "b": 0}, pya.Trans(1, False, um(x0 + l + 0.7), um(y)))
-    for net, xt in zip(nets, (x0 + 0.42, x0 + l + 0.98)):      # Metal1 heads, 0.28 um past the body
-        yt = y + w / 2
-        for n in (1, 2, 3, 4):
-            cut(VIA[n], xt, yt)
-            rect(MET[n + 1], xt - 0.2, yt - 0.2, xt + 0.2, yt + 0.2)
-        spine(net, xt, yt)
+    for net, xt in zip((b, a) if sgn < 0 else (a, b), (x0 + 0.42, x0 + l + 0.98)):
+        stack(net, xt, y + w / 2)
 
 # single capacitors below the resistors, p side left of the axis and n side mirrored: the
 # CMFB node and the Miller loop stay short. Plates leave upwards on Metal5 spines.
-ytop, x = yr - 10.0, XM - 1.5
+ytop, x = yr - 8.0, XM - 5.0
 for name in reversed(LEFT):
     x -= CAPS[name][2]
     for nm, xc, mir in ((name, x, False), (RIGHT[LEFT.index(name)], 2 * XM - x - CAPS[name][2], True)):
