@@ -116,13 +116,14 @@ BUS = {"SP": 0.5, "SN": 1.3}                  # height above the pair's gate bar
 # channel tracks from the row outwards. Each p net sits beside its n net, and each such pair
 # between two AC grounds (NET~k: a shield track of NET, joined at the left end), so both halves
 # see the same load; the summing nodes and the outputs between shields, clocks at the far side.
-# cm1 has its own shields: coupled to CMFB it closes a positive common-mode loop.
+# cm1 (the loads' gate) lies next to the nMOS row, shielded: its capacitance slows the first
+# stage's common-mode loop, and coupled to CMFB it closes a positive common-mode loop.
 PTRACKS = ["P1", "P2", "SAP", "SBN", "SAPB", "SBNB", "VREFP", "BPP", "BPN", "BBP", "BBN", "VCMO",
            "tp", "tn", "VCMO~1", "FP", "FN", "VDD~1", "OUTP", "OUTN", "VDD~2", "d1", "d2", "VBP",
            "tail", "VDD"]
-NTRACKS = ["P2", "P1", "P1E", "SAN", "SBP", "SA0", "SB0", "SAP", "SBN", "SAPB", "SBNB", "VREFN",
+NTRACKS = ["cm1", "VSS~6", "P2", "P1", "P1E", "SAN", "SBP", "SA0", "SB0", "SAP", "SBN", "SAPB", "SBNB", "VREFN",
            "BPP", "BPN", "BBP", "BBN", "VBN", "tp", "tn", "VSS~1", "FP", "FN", "VSS~2", "OUTP",
-           "OUTN", "VSS~3", "c1", "c2", "rb", "CMFB", "VSS~4", "cm1", "VSS~6", "d1", "d2", "VCMI",
+           "OUTN", "VSS~3", "c1", "c2", "rb", "CMFB", "VSS~4", "d1", "d2", "VCMI",
            "VSS", "SP", "SN", "VSS~5"]
 PAIRS = [("BPP", "BPN"), ("BBP", "BBN"), ("tp", "tn"), ("FP", "FN"), ("OUTP", "OUTN"),
          ("d1", "d2"), ("c1", "c2"), ("SP", "SN"), ("SAP", "SBN"), ("SAPB", "SBNB")]
@@ -474,8 +475,8 @@ for net in both:                               # nets on both channels: a Metal5
         xl = next(v for v in cand if free(v) and free(2 * XM - v) and abs(v - XM) > 0.5)
         link(net, xl)
         link(mate[net], round(2 * XM - xl, 3))
-    else:
-        link(net, next(v for v in cand if free(v)))
+    else:                                      # clocks and supplies: clear of the summing-node spines
+        link(net, next(v for v in cand if free(v) and abs(v - XM) > 12.0))
 
 for ch, ty in (("p", ptrack_y), ("n", ntrack_y)):   # shield tracks, joined left of the rows
     right = max(max(xs) for (c, n), xs in track_x.items() if c == ch)
