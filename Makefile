@@ -44,7 +44,7 @@ layout-png: build/layout/mdac1.gds
 	$(PYTHON_EXE) layout/mdac1_png.py $< docs/mdac1_layout.png $(KLAYOUT_PATH)/tech/sg13g2.lyp
 
 # tests, then every signoff configuration
-check: test
+check: test layout
 	@for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	  echo "== signoff run $$config"; signoff run $$config || exit 1; \
 	done

@@ -231,3 +231,61 @@ that gave no value, not as a catch. Cause: the logic bench and the reset test ex
 whenever their figure was non-zero. Fix: both exit 0 once their figure is printed, since the row
 judges the figure, and non-zero only when they cannot run (no simulator, an unparsed line, a
 bench that did not finish).
+
+
+## Stage-1 MDAC layout (layout/mdac1.py)
+
+Figures are from `signoff sim signoff/mdac1.toml mdac1_settle` on Magic's C-only extraction
+of build/layout/mdac1.gds; the schematic gives 0.041% at tt.
+
+**The kit's tap drew a buried layer.** Symptom: NBL.a, NBL.c and NBL.d errors between n-wells
+of different nets. Cause: the ntap1 PCell adds nBuLay around its diffusion, and the wells at
+BBP, FP, VCMO, VDD, tail, FN and BBN are 1.9 um apart. Fix: the script clears nBuLay after
+flattening; these are plain n-wells, not isolated p-wells.
+
+**pSD notches between pMOS units.** Symptom: pSD.b (0.31 um) between neighbouring units.
+Cause: 0.6 um between diffusions leaves 0.24 um between the PCells' pSD. Fix: units 0.7 um
+apart.
+
+**Wire loads in the schematics are not devices.** Symptom: lvs refused the schematic
+(ideal elements XWSP ... and XCM/XCP1). Cause: the cparasitic estimates of mdac1 and of the
+cmfb cell drawn inside it. Fix: mdac1's estimates removed (the extraction replaces them);
+the cmfb control net's 3 fF moved from cells/cmfb.spice to cells/mdac.spice, where the back
+stages still need it.
+
+**Summing node coupled to the first-stage output.** Symptom: err_pct 1.82% at tt (first
+extraction). Cause: each input-pair unit had its drain and gate Metal3 stubs side by side down
+to the channel (15 fF from SP to d2, a Miller capacitance around the first stage). Fix: stubs in
+the order drain, source, gate; the pair's gates on two Metal4 buses above the row, fed straight
+from the array (SP 80 -> 40 fF, SP-d2 15 -> 1.5 fF); 0.58% at tt.
+
+**Unequal halves.** Symptom: 0.58% at tt, and removing the extracted capacitance of a single
+group of nets moved the figure either way (SP/SN 0.18%, outputs 0.19%, both 0.50%, d1/d2 1.17%),
+while no wire capacitance at all gave 0.008%. Cause: the p and n halves had different wire
+lengths and neighbours (OUTP 106 fF, OUTN 96 fF), so the output common-mode step turned into a
+differential error that the slow common-mode loop settles. Fix: the rows are a left half, a centre
+and its mirror; single capacitors, resistors and channel links mirrored about the array's axis;
+each p net's track beside its n net between two AC-ground shields; MOS drawn as one finger
+beside each output.
+
+**Common-mode loop ran away.** Symptom: err_pct 35%, gain 2.74; the output common mode fell to
+0.09 V within a few cycles. Cause: the CMFB track lay beside cm1 (the first-stage loads' gate)
+over the whole width, 17.7 fF: CMFB up raises cm1, which lowers d1/d2 and raises the outputs, a
+positive common-mode loop. Fix: cm1 between its own shields (0.17 fF to CMFB); 0.109% at tt.
+
+**Slow common-mode tail at ss_cold.** Symptom: 2.74% at ss_cold with 0.051% at tt. Removing
+the extracted capacitance of cm1 alone gave 0.29% (of OUTP/OUTN 2.30%, of FP/FN 2.46%, of the
+CMFB nets 2.46%, none 0.036%). Cause: cm1 (the loads' gate, fed by the 300 kohm pair) carried
+about 75 fF of wire, which slows the first stage's common-mode loop; the output common mode then
+drifts for about 100 ns after each amplify edge and the differential residue follows it. Fix: the
+CMFB and Miller capacitors below the resistors about the axis, each 300 kohm resistor as two
+series segments with both heads at the axis, cm1's track next to the nMOS row (cm1 75 -> 13 fF).
+Still open: 0.41 to 0.66% at ss_cold on the last layouts. A transient at ss_cold shows the same
+drift on the schematic (vo -41.0 mV at 236 ns, -39.6 at 300 ns, -40.1 at 499 ns, output common
+mode 0.628 -> 0.612 -> 0.630 V), which meets the row there only because the drift crosses the
+final value near 245 ns; the extracted drift is about 2 mV and crosses later.
+
+**A clock link beside the summing node.** Symptom: 5 mV residue offset against the schematic
+at tt. Cause: the P1 link between the channels was placed next to the SP spine (1.3 fF from SP
+to P1, 0.13 fF from SN). Fix: links of clocks and supplies at least 12 um from the axis
+(0.44 against 0.13 fF).
