@@ -1,8 +1,9 @@
 # Stage-1 MDAC (mdac1 with its ota and cmfb, k=1) drawn from the kit's PCells.
 # Run: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/mdac1.py
-# Floorplan, bottom to top: resistors, nMOS row, channel N, channel P, pMOS row, capacitors.
-# Each device terminal reaches its net's Metal4 track in the channel next to its row by a
-# Metal3 stub; capacitors, resistors and links between the two channels are Metal5 spines.
+# Floorplan, bottom to top: CMFB and Miller capacitors, resistors, nMOS row, channel N, channel P,
+# pMOS row, the Cs/Cf array; the n half mirrors the p half about the array's axis. Each device
+# terminal reaches its net's Metal4 track in the channel beside its row by a Metal3 stub;
+# capacitors, resistors and links between the two channels are Metal5 spines.
 import os
 import pya
 
@@ -121,9 +122,9 @@ BUS = {"SP": 0.5, "SN": 1.3}                  # height above the pair's gate bar
 PTRACKS = ["P1", "P2", "SAP", "SBN", "SAPB", "SBNB", "VREFP", "BPP", "BPN", "BBP", "BBN", "VCMO",
            "tp", "tn", "VCMO~1", "FP", "FN", "VDD~1", "OUTP", "OUTN", "VDD~2", "d1", "d2", "VBP",
            "tail", "VDD"]
-NTRACKS = ["cm1", "VSS~6", "P2", "P1", "P1E", "SAN", "SBP", "SA0", "SB0", "SAP", "SBN", "SAPB", "SBNB", "VREFN",
-           "BPP", "BPN", "BBP", "BBN", "VBN", "tp", "tn", "VSS~1", "FP", "FN", "VSS~2", "OUTP",
-           "OUTN", "VSS~3", "c1", "c2", "rb", "CMFB", "VSS~4", "d1", "d2", "VCMI",
+NTRACKS = ["cm1", "VSS~6", "P2", "P1", "P1E", "SAN", "SBP", "SA0", "SB0", "SAP", "SBN", "SAPB",
+           "SBNB", "VREFN", "BPP", "BPN", "BBP", "BBN", "VBN", "tp", "tn", "VSS~1", "FP", "FN",
+           "VSS~2", "OUTP", "OUTN", "VSS~3", "c1", "c2", "rb", "CMFB", "VSS~4", "d1", "d2", "VCMI",
            "VSS", "SP", "SN", "VSS~5"]
 PAIRS = [("BPP", "BPN"), ("BBP", "BBN"), ("tp", "tn"), ("FP", "FN"), ("OUTP", "OUTN"),
          ("d1", "d2"), ("c1", "c2"), ("SP", "SN"), ("SAP", "SBN"), ("SAPB", "SBNB")]
