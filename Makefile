@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all deps rtl convert sine tolerance crossings test check clean
+.PHONY: all deps rtl convert sine tolerance crossings test check clean layout layout-png
 
 all: rtl
 
@@ -39,8 +39,22 @@ tolerance: deps rtl
 test: deps rtl
 	$(PYTHON) -m pytest -q tests
 
+# stage-1 MDAC layout from the kit's PCells, and its picture
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: build/layout/mdac1.gds
+
+build/layout/mdac1.gds: layout/mdac1.py
+	mkdir -p $(@D)
+	klayout -zz -r layout/mdac1.py
+
+# the committed picture (doc/), redrawn on request
+layout-png: build/layout/mdac1.gds
+	$(PYTHON_EXE) layout/mdac1_png.py $< doc/mdac1_layout.png $(KLAYOUT_PATH)/tech/sg13g2.lyp
+
 # tests, then every signoff configuration
-check: test
+check: test layout
 	@for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	  echo "== signoff run $$config"; signoff run $$config || exit 1; \
 	done

@@ -20,6 +20,4 @@ XMB CMFB P2 rb VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMRP tp P2 VCMO VCMO sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMRN tn P2 VCMO VCMO sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMRB rb P1 VBN VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* wire load
-XCP1 CMFB VSS cparasitic c=3f
 .ends cmfb

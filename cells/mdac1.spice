@@ -4,13 +4,14 @@
 * amplifier and common-mode loop (p summing node drives INN: OUTP rises with BPP)
 XA VDD VSS SN SP OUTP OUTN CMFB VBP VBN ota k=1
 XCM VDD VSS OUTP OUTN VCMO VBN P1 P2 CMFB cmfb k=1
-* capacitors: 16.3 um squares, 0.40 pF each; top plate on the summing node
-XCAP SP BPP cap_cmim w=16.3u l=16.3u
-XCBP SP BBP cap_cmim w=16.3u l=16.3u
-XCFP SP FP cap_cmim w=16.3u l=16.3u
-XCAN SN BPN cap_cmim w=16.3u l=16.3u
-XCBN SN BBN cap_cmim w=16.3u l=16.3u
-XCFN SN FN cap_cmim w=16.3u l=16.3u
+* capacitors: two 11.5 um squares each (0.20 pF units: a common-centroid 3 x 2 array per
+* half in the layout), 0.40 pF; top plate on the summing node
+XCAP SP BPP cap_cmim w=11.5u l=11.5u m=2
+XCBP SP BBP cap_cmim w=11.5u l=11.5u m=2
+XCFP SP FP cap_cmim w=11.5u l=11.5u m=2
+XCAN SN BPN cap_cmim w=11.5u l=11.5u m=2
+XCBN SN BBN cap_cmim w=11.5u l=11.5u m=2
+XCFN SN FN cap_cmim w=11.5u l=11.5u m=2
 * P1E: summing nodes to VCMI (0.3 V, Vgs 0.9 V: ~250 ohm)
 XMSP SP P1E VCMI VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMSN SN P1E VCMI VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -51,15 +52,4 @@ XMI1N SAPB SAP VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd
 XMI1P SAPB SAP VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMI2N SBNB SBN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMI2P SBNB SBN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* wire loads (FP/FN and BBP/BBN: wire plus cap bottom plate)
-XWSP SP VSS cparasitic c=8f
-XWSN SN VSS cparasitic c=8f
-XWOP OUTP VSS cparasitic c=10f
-XWON OUTN VSS cparasitic c=10f
-XWFP FP VSS cparasitic c=20f
-XWFN FN VSS cparasitic c=20f
-XWBBP BBP VSS cparasitic c=20f
-XWBBN BBN VSS cparasitic c=20f
-XWSA SAPB VSS cparasitic c=2f
-XWSB SBNB VSS cparasitic c=2f
 .ends mdac1
