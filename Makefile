@@ -53,12 +53,19 @@ build/layout/mdac1.gds: layout/mdac1.py
 layout-png: build/layout/mdac1.gds
 	$(PYTHON_EXE) layout/mdac1_png.py $< doc/mdac1_layout.png $(KLAYOUT_PATH)/tech/sg13g2.lyp
 
-# tests, then every signoff configuration
+# tests, then every signoff configuration; the configurations run side by side and their
+# reports follow one another
 check: test layout
+	@mkdir -p build/check
 	@for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
-	  echo "== signoff run $$config"; signoff run $$config || exit 1; \
-	done
-	@echo "== pending"; cat signoff/pending
+	  name=$$(basename $$config .toml); \
+	  { signoff run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.rc; } & \
+	done; wait
+	@status=0; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/check/$$name.log; \
+	  test "$$(cat build/check/$$name.rc)" = 0 || status=1; \
+	done; echo "== pending"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build
