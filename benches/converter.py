@@ -35,9 +35,10 @@ POWER5_SAMPLES = 16
 # XSPICE devices are present, so xtrtol restores the usual 7.
 TOLERANCES = {"reltol": 1e-3, "abstol": 1e-10, "vntol": 1e-5, "xtrtol": 7, "tmax": 2e-9}
 
-# Slightly damped trapezoidal integration: pure trapezoidal (xmu 0.5) stopped with "timestep too
-# small" 1.5 us into the capture at ss_cold once the references became a 3 kohm chain.
-XMU = 0.45
+# Damped trapezoidal integration: pure trapezoidal (xmu 0.5) stopped with "timestep too small"
+# 1.5 us into the capture at ss_cold once the references became a 3 kohm chain, and xmu 0.45
+# 0.1 us into the start at ss_hot; gear ran through both but took 40% more iterations.
+XMU = 0.3
 
 # nets whose common mode the convert run reports: references and each stage's residue
 BIAS_NETS = ("vcmo", "vcmi", "vbn", "vbp")

@@ -112,3 +112,57 @@ and the run that covers it with what that run gave. A result marked open is also
      - second bias_start run from the zero-current state with VDD steady
      - bias_start prints t90_us for both runs
      - bias_start, schematic: t90_us 0.77 (ramp) and 0.002 (zero state) at tt; worst 0.92 at ss_cold
+   * - CR1
+     - CMFB refresh at ss_cold: the refresh pMOS with its well at VDD is about 500 kohm at 0.57 V, so the stage-1 output common mode sat 119-189 mV under VCMO (the k = 1/4 stage -152 mV)
+     - high
+     - refresh pMOS wells on VCMO and 2 um wide; the P2 transfer gates' pMOS wells on their capacitor plates and 1 um wide
+     - cmfb (stage 1 and a k = 1/4 stage on the bias cell, every corner); convert prints each stage's residue common mode against VCMO
+     - cmfb, ss_cold, schematic: -133.5 mV before, -2.8 mV after (k = 1/4: -109 to +5.5 mV); worst 15.1 mV (stage 1, ss_hot) and 22.1 mV (k = 1/4, ff_cold)
+   * - CR2
+     - The bias cell gives 7.59 uA at ss_cold against 10.34 at tt, and mdac1_settle on the bias cell read 0.63% there
+     - medium
+     - none needed for the current: mdac1_settle on the bias cell reads 0.201% at ss_cold; the earlier reading took the final value after the next stage's early phase had kicked the residue, and the bench now reads it 223 ns into the stretched phase
+     - mdac1_settle on the bias cell, every corner
+     - mdac1_settle, schematic: ss_cold 0.201%, ff_cold 0.185%; tt 0.287% and ss_hot 0.471% miss, from the reference decoupling's recovery (open, signoff/pending)
+   * - CR3
+     - VCMO and VCMI from unbuffered 25 kohm dividers drift under the switched-capacitor load; in the whole converter VCMO sat 100-180 mV high (0.70 V at tt, 0.75 V at ss_cold)
+     - high
+     - a 3 kohm rppd chain (0.15 mW at tt) in place of the 25 kohm rhigh chain
+     - convert prints vcmo_err_mv and vcmi_err_mv over the capture and the ramp; bias_start prints the references 0.65 us after the supply ramp
+     - convert, ss_cold, schematic, 25 kohm chain: vcmo_err_mv 191.6, vcmi_err_mv 99.3, ramp 7.29 LSB; with the 3 kohm chain: see the README's results
+   * - CR4
+     - The stage 2-6 sampling gate is 10.9 kohm at 0.6 V at ss_cold (pMOS well at VDD), so stage 2 sampled 8-9 mV short of a 0.28 V residue
+     - high
+     - pMOS well on the capacitor side, 8/16 um at cu = 0.2 pF with widths following cu (1.86 kohm at ss_cold)
+     - stage_sample (stage 2 sampling the stage-1 residue through the real switch), every corner
+     - stage_sample, schematic: ss_cold -9.28/+7.96 mV before, +0.24/-0.70 mV after with the same start; from the bench's settled start 5.74/-5.09 mV at ss_cold, where the stage-1 output is still moving (open)
+   * - CR5
+     - The comparator input switches were nMOS only (212 kohm at 0.65 V, 1.76 Mohm at 0.7 V at ss_cold), so a full-scale step left the trip point up to 100 mV off
+     - high
+     - transmission-gate input switches and bottom-plate short, with a P1B port from the parents; reference capacitors at 1.09 times the ratio
+     - comp_step (full-scale steps from both ends to each threshold at the real common mode, every corner); comp_offset, 30 seeds
+     - comp_step, schematic: worst trip error 4.9 mV (tt), 4.5 (ss_cold), 4.9 (ss_hot), 5.3 (ff_cold), against at least 99.8 mV before at ss_cold; comp_offset sigma 10.04 mV at tt (limit 15)
+   * - CR6
+     - mdac1_settle stepped a 40 mV residue only, so slewing was never judged
+     - medium
+     - cases C (+0.39 V, d = +1) and D (-0.39 V, d = -1) added; err_pct is the worst case
+     - mdac1_settle, every corner
+     - mdac1_settle, schematic: cases C and D at most 0.065% at every corner
+   * - CR7
+     - signoff/pending missed power_5 (no bench), the model's uncalibrated rows, and the rows still judged on the schematic
+     - medium
+     - power5 bench built (a 5 MS/s run of the whole converter); the missing rows listed
+     - power5 at tt; signoff/pending
+     - power5, tt, schematic: 0.733 mW (stretch limit 2.5 mW)
+   * - CR8
+     - tests repeated the mismatches and unknown_outputs figures that signoff judges; the CAL-hold replay test ignored vvp's exit code; offset, gain and clipping had no known-answer test
+     - low
+     - the two tests removed; the CAL-hold test checks vvp's exit; offset, gain and clipping moved into measure with known-answer tests
+     - make test
+     - tests/test_measure.py: offsets and gains in both signs, clipping at both ends, garbled inputs refused
+   * - CR9
+     - The README's converter figures came from records re-analysed after a fix, not from a run of the commit that landed
+     - medium
+     - the results table is taken from the clean-clone CI run of the commit that lands, each figure naming bench, corner and netlist
+     - README, Results
+     - see the README
