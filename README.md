@@ -123,15 +123,30 @@ over the 30 minutes aimed at. The per-device cost of PSP and about 700 timepoint
 (fifteen regenerating comparators, six sub-DAC multiplexers and the clock edges) dominate. On a
 two-core machine the same CI would need about four times as long.
 
+## Stage-1 layout
+
+The stage-1 MDAC (OTA, CMFB, switches and capacitors) is drawn by one KLayout script,
+layout/mdac1.py, from the kit's SG13_dev PCells (`make layout` writes build/layout/mdac1.gds).
+Csa, Csb and Cf of each half are a 3 x 2 common-centroid array of 0.2 pF cap_cmim units inside a
+dummy ring, the input pair and its loads are interleaved with dummies at the ends, and the p and
+n halves mirror each other about the array's axis with the summing nodes between supply
+shields. signoff/mdac1.toml judges its DRC, LVS and extraction and the settling row on the
+extracted cell, and signoff/sarvessa.toml simulates stage 1 extracted in every whole-converter
+run. doc/mdac1_layout.png shows it.
+
 ## Using it
 
 Two commands do all set-up on a fresh machine:
 
 ```
 make convert   # calibrate and convert at typical: ramp deviation and weights
-make check     # the tests (pytest), then signoff run on every configuration in signoff/
+make check     # the tests (pytest), the layout, then signoff run on every configuration in signoff/
 ```
 
 `signoff` is the project's sign-off tool and must be installed (`signoff help`). Only a run whose
-last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on
-the pending list, signoff/pending, which `make check` prints.
+last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the
+pending list, signoff/pending, which `make check` prints.
+
+Longer studies are make targets outside CI: `make tolerance` runs the simulator-settings study
+(convert at tt as set and with every tolerance halved), and `make crossings` runs each block's
+shortest bench at the corner crossings (crossings/crossings.toml).

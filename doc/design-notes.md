@@ -470,3 +470,12 @@ final value near 245 ns; the extracted drift is about 2 mV and crosses later.
 at tt. Cause: the P1 link between the channels was placed next to the SP spine (1.3 fF from SP
 to P1, 0.13 fF from SN). Fix: links of clocks and supplies at least 12 um from the axis
 (0.44 against 0.13 fF).
+
+**The whole converter stopped with "timestep too small".** Symptom: with the 3 kohm reference
+chain, convert at ss_cold stopped 1.5 us into the run (time 1.50654 us, step 2.5e-21 s), and
+at ss_hot 0.107 us into the start; the 25 kohm chain ran through at ss_cold. Cause: undamped
+trapezoidal integration rings on the stiffer reference nodes under the uic start; the same decks
+ran through with gear, and with trapezoidal integration damped to xmu 0.45 (ss_cold) or 0.3
+(ss_hot), while rshunt 1e12 alone did not help. Gear took about 40% more Newton iterations
+over the first 2 us (34,376 against 24,116 at ss_cold). Fix: trapezoidal integration with
+xmu 0.3, kept under the tolerance study.
