@@ -35,10 +35,9 @@ POWER5_SAMPLES = 16
 # XSPICE devices are present, so xtrtol restores the usual 7.
 TOLERANCES = {"reltol": 1e-3, "abstol": 1e-10, "vntol": 1e-5, "xtrtol": 7, "tmax": 2e-9}
 
-# Damped trapezoidal integration: pure trapezoidal (xmu 0.5) stopped with "timestep too small"
-# 1.5 us into the capture at ss_cold once the references became a 3 kohm chain, and xmu 0.45
-# 0.1 us into the start at ss_hot; gear ran through both but took 40% more iterations.
-XMU = 0.3
+# Gear integration: trapezoidal integration, damped or not, stopped with "timestep too small"
+# about 1.5 ns after a clock edge at one corner or another (doc/design-notes.md).
+METHOD = "gear"
 
 # nets whose common mode the convert run reports: references and each stage's residue
 BIAS_NETS = ("vcmo", "vcmi", "vbn", "vbp")
@@ -222,7 +221,7 @@ RCAL cal_s cal 1k
 XADC vdd 0 vinp vinn vrefp vrefn clk speed cal rst_n busy calerr
 + d7 d6 d5 d4 d3 d2 d1 d0 df1 df0 sarvessa
 
-.option reltol={settings["reltol"]:.3g} abstol={settings["abstol"]:.3g} vntol={settings["vntol"]:.3g} method=trap xmu={XMU}
+.option reltol={settings["reltol"]:.3g} abstol={settings["abstol"]:.3g} vntol={settings["vntol"]:.3g} method={METHOD}
 {initial_conditions(vdd)}
 .save i(vdd) {saves}
 .tran 0.5n {stop:.6e} 0 {settings["tmax"]:.3g} uic

@@ -472,10 +472,12 @@ to P1, 0.13 fF from SN). Fix: links of clocks and supplies at least 12 um from t
 (0.44 against 0.13 fF).
 
 **The whole converter stopped with "timestep too small".** Symptom: with the 3 kohm reference
-chain, convert at ss_cold stopped 1.5 us into the run (time 1.50654 us, step 2.5e-21 s), and
-at ss_hot 0.107 us into the start; the 25 kohm chain ran through at ss_cold. Cause: undamped
-trapezoidal integration rings on the stiffer reference nodes under the uic start; the same decks
-ran through with gear, and with trapezoidal integration damped to xmu 0.45 (ss_cold) or 0.3
-(ss_hot), while rshunt 1e12 alone did not help. Gear took about 40% more Newton iterations
-over the first 2 us (34,376 against 24,116 at ss_cold). Fix: trapezoidal integration with
-xmu 0.3, kept under the tolerance study.
+chain and the new switches, convert stopped at ss_cold 1.5 us into the run (time 1.50654 us,
+step 2.5e-21 s) under trapezoidal integration. Damping the rule to xmu 0.45 moved the stop to
+ss_hot at 0.107 us, and xmu 0.3 to tt at 2.006 us. Every stop fell 1-1.6 ns after a rising
+clock edge. Cause: not found. The stop at ss_hot stayed with the 25 kohm chain, with the pMOS
+wells of the new switches and of the CMFB put back on VDD, with slower logic edges at the
+d_cosim boundary, and with rshunt 1e12, so no single circuit change explains it. Fix: gear
+integration, which ran through the ss_cold and ss_hot stops. It took about 40% more Newton
+iterations than damped trapezoidal integration over the first 2 us at ss_cold (34,376 against
+24,116), which is the price of a run that finishes.
