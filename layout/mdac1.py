@@ -27,12 +27,12 @@ MOS = {
     "M8": ("p", "OUTN", "VBP", "VDD", "VDD", 70, 0.5, 8),
     # cmfb k=1
     "MTP1": ("n", "OUTP", "P2", "tp", "", 0.3, 0.13, 1),
-    "MTP2": ("p", "OUTP", "P1", "tp", "VDD", 0.6, 0.13, 1),
+    "MTP2": ("p", "OUTP", "P1", "tp", "tp", 1, 0.13, 1),     # well on tp
     "MTN1": ("n", "OUTN", "P2", "tn", "", 0.3, 0.13, 1),
-    "MTN2": ("p", "OUTN", "P1", "tn", "VDD", 0.6, 0.13, 1),
+    "MTN2": ("p", "OUTN", "P1", "tn", "tn", 1, 0.13, 1),
     "MB": ("n", "CMFB", "P2", "rb", "", 0.3, 0.13, 1),
-    "MRP": ("p", "tp", "P2", "VCMO", "VDD", 1, 0.13, 1),
-    "MRN": ("p", "tn", "P2", "VCMO", "VDD", 1, 0.13, 1),
+    "MRP": ("p", "tp", "P2", "VCMO", "VCMO", 2, 0.13, 1),    # well on VCMO
+    "MRN": ("p", "tn", "P2", "VCMO", "VCMO", 2, 0.13, 1),
     "MRB": ("n", "rb", "P1", "VBN", "", 0.5, 0.13, 1),
     # mdac1 switches; single-finger schematic devices drawn as 2 fingers
     "MSP": ("n", "SP", "P1E", "VCMI", "", 4, 0.13, 2),
@@ -87,12 +87,12 @@ MIRROR = {"MBP2": "MBN2", "MFP": "MFN", "MGP2": "MGN2", "MI1P": "MI2P", "MAP": "
           "MRP": "MRN", "MTP2": "MTN2", "M7": "M8", "MBP1": "MBN1", "MBNP": "MAN", "MA0": "MB0",
           "MI1N": "MI2N", "MRB": "MB", "MGP1": "MGN1", "MTP1": "MTN1", "M5C": "M6C", "M5": "M6",
           "MSP": "MSN", "M0": "M0", "MOS": "MOS", "BBP": "BBN", "FP": "FN", "VCMO": "VCMO",
-          "VDD": "VDD", "": ""}
+          "VDD": "VDD", "tp": "tn", "": ""}
 PLEFT = [("BBP", [("tap",), ("dev", "MBP2")]),
-         ("VCMO", [("tap",), ("dev", "MFP")]),
+         ("VCMO", [("tap",), ("dev", "MFP"), ("dev", "MRP")]),
+         ("tp", [("tap",), ("dev", "MTP2")]),
          ("FP", [("tap",), ("dev", "MGP2")]),
-         ("VDD", [("tap",), ("dev", "MI1P"), ("dev", "MAP"), ("dev", "MRP"), ("dev", "MTP2"),
-                  ("dev", "M7"), ("tap",), ("dev", "M0", 0, 2), ("dev", "MOS", 0, 1), ("tap",)])]
+         ("VDD", [("tap",), ("dev", "MI1P"), ("dev", "MAP"), ("dev", "M7"), ("tap",), ("dev", "M0", 0, 2), ("dev", "MOS", 0, 1), ("tap",)])]
 PCENTRE = ("tail", [("tap",), ("pair", "M1", "M2", "ABBABAAB"), ("tap",)])
 NLEFT = [("", [("tap",), ("dev", "MBP1"), ("dev", "MBNP"), ("dev", "MA0"), ("dev", "MI1N"),
                ("dev", "MRB"), ("dev", "MGP1"), ("dev", "MTP1"), ("tap",), ("dev", "M5C"),
