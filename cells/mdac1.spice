@@ -1,6 +1,6 @@
 * Stage-1 MDAC: 1.5-bit, non-flip-around, Cs = 2 x 0.4 pF, Cf = 0.4 pF per side
 .subckt mdac1 VDD VSS BPP BPN OUTP OUTN VREFP VREFN VCMI VCMO VBP VBN P1 P1E P2
-+ SAP SAN SA0 SBP SBN SB0
++ SAP SAN SA0 SBP SBN SB0 FBP FBN
 * amplifier and common-mode loop (p summing node drives INN: OUTP rises with BPP)
 XA VDD VSS SN SP OUTP OUTN CMFB VBP VBN ota k=1
 XCM VDD VSS OUTP OUTN VCMO VBN P1 P2 CMFB cmfb k=1
@@ -20,12 +20,13 @@ XMSN SN P1E VCMI VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.6
 * at 1.14 V, ss, 85 C), 8u: ~1.5 kohm there
 XMFP FP P2 VCMO VCMO sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 XMFN FN P2 VCMO VCMO sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.7u pd=16.7u
-* P2: Cf into feedback (transmission gates inside the loop; pMOS well tied to FP/FN:
+* P2: Cf into feedback through FBP/FBN (tied to OUTP/OUTN by the parent; separate pins
+* break the loop on the extracted cell). Transmission gates inside the loop; pMOS well tied to FP/FN:
 * with the well at VDD it is ~7 kohm at 0.6 V, ss, -40 C and costs ~15 deg of margin)
-XMGP1 FP P2 OUTP VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.7u pd=12.7u
-XMGP2 FP P1 OUTP FP sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.7u pd=24.7u
-XMGN1 FN P2 OUTN VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.7u pd=12.7u
-XMGN2 FN P1 OUTN FN sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.7u pd=24.7u
+XMGP1 FP P2 FBP VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.7u pd=12.7u
+XMGP2 FP P1 FBP FP sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.7u pd=24.7u
+XMGN1 FN P2 FBN VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.7u pd=12.7u
+XMGN2 FN P1 FBN FN sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.7u pd=24.7u
 * OTA outputs shorted while P2 is low; their CM stays at VCMO through the CMFB sense caps,
 * so amplify starts from zero and VCMO carries no OTA current (pMOS: outputs sit near 0.65 V)
 XMOS OUTP P2 OUTN VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u

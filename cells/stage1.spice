@@ -5,8 +5,9 @@
 XSWP VDD VSS P1 P1B INP BPP bootstrap
 XSWN VDD VSS P1 P1B INN BPN bootstrap
 
+* feedback pins tied to the outputs
 XMDAC VDD VSS BPP BPN OUTP OUTN VREFP VREFN VCMI VCMO VBP VBN P1 P1E P2
-+ SAP SAN SA0 SBP SBN SB0 mdac1
++ SAP SAN SA0 SBP SBN SB0 OUTP OUTN mdac1
 
 * thresholds +Vref/4 and -Vref/4; the lower one sees the input swapped,
 * since the top plates reset to the VREFN pin

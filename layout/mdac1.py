@@ -39,10 +39,10 @@ MOS = {
     "MSN": ("n", "SN", "P1E", "VCMI", "", 4, 0.13, 2),
     "MFP": ("p", "FP", "P2", "VCMO", "VCMO", 8, 0.13, 2),
     "MFN": ("p", "FN", "P2", "VCMO", "VCMO", 8, 0.13, 2),
-    "MGP1": ("n", "FP", "P2", "OUTP", "", 6, 0.13, 2),
-    "MGP2": ("p", "FP", "P1", "OUTP", "FP", 12, 0.13, 2),
-    "MGN1": ("n", "FN", "P2", "OUTN", "", 6, 0.13, 2),
-    "MGN2": ("p", "FN", "P1", "OUTN", "FN", 12, 0.13, 2),
+    "MGP1": ("n", "FP", "P2", "FBP", "", 6, 0.13, 2),       # FBP/FBN: tied to the outputs
+    "MGP2": ("p", "FP", "P1", "FBP", "FP", 12, 0.13, 2),     # in stage1, a loop break here
+    "MGN1": ("n", "FN", "P2", "FBN", "", 6, 0.13, 2),
+    "MGN2": ("p", "FN", "P1", "FBN", "FN", 12, 0.13, 2),
     "MOS": ("p", "OUTP", "P2", "OUTN", "VDD", 4, 0.13, 2),    # one finger beside each output
     "MBP1": ("n", "BBP", "P1", "BPP", "", 6, 0.13, 2),
     "MBP2": ("p", "BBP", "P2", "BPP", "BBP", 12, 0.13, 2),
@@ -120,16 +120,17 @@ BUS = {"SP": 0.5, "SN": 1.3}                  # height above the pair's gate bar
 # cm1 (the loads' gate) lies next to the nMOS row, shielded: its capacitance slows the first
 # stage's common-mode loop, and coupled to CMFB it closes a positive common-mode loop.
 PTRACKS = ["P1", "P2", "SAP", "SBN", "SAPB", "SBNB", "VREFP", "BPP", "BPN", "BBP", "BBN", "VCMO",
-           "tp", "tn", "VCMO~1", "FP", "FN", "VDD~1", "OUTP", "OUTN", "VDD~2", "d1", "d2", "VBP",
+           "tp", "tn", "VCMO~1", "FP", "FN", "VDD~1", "FBP", "OUTP", "OUTN", "FBN",
+           "VDD~2", "d1", "d2", "VBP",
            "tail", "VDD"]
 NTRACKS = ["cm1", "VSS~6", "P2", "P1", "P1E", "SAN", "SBP", "SA0", "SB0", "SAP", "SBN", "SAPB",
            "SBNB", "VREFN", "BPP", "BPN", "BBP", "BBN", "VBN", "tp", "tn", "VSS~1", "FP", "FN",
-           "VSS~2", "OUTP", "OUTN", "VSS~3", "c1", "c2", "rb", "CMFB", "VSS~4", "d1", "d2", "VCMI",
+           "VSS~2", "FBP", "OUTP", "OUTN", "FBN", "VSS~3", "c1", "c2", "rb", "CMFB", "VSS~4", "d1", "d2", "VCMI",
            "VSS", "SP", "SN", "VSS~5"]
-PAIRS = [("BPP", "BPN"), ("BBP", "BBN"), ("tp", "tn"), ("FP", "FN"), ("OUTP", "OUTN"),
+PAIRS = [("FBP", "FBN"), ("BPP", "BPN"), ("BBP", "BBN"), ("tp", "tn"), ("FP", "FN"), ("OUTP", "OUTN"),
          ("d1", "d2"), ("c1", "c2"), ("SP", "SN"), ("SAP", "SBN"), ("SAPB", "SBNB")]
 WIDE = {"VDD": 1.0, "VSS": 1.0}               # supply tracks; others 0.3
-PORTS = "VDD VSS BPP BPN OUTP OUTN VREFP VREFN VCMI VCMO VBP VBN P1 P1E P2 SAP SAN SA0 SBP SBN SB0"
+PORTS = "VDD VSS BPP BPN OUTP OUTN VREFP VREFN VCMI VCMO VBP VBN P1 P1E P2 SAP SAN SA0 SBP SBN SB0 FBP FBN"
 PROBES = ["SP", "SN", "CMFB"]                 # inner nets the benches read
 
 # ---- layout and layers -------------------------------------------------------------------------
