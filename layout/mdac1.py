@@ -119,14 +119,13 @@ BUS = {"SP": 0.5, "SN": 1.3}                  # height above the pair's gate bar
 # see the same load; the summing nodes and the outputs between shields, clocks at the far side.
 # cm1 (the loads' gate) lies next to the nMOS row, shielded: its capacitance slows the first
 # stage's common-mode loop, and coupled to CMFB it closes a positive common-mode loop.
-PTRACKS = ["P1", "P2", "SAP", "SBN", "SAPB", "SBNB", "VREFP", "BPP", "BPN", "BBP", "BBN", "VCMO",
+PTRACKS = ["VDD", "P1", "P2", "SAP", "SBN", "SAPB", "SBNB", "VREFP", "BPP", "BPN", "BBP", "BBN", "VCMO",
            "tp", "tn", "VCMO~1", "FP", "FN", "VDD~1", "FBP", "OUTP", "OUTN", "FBN",
-           "VDD~2", "d1", "d2", "VBP",
-           "tail", "VDD"]
-NTRACKS = ["cm1", "VSS~6", "P2", "P1", "P1E", "SAN", "SBP", "SA0", "SB0", "SAP", "SBN", "SAPB",
+           "VDD~2", "tail", "VBP", "d1", "d2", "VDD~3"]
+NTRACKS = ["cm1", "VSS", "P2", "P1", "P1E", "SAN", "SBP", "SA0", "SB0", "SAP", "SBN", "SAPB",
            "SBNB", "VREFN", "BPP", "BPN", "BBP", "BBN", "VBN", "tp", "tn", "VSS~1", "FP", "FN",
            "VSS~2", "FBP", "OUTP", "OUTN", "FBN", "VSS~3", "c1", "c2", "rb", "CMFB", "VSS~4", "d1", "d2", "VCMI",
-           "VSS", "SP", "SN", "VSS~5"]
+           "VSS~6", "SP", "SN", "VSS~5"]
 PAIRS = [("FBP", "FBN"), ("BPP", "BPN"), ("BBP", "BBN"), ("tp", "tn"), ("FP", "FN"), ("OUTP", "OUTN"),
          ("d1", "d2"), ("c1", "c2"), ("SP", "SN"), ("SAP", "SBN"), ("SAPB", "SBNB")]
 WIDE = {"VDD": 1.0, "VSS": 1.0}               # supply tracks; others 0.3
