@@ -470,3 +470,32 @@ final value near 245 ns; the extracted drift is about 2 mV and crosses later.
 at tt. Cause: the P1 link between the channels was placed next to the SP spine (1.3 fF from SP
 to P1, 0.13 fF from SN). Fix: links of clocks and supplies at least 12 um from the axis
 (0.44 against 0.13 fF).
+
+**Loop break on the extracted cell.** ota1_loop drew its own copy of the amplify-phase network
+around the ota and cmfb schematics, so the phase-margin row never saw the layout. mdac1 now has
+two pins, FBP and FBN, on the output side of the P2 feedback gates (MGP1/MGP2, MGN1/MGN2), drawn
+as their own tracks beside OUTP/OUTN (FBP OUTP OUTN FBN between the shields) and tied to the
+outputs in stage1. ota1_loop instantiates the mdac1 cell (P1 = P1E = 0, P2 high, d = +1) on the
+bias cell and stage 2's load and injects between OUTP/FBP and OUTN/FBN.
+
+**Floating summing nodes in the operating point.** Symptom: first run of the new ota1_loop gave
+OUTP 0.347 V, OUTN 0.642 V at tt. Cause: in the amplify phase SP/SN see only capacitors and the
+open P1E switch, so the amplifier is open at DC; a 0.8 mV leakage difference reached the outputs.
+Fix: SP/SN held at VCMI plus or minus half of FBP - FBN through 1 Gohm (read beyond the break,
+so the injection sees that path; below 1 kHz); OUTP = OUTN = 0.602 V, SP = SN = 0.323 V.
+
+**Compensation fault not seen on the extracted cell.** Symptom: with
+tests/faults/ota_compensation.patch applied, ota1_loop still gave 59.2 deg at tt, speed 1.
+Cause: the bench simulates the drawn Miller capacitors, which the patch to cells/ota.spice does
+not touch. Fix: the patch cuts CC1/CC2 in the layout script's table too and the fault rebuilds
+the layout (`make -B layout`): 22.0 deg (speed 0) and 24.9 deg (speed 1) at ff_cold.
+
+**Phase margin lost to the first-stage outputs' wiring.** Symptom: ota1_loop at tt, speed 0:
+54.30 deg on the extracted cell against 59.87 on the schematic (the same bench); 60.41 with every
+extracted wire capacitance removed. Removing one group at a time: d1/d2 58.34, outputs 55.20,
+FP/FN 55.08, tail 54.97, FBP/FBN 54.36. Cause: d1 carried 98 fF, 57.5 fF of it to VSS: the
+VSS (and VDD) tracks lay at the far side of their channels, so every source stub crossed d1/d2
+on its way. Fix: the supply tracks next to their rows (the old places become shields), tail and
+VBP before d1/d2 in the p channel: d1 76.5 fF, outputs 100 -> 83 fF; 55.87 deg at tt, speed 0.
+Still thin: 55.09 deg at ff_cold, speed 0 (limit 55); d1 still has 28.9 fF to VSS and 18.2 fF to
+the tail.
