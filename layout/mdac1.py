@@ -129,6 +129,7 @@ NTRACKS = ["cm1", "VSS", "P2", "P1", "P1E", "SAN", "SBP", "SA0", "SB0", "SAP", "
 PAIRS = [("FBP", "FBN"), ("BPP", "BPN"), ("BBP", "BBN"), ("tp", "tn"), ("FP", "FN"), ("OUTP", "OUTN"),
          ("d1", "d2"), ("c1", "c2"), ("SP", "SN"), ("SAP", "SBN"), ("SAPB", "SBNB")]
 WIDE = {"VDD": 1.0, "VSS": 1.0}               # supply tracks; others 0.3
+SPACE = {"d1": 0.6, "d2": 0.6}                # extra space each side: the first-stage outputs' load
 PORTS = "VDD VSS BPP BPN OUTP OUTN VREFP VREFN VCMI VCMO VBP VBN P1 P1E P2 SAP SAN SA0 SBP SBN SB0 FBP FBN"
 PROBES = ["SP", "SN", "CMFB"]                 # inner nets the benches read
 
@@ -281,9 +282,9 @@ def tracks(names, y_start, direction):
     ys, y = {}, y_start
     for n in names:
         h = WIDE.get(n, 0.3)
-        y += direction * (h / 2)
+        y += direction * (h / 2 + SPACE.get(n, 0))
         ys[n] = y
-        y += direction * (h / 2 + PITCH - 0.3)
+        y += direction * (h / 2 + PITCH - 0.3 + SPACE.get(n, 0))
     return ys, y
 
 
@@ -398,7 +399,7 @@ for rot, sgn, dnet in ((1, -1, "d1"), (3, +1, "d2")):
     stack("cm1", xh, yr + 2.25)
 for name, sgn in (("RC1", -1), ("RC2", +1)):   # Rc straight, mirrored
     kind, a, b, w, l = RES[name]
-    y, x0 = yr - 4.0, XM + sgn * 45.0 - (l + 1.4) / 2
+    y, x0 = yr - 4.0, XM + sgn * 30.0 - (l + 1.4) / 2
     pcell(kind, {"w": f"{w:g}u", "l": f"{l:g}u", "b": 0}, pya.Trans(1, False, um(x0 + l + 0.7), um(y)))
     for net, xt in zip((b, a) if sgn < 0 else (a, b), (x0 + 0.42, x0 + l + 0.98)):
         stack(net, xt, y + w / 2)
