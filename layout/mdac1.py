@@ -399,7 +399,7 @@ for rot, sgn, dnet in ((1, -1, "d1"), (3, +1, "d2")):
     stack("cm1", xh, yr + 2.25)
 for name, sgn in (("RC1", -1), ("RC2", +1)):   # Rc straight, mirrored
     kind, a, b, w, l = RES[name]
-    y, x0 = yr - 4.0, XM + sgn * 30.0 - (l + 1.4) / 2
+    y, x0 = yr - 4.0, XM + sgn * 22.0 - (l + 1.4) / 2
     pcell(kind, {"w": f"{w:g}u", "l": f"{l:g}u", "b": 0}, pya.Trans(1, False, um(x0 + l + 0.7), um(y)))
     for net, xt in zip((b, a) if sgn < 0 else (a, b), (x0 + 0.42, x0 + l + 0.98)):
         stack(net, xt, y + w / 2)
