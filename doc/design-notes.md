@@ -496,6 +496,13 @@ extracted wire capacitance removed. Removing one group at a time: d1/d2 58.34, o
 FP/FN 55.08, tail 54.97, FBP/FBN 54.36. Cause: d1 carried 98 fF, 57.5 fF of it to VSS: the
 VSS (and VDD) tracks lay at the far side of their channels, so every source stub crossed d1/d2
 on its way. Fix: the supply tracks next to their rows (the old places become shields), tail and
-VBP before d1/d2 in the p channel: d1 76.5 fF, outputs 100 -> 83 fF; 55.87 deg at tt, speed 0.
-Still thin: 55.09 deg at ff_cold, speed 0 (limit 55); d1 still has 28.9 fF to VSS and 18.2 fF to
-the tail.
+VBP before d1/d2 in the p channel: d1 76.5 fF, outputs 100 -> 83 fF; 55.87 deg at tt, speed 0,
+55.09 at ff_cold, speed 0. Then d1/d2 tracks 0.9 um from their neighbours (d1 66 fF) and the
+compensation resistors 22 um from the axis instead of 45 (c1 15 -> 8.5 fF): 56.44 at tt and
+55.68 at ff_cold, speed 0. Still thin; d1 keeps about 24 fF to VSS and 18 fF to the tail (inside
+the input-pair units).
+
+**Compensation resistors moved into the capacitor spines.** Symptom: with Rc 30 um from the axis
+the script stopped on its spine-spacing assertion when built with the compensation fault (OUTP
+spine 0.28 um from an Rc head). Cause: the smaller Miller capacitors move the single capacitors'
+spines. Fix: 22 um, checked clear in both builds; a fault whose build stops is no catch.
