@@ -27,22 +27,22 @@ MOS = {
     "M8": ("p", "OUTN", "VBP", "VDD", "VDD", 70, 0.5, 8),
     # cmfb k=1
     "MTP1": ("n", "OUTP", "P2", "tp", "", 0.3, 0.13, 1),
-    "MTP2": ("p", "OUTP", "P1", "tp", "VDD", 0.6, 0.13, 1),
+    "MTP2": ("p", "OUTP", "P1", "tp", "tp", 1, 0.13, 1),     # well on tp
     "MTN1": ("n", "OUTN", "P2", "tn", "", 0.3, 0.13, 1),
-    "MTN2": ("p", "OUTN", "P1", "tn", "VDD", 0.6, 0.13, 1),
+    "MTN2": ("p", "OUTN", "P1", "tn", "tn", 1, 0.13, 1),
     "MB": ("n", "CMFB", "P2", "rb", "", 0.3, 0.13, 1),
-    "MRP": ("p", "tp", "P2", "VCMO", "VDD", 1, 0.13, 1),
-    "MRN": ("p", "tn", "P2", "VCMO", "VDD", 1, 0.13, 1),
+    "MRP": ("p", "tp", "P2", "VCMO", "VCMO", 2, 0.13, 1),    # well on VCMO
+    "MRN": ("p", "tn", "P2", "VCMO", "VCMO", 2, 0.13, 1),
     "MRB": ("n", "rb", "P1", "VBN", "", 0.5, 0.13, 1),
     # mdac1 switches; single-finger schematic devices drawn as 2 fingers
     "MSP": ("n", "SP", "P1E", "VCMI", "", 4, 0.13, 2),
     "MSN": ("n", "SN", "P1E", "VCMI", "", 4, 0.13, 2),
     "MFP": ("p", "FP", "P2", "VCMO", "VCMO", 8, 0.13, 2),
     "MFN": ("p", "FN", "P2", "VCMO", "VCMO", 8, 0.13, 2),
-    "MGP1": ("n", "FP", "P2", "OUTP", "", 6, 0.13, 2),
-    "MGP2": ("p", "FP", "P1", "OUTP", "FP", 12, 0.13, 2),
-    "MGN1": ("n", "FN", "P2", "OUTN", "", 6, 0.13, 2),
-    "MGN2": ("p", "FN", "P1", "OUTN", "FN", 12, 0.13, 2),
+    "MGP1": ("n", "FP", "P2", "FBP", "", 6, 0.13, 2),       # FBP/FBN: tied to the outputs
+    "MGP2": ("p", "FP", "P1", "FBP", "FP", 12, 0.13, 2),     # in stage1, a loop break here
+    "MGN1": ("n", "FN", "P2", "FBN", "", 6, 0.13, 2),
+    "MGN2": ("p", "FN", "P1", "FBN", "FN", 12, 0.13, 2),
     "MOS": ("p", "OUTP", "P2", "OUTN", "VDD", 4, 0.13, 2),    # one finger beside each output
     "MBP1": ("n", "BBP", "P1", "BPP", "", 6, 0.13, 2),
     "MBP2": ("p", "BBP", "P2", "BPP", "BBP", 12, 0.13, 2),
@@ -87,12 +87,12 @@ MIRROR = {"MBP2": "MBN2", "MFP": "MFN", "MGP2": "MGN2", "MI1P": "MI2P", "MAP": "
           "MRP": "MRN", "MTP2": "MTN2", "M7": "M8", "MBP1": "MBN1", "MBNP": "MAN", "MA0": "MB0",
           "MI1N": "MI2N", "MRB": "MB", "MGP1": "MGN1", "MTP1": "MTN1", "M5C": "M6C", "M5": "M6",
           "MSP": "MSN", "M0": "M0", "MOS": "MOS", "BBP": "BBN", "FP": "FN", "VCMO": "VCMO",
-          "VDD": "VDD", "": ""}
+          "VDD": "VDD", "tp": "tn", "": ""}
 PLEFT = [("BBP", [("tap",), ("dev", "MBP2")]),
-         ("VCMO", [("tap",), ("dev", "MFP")]),
+         ("VCMO", [("tap",), ("dev", "MFP"), ("dev", "MRP")]),
+         ("tp", [("tap",), ("dev", "MTP2")]),
          ("FP", [("tap",), ("dev", "MGP2")]),
-         ("VDD", [("tap",), ("dev", "MI1P"), ("dev", "MAP"), ("dev", "MRP"), ("dev", "MTP2"),
-                  ("dev", "M7"), ("tap",), ("dev", "M0", 0, 2), ("dev", "MOS", 0, 1), ("tap",)])]
+         ("VDD", [("tap",), ("dev", "MI1P"), ("dev", "MAP"), ("dev", "M7"), ("tap",), ("dev", "M0", 0, 2), ("dev", "MOS", 0, 1), ("tap",)])]
 PCENTRE = ("tail", [("tap",), ("pair", "M1", "M2", "ABBABAAB"), ("tap",)])
 NLEFT = [("", [("tap",), ("dev", "MBP1"), ("dev", "MBNP"), ("dev", "MA0"), ("dev", "MI1N"),
                ("dev", "MRB"), ("dev", "MGP1"), ("dev", "MTP1"), ("tap",), ("dev", "M5C"),
@@ -119,17 +119,18 @@ BUS = {"SP": 0.5, "SN": 1.3}                  # height above the pair's gate bar
 # see the same load; the summing nodes and the outputs between shields, clocks at the far side.
 # cm1 (the loads' gate) lies next to the nMOS row, shielded: its capacitance slows the first
 # stage's common-mode loop, and coupled to CMFB it closes a positive common-mode loop.
-PTRACKS = ["P1", "P2", "SAP", "SBN", "SAPB", "SBNB", "VREFP", "BPP", "BPN", "BBP", "BBN", "VCMO",
-           "tp", "tn", "VCMO~1", "FP", "FN", "VDD~1", "OUTP", "OUTN", "VDD~2", "d1", "d2", "VBP",
-           "tail", "VDD"]
-NTRACKS = ["cm1", "VSS~6", "P2", "P1", "P1E", "SAN", "SBP", "SA0", "SB0", "SAP", "SBN", "SAPB",
+PTRACKS = ["VDD", "P1", "P2", "SAP", "SBN", "SAPB", "SBNB", "VREFP", "BPP", "BPN", "BBP", "BBN", "VCMO",
+           "tp", "tn", "VCMO~1", "FP", "FN", "VDD~1", "FBP", "OUTP", "OUTN", "FBN",
+           "VDD~2", "tail", "VBP", "d1", "d2", "VDD~3"]
+NTRACKS = ["cm1", "VSS", "P2", "P1", "P1E", "SAN", "SBP", "SA0", "SB0", "SAP", "SBN", "SAPB",
            "SBNB", "VREFN", "BPP", "BPN", "BBP", "BBN", "VBN", "tp", "tn", "VSS~1", "FP", "FN",
-           "VSS~2", "OUTP", "OUTN", "VSS~3", "c1", "c2", "rb", "CMFB", "VSS~4", "d1", "d2", "VCMI",
-           "VSS", "SP", "SN", "VSS~5"]
-PAIRS = [("BPP", "BPN"), ("BBP", "BBN"), ("tp", "tn"), ("FP", "FN"), ("OUTP", "OUTN"),
+           "VSS~2", "FBP", "OUTP", "OUTN", "FBN", "VSS~3", "c1", "c2", "rb", "CMFB", "VSS~4", "d1", "d2", "VCMI",
+           "VSS~6", "SP", "SN", "VSS~5"]
+PAIRS = [("FBP", "FBN"), ("BPP", "BPN"), ("BBP", "BBN"), ("tp", "tn"), ("FP", "FN"), ("OUTP", "OUTN"),
          ("d1", "d2"), ("c1", "c2"), ("SP", "SN"), ("SAP", "SBN"), ("SAPB", "SBNB")]
 WIDE = {"VDD": 1.0, "VSS": 1.0}               # supply tracks; others 0.3
-PORTS = "VDD VSS BPP BPN OUTP OUTN VREFP VREFN VCMI VCMO VBP VBN P1 P1E P2 SAP SAN SA0 SBP SBN SB0"
+SPACE = {"d1": 0.6, "d2": 0.6}                # extra space each side: the first-stage outputs' load
+PORTS = "VDD VSS BPP BPN OUTP OUTN VREFP VREFN VCMI VCMO VBP VBN P1 P1E P2 SAP SAN SA0 SBP SBN SB0 FBP FBN"
 PROBES = ["SP", "SN", "CMFB"]                 # inner nets the benches read
 
 # ---- layout and layers -------------------------------------------------------------------------
@@ -281,9 +282,9 @@ def tracks(names, y_start, direction):
     ys, y = {}, y_start
     for n in names:
         h = WIDE.get(n, 0.3)
-        y += direction * (h / 2)
+        y += direction * (h / 2 + SPACE.get(n, 0))
         ys[n] = y
-        y += direction * (h / 2 + PITCH - 0.3)
+        y += direction * (h / 2 + PITCH - 0.3 + SPACE.get(n, 0))
     return ys, y
 
 
@@ -398,7 +399,7 @@ for rot, sgn, dnet in ((1, -1, "d1"), (3, +1, "d2")):
     stack("cm1", xh, yr + 2.25)
 for name, sgn in (("RC1", -1), ("RC2", +1)):   # Rc straight, mirrored
     kind, a, b, w, l = RES[name]
-    y, x0 = yr - 4.0, XM + sgn * 45.0 - (l + 1.4) / 2
+    y, x0 = yr - 4.0, XM + sgn * 22.0 - (l + 1.4) / 2
     pcell(kind, {"w": f"{w:g}u", "l": f"{l:g}u", "b": 0}, pya.Trans(1, False, um(x0 + l + 0.7), um(y)))
     for net, xt in zip((b, a) if sgn < 0 else (a, b), (x0 + 0.42, x0 + l + 0.98)):
         stack(net, xt, y + w / 2)
