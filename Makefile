@@ -36,6 +36,10 @@ tolerance: deps rtl
 	wait $$set; a=$$?; wait $$halved; b=$$?; \
 	cat build/tolerance-set.txt build/tolerance-halved.txt; test $$a -eq 0 && test $$b -eq 0
 
+# each block's shortest bench at the four corner crossings (schematics, -j 2), one table
+crossings: deps
+	$(PYTHON) crossings/run.py
+
 test: deps rtl
 	$(PYTHON) -m pytest -q tests
 
