@@ -470,3 +470,89 @@ final value near 245 ns; the extracted drift is about 2 mV and crosses later.
 at tt. Cause: the P1 link between the channels was placed next to the SP spine (1.3 fF from SP
 to P1, 0.13 fF from SN). Fix: links of clocks and supplies at least 12 um from the axis
 (0.44 against 0.13 fF).
+
+## Corner crossings (crossings/crossings.toml, `make crossings`)
+
+Each block's shortest bench, once, outside CI, at the crossings the specification's ranges
+allow: ss_cold_typ (ss, 1.14 V, -40 C, typical passives), ff_hot_low (ff, 1.14 V, 85 C),
+ss_bcs (ss MOS, bcs resistors and capacitors, 1.14 V, 27 C) and ff_wcs (ff MOS, wcs
+resistors and capacitors, 1.14 V, 27 C). `make crossings` runs crossings/run.py: two
+`signoff sim` calls one after the other (the benches that take `{speed}` at speed 1 and 0 in
+the second), `-j 2`, `--samples 0`, schematic netlists (no cell has a layout key there). The
+script prints one table and exits non-zero when a figure has no value at some crossing.
+
+Run on commit 8db6a26, schematics, 2026-12-21; the script exited 1 (see "No value" below). A
+value marked * misses a locked limit of signoff/sarvessa.limits.toml; (*) would miss a limit
+that binds only at another corner. A range a..b is one bench printing the figure twice
+(bias_start: the supply ramp, then a supply step).
+
+| block | bench | figure | ss_cold_typ | ff_hot_low | ss_bcs | ff_wcs | limit |
+|---|---|---|---|---|---|---|---|
+| bias | bias_start | t90_us | 0.0036269..0.92865 | 0.0020057..0.75683 | 0.0032472..0.9047 | 0.0019784..0.7127 | <= 2 |
+| bias | bias_start | iref_ua | 8.4475 | 11.685 | 11.384 | 8.9841 |  |
+| bias | bias_start | vcmo_v | 0.57 | 0.57 | 0.57 | 0.57 |  |
+| bias | bias_start | vcmi_v | 0.285 | 0.285 | 0.285 | 0.285 |  |
+| bias | bias_start | power_mw | 0.13351 | 0.1423 | 0.15252 | 0.12602 |  |
+| clkgen | clkgen | gap12_ns | 0.65199 | 0.42124 | 0.63965 | 0.43365 |  |
+| clkgen | clkgen | gap21_ns | 0.65223 | 0.4213 | 0.63985 | 0.43376 |  |
+| clkgen | clkgen | early1_ns | 0.4543 | 0.29219 | 0.43176 | 0.29978 |  |
+| clkgen | clkgen | early2_ns | 0.45452 | 0.29253 | 0.43203 | 0.3001 |  |
+| clkgen | clkgen | power_mw | 0.090357 | 0.092123 | 0.082723 | 0.099191 |  |
+| bootstrap | bootstrap | vgs_on_min | 1.055 | 1.0526 | 1.0497 | 1.0577 |  |
+| bootstrap | bootstrap | sfdr_db | 73.17 | 78.31 | 74.82 | 77.34 | >= 60 (row at tt; stretch) |
+| tgswitch | stage_sample | err_pos_mv | NO VALUE | 0.0351 | NO VALUE | 0.06 |  |
+| tgswitch | stage_sample | err_neg_mv | NO VALUE | -0.0672 | NO VALUE | -0.0763 |  |
+| tgswitch | stage_sample | erra_pos_mv | NO VALUE | 0.0559 | NO VALUE | 0.0772 |  |
+| tgswitch | stage_sample | erra_neg_mv | NO VALUE | -0.0509 | NO VALUE | -0.0631 |  |
+| ota/mdac1 | mdac1_settle | err_pct | NO VALUE | NO VALUE | NO VALUE | NO VALUE | <= 0.25 |
+| ota/mdac1 | mdac1_settle | gain | NO VALUE | NO VALUE | NO VALUE | NO VALUE |  |
+| cmfb | cmfb | cm_err_mv | NO VALUE | NO VALUE | NO VALUE | NO VALUE | <= 30 |
+| cmfb | cmfb | cm_err_k4_mv | NO VALUE | NO VALUE | NO VALUE | NO VALUE |  |
+| comparator | comp_step | s1_hi_n_mv | -0.19531 | -0.97656 | -0.19531 | -0.58594 |  |
+| comparator | comp_step | s1_lo_p_mv | 0.19531 | 0.97656 | 0.19531 | 0.58594 |  |
+| comparator | comp_step | worst_mv | 4.4922 | 5.2734 | 4.8828 | 5.2734 |  |
+| submux | submux | errors | 0 | 0 | 0 | 0 |  |
+| submux | submux | delay_sap_ns | 0.69582 | 0.47117 | 0.67053 | 0.4965 |  |
+| submux | submux | power_mw | 0.04526 | 0.046229 | 0.041413 | 0.049965 |  |
+| ota/mdac1 | ota1_loop | pm_deg (speed 1) | NO VALUE | NO VALUE | NO VALUE | NO VALUE | >= 55 |
+| ota/mdac1 | ota1_loop | ugf_mhz (speed 1) | NO VALUE | NO VALUE | NO VALUE | NO VALUE |  |
+| ota/mdac1 | ota1_loop | loop_dc_db (speed 1) | NO VALUE | NO VALUE | NO VALUE | NO VALUE |  |
+| ota/mdac1 | ota1_loop | pm_deg (speed 0) | NO VALUE | NO VALUE | NO VALUE | NO VALUE | >= 55 |
+| ota/mdac1 | ota1_loop | ugf_mhz (speed 0) | NO VALUE | NO VALUE | NO VALUE | NO VALUE |  |
+| ota/mdac1 | ota1_loop | loop_dc_db (speed 0) | NO VALUE | NO VALUE | NO VALUE | NO VALUE |  |
+| mdac/back stages | ota_back_loop | pm2_deg (speed 1) | NO VALUE | NO VALUE | NO VALUE | NO VALUE | >= 55 |
+| mdac/back stages | ota_back_loop | pm3_deg (speed 1) | NO VALUE | NO VALUE | NO VALUE | NO VALUE | >= 55 |
+| mdac/back stages | ota_back_loop | ugf2_mhz (speed 1) | NO VALUE | NO VALUE | NO VALUE | NO VALUE |  |
+| mdac/back stages | ota_back_loop | ugf3_mhz (speed 1) | NO VALUE | NO VALUE | NO VALUE | NO VALUE |  |
+| mdac/back stages | ota_back_loop | pm2_deg (speed 0) | NO VALUE | NO VALUE | NO VALUE | NO VALUE | >= 55 |
+| mdac/back stages | ota_back_loop | pm3_deg (speed 0) | NO VALUE | NO VALUE | NO VALUE | NO VALUE | >= 55 |
+| mdac/back stages | ota_back_loop | ugf2_mhz (speed 0) | NO VALUE | NO VALUE | NO VALUE | NO VALUE |  |
+| mdac/back stages | ota_back_loop | ugf3_mhz (speed 0) | NO VALUE | NO VALUE | NO VALUE | NO VALUE |  |
+
+No value (the same in an earlier run of the script on the same cells and benches):
+- ota1_loop (speed 1 and 0), ota_back_loop (speed 1 and 0), mdac1_settle and cmfb, at every
+  crossing: ngspice stops on the netlist ("Too few parameters for subcircuit type
+  comparator"; in ota_back_loop "unknown subckt ... comparator"). These benches still place
+  the comparator with eleven nodes (P1 P1E LATCH), while the comparator now has twelve
+  (P1 P1B P1E LATCH); stage, stage1 and flash were changed, these four benches were not.
+  ota1_loop fails the same way in signoff/sarvessa.toml at tt (`signoff sim
+  signoff/sarvessa.toml ota1_loop --corner tt --samples 0`), so the rows ota1_phase_margin,
+  ota2_phase_margin, ota3_phase_margin, residue_settling and cmfb_settling give no value on
+  this commit at any corner. The OTA, CMFB and MDACs are therefore not judged at the
+  crossings.
+- stage_sample at ss_cold_typ and ss_bcs: the operating point fails ("gmin stepping failed",
+  "source stepping failed", "Transient op failed, timestep too small", trouble with node
+  vrefp), as it does at ss_hot (see "The operating point of a bench with the clock generator
+  failed" above). The same bench at ss_cold (wcs passives) and tt in signoff/sarvessa.toml,
+  schematics, found its operating point on this commit (0.79 and -0.65 mV at ss_cold, 0.18
+  and -0.21 mV at tt), so it is the .nodeset start that does not reach ss MOS with typical or
+  bcs passives, not a switch that failed; the tgswitch is not judged at those two crossings.
+
+Findings where a value was printed:
+- No printed figure misses a locked limit. bias_start t90_us is at most 0.93 us (limit 2 us)
+  at every crossing; the bootstrap's SFDR is 73.2-78.3 dB (its stretch row binds at tt only).
+- Every block that ran works at every crossing: the clock generator keeps 0.42-0.65 ns of
+  non-overlap and its early phases lead by 0.29-0.45 ns; the bootstrapped gate keeps at least
+  1.05 V of Vgs at 1.14 V; the multiplexer makes no decision error; the comparator trips lie
+  within 5.3 mV of their thresholds after a full-scale step; stage 2 samples the stage-1
+  residue within 0.08 mV at ff_hot_low and ff_wcs.
