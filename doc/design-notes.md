@@ -556,3 +556,13 @@ Findings where a value was printed:
   1.05 V of Vgs at 1.14 V; the multiplexer makes no decision error; the comparator trips lie
   within 5.3 mV of their thresholds after a full-scale step; stage 2 samples the stage-1
   residue within 0.08 mV at ff_hot_low and ff_wcs.
+
+Scratch check, not part of the table: copies of ota1_loop and ota_back_loop under build/
+(not committed) with P1B added to the comparator instances (0 where P1 is tied high, P2B in
+the next-stage load) ran at the four crossings, schematics, speed 1 and 0. ota1_loop pm_deg:
+62.96/58.51 (ss_cold_typ, speed 1/0), 64.61/59.40 (ff_hot_low), 62.52/58.00 (ss_bcs),
+67.73/61.61 (ff_wcs), all above 55. ota_back_loop pm2_deg/pm3_deg, read from the run logs of
+its AC part (the run was stopped by a time-out in the transient part, so signoff printed
+nothing): speed 1: 71.7/69.5, 67.8/70.2, 67.7/66.0, 71.9/70.9; speed 0: 70.4/71.8,
+71.0/71.1, 68.0/70.3, 72.1/72.3 (same corner order), all above 55. mdac1_settle and cmfb were
+not run in such a copy.
