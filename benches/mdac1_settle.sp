@@ -22,8 +22,6 @@ Vrn vrn0 0 0.4
 Rrn vrn0 VREFN 50
 XCREF1 VREFP VREFN cap_cmim w=92u l=92u
 XCREF2 VREFP VREFN cap_cmim w=92u l=92u
-XCREF3 VREFP VREFN cap_cmim w=92u l=92u
-XCREF4 VREFP VREFN cap_cmim w=92u l=92u
 
 * input around 0.6 V, 50 ohm per side; changes 10 ns into an amplify phase
 Vip vip 0 PWL(0n 0.69 385n 0.69 385.2n 0.67 685n 0.67 685.2n 0.795 835n 0.795 835.2n 0.405)
@@ -46,8 +44,8 @@ XM2SP S2P P2E VCMI 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.6
 XM2SN S2N P2E VCMI 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM2DP B2P P1B VREFP VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM2DN B2N P1 VREFN 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCMPH2 VDD 0 R1P R1N VREFP VREFN P2 P2E P1 H2 H2N comparator ratio=0.25
-XCMPL2 VDD 0 R1N R1P VREFP VREFN P2 P2E P1 L2 L2N comparator ratio=0.25
+XCMPH2 VDD 0 R1P R1N VREFP VREFN P2 P2B P2E P1 H2 H2N comparator ratio=0.25
+XCMPL2 VDD 0 R1N R1P VREFP VREFN P2 P2B P2E P1 L2 L2N comparator ratio=0.25
 * stage 2's own summing-node feedback is not modelled: S2P/S2N float in P1
 RS2P S2P VCMI 100Meg
 RS2N S2N VCMI 100Meg

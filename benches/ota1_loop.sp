@@ -80,8 +80,8 @@ XLCAN LSN LN cap_cmim w=11.5u l=11.5u
 XLCBN LSN LN cap_cmim w=11.5u l=11.5u
 XLTP LSP VDD VCMI 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XLTN LSN VDD VCMI 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCMPH2 VDD 0 OUTP OUTN VREFP VREFN VDD VDD 0 H2 H2N comparator ratio=0.25
-XCMPL2 VDD 0 OUTN OUTP VREFP VREFN VDD VDD 0 L2 L2N comparator ratio=0.25
+XCMPH2 VDD 0 OUTP OUTN VREFP VREFN VDD 0 VDD 0 H2 H2N comparator ratio=0.25
+XCMPL2 VDD 0 OUTN OUTP VREFP VREFN VDD 0 VDD 0 L2 L2N comparator ratio=0.25
 XWLP LP 0 cparasitic c=8f
 XWLN LN 0 cparasitic c=8f
 * loop break between summing nodes and OTA inputs: SP drives INN (GN), SN drives INP (GP)

@@ -15,8 +15,6 @@ Vrn0 vrn0 0 0.4
 Rrn vrn0 VREFN 50
 XCREF1 VREFP VREFN cap_cmim w=92u l=92u
 XCREF2 VREFP VREFN cap_cmim w=92u l=92u
-XCREF3 VREFP VREFN cap_cmim w=92u l=92u
-XCREF4 VREFP VREFN cap_cmim w=92u l=92u
 
 * ---- amplify-phase loop of one stage (bench only), d = +1 ------------------------------
 * cu: this stage's unit; cn: next stage's unit; two 80 fF comparators per side load it.
@@ -80,8 +78,8 @@ XLCP LSP LP cap_cmim w={csn*1.414} l={csn*1.414}
 XLCN LSN LN cap_cmim w={csn*1.414} l={csn*1.414}
 XLTP LSP VDD VCMI 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XLTN LSN VDD VCMI 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XCMPH VDD 0 OUTP OUTN VREFP VREFN VDD VDD 0 H HN comparator ratio=0.25
-XCMPL VDD 0 OUTN OUTP VREFP VREFN VDD VDD 0 L LN comparator ratio=0.25
+XCMPH VDD 0 OUTP OUTN VREFP VREFN VDD 0 VDD 0 H HN comparator ratio=0.25
+XCMPL VDD 0 OUTN OUTP VREFP VREFN VDD 0 VDD 0 L LN comparator ratio=0.25
 * OTA inputs held at VCMI through 1 Gohm (corner ~kHz)
 Rbp GN VCMI 1G
 Rbn GP VCMI 1G
@@ -154,8 +152,8 @@ XLTP LSP P2E VCMI 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68
 XLTN LSN P2E VCMI 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 RLTP LSP VCMI 100Meg
 RLTN LSN VCMI 100Meg
-XCMPH VDD 0 OUTP OUTN VREFP VREFN P2 P2E P1L H HN comparator ratio=0.25
-XCMPL VDD 0 OUTN OUTP VREFP VREFN P2 P2E P1L L LN comparator ratio=0.25
+XCMPH VDD 0 OUTP OUTN VREFP VREFN P2 P2B P2E P1L H HN comparator ratio=0.25
+XCMPL VDD 0 OUTN OUTP VREFP VREFN P2 P2B P2E P1L L LN comparator ratio=0.25
 .ends gstage
 XG2 VDD VBP VBN VCMI VCMO VREFP VREFN P1 P1E P2 P2E P1B P2B P1L SAP SB0 LO INP INN O2P O2N gstage cu=0.2p k=0.5 cn=0.1p
 XG3 VDD VBP VBN VCMI VCMO VREFP VREFN P1 P1E P2 P2E P1B P2B P1L SAP SB0 LO INP INN O3P O3N gstage cu=0.1p k=0.25 cn=0.1p

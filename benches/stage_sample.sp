@@ -17,12 +17,12 @@ stage_sample: stage-2 sampling of the stage-1 residue, error at the sampling ins
 VDD vdd 0 {supply}
 VSS vss 0 0
 
-* references through 50 ohm, 50 pF on chip
+* references through 50 ohm, 25.4 pF on chip
 VRP vrp_s 0 0.8
 VRN vrn_s 0 0.4
 RRP vrp_s vrefp 50
 RRN vrn_s vrefn 50
-XCRF vrefp vrefn cparasitic c=50p
+XCRF vrefp vrefn cparasitic c=25.4p
 
 * clock: rising edges at 5 + 50 n ns open P1; 0.6 pF of switch load on each phase line
 VCK ck_s 0 PULSE(0 {supply} 4.9n 0.2n 0.2n 24.8n 50n)

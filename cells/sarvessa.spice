@@ -5,11 +5,11 @@
 XBIAS VDD VSS SPEED VBP VBN VCMI VCMO bias
 XCLK VDD VSS CLK P1 P1E P2 P2E P1B P2B clkgen
 
-* reference decoupling, 4 x 12.7 pF
+* reference decoupling, 2 x 12.7 pF
+* Kept small on purpose: behind 2 x 50 ohm the sub-DAC dip recovers with 2.5 ns, while
+* 50.8 pF (5 ns) still left 116 uV at 20 ns into amplify at ss_hot.
 XCREF1 VREFP VREFN cap_cmim w=92u l=92u
 XCREF2 VREFP VREFN cap_cmim w=92u l=92u
-XCREF3 VREFP VREFN cap_cmim w=92u l=92u
-XCREF4 VREFP VREFN cap_cmim w=92u l=92u
 
 * pipeline; even stages run on swapped phases
 XS1 VDD VSS VINP VINN R1P R1N VREFP VREFN VCMI VCMO VBP VBN P1 P1E P1B P2 FEN1 FVAL1 H1 L1 stage1
