@@ -157,13 +157,17 @@ XCMPL VDD 0 OUTN OUTP VREFP VREFN P2 P2B P2E P1L L LN comparator ratio=0.25
 .ends gstage
 XG2 VDD VBP VBN VCMI VCMO VREFP VREFN P1 P1E P2 P2E P1B P2B P1L SAP SB0 LO INP INN O2P O2N gstage cu=0.2p k=0.5 cn=0.1p
 XG3 VDD VBP VBN VCMI VCMO VREFP VREFN P1 P1E P2 P2E P1B P2B P1L SAP SB0 LO INP INN O3P O3N gstage cu=0.1p k=0.25 cn=0.1p
-.ic v(xg2.xd.CMFB)=0.4 v(xg3.xd.CMFB)=0.4
+* The control nodes start at VBN, where the refresh aims them (read from the operating
+* point below): a fixed 0.4 V is 85 mV off at 5 MS/s, and the switched-capacitor loop
+* needs many cycles to remove that.
+.param cmfb2=0.4 cmfb3=0.4
+.ic v(xg2.xd.CMFB)={cmfb2} v(xg3.xd.CMFB)={cmfb3}
 .nodeset v(xg2.H)=0 v(xg2.HN)={vdd} v(xg2.L)=0 v(xg2.LN)={vdd} v(xg3.H)=0 v(xg3.HN)={vdd} v(xg3.L)=0 v(xg3.LN)={vdd}
 * The gain stages' comparator plates float until their first sample; 1 Tohm from every node
 * gives the operating point a path (below 1 Hz with the smallest capacitance here).
 .options rshunt=1e12
 .nodeset v(xl2.H)=0 v(xl2.HN)={vdd} v(xl2.L)=0 v(xl2.LN)={vdd} v(xl3.H)=0 v(xl3.HN)={vdd} v(xl3.L)=0 v(xl3.LN)={vdd}
-.save v(O2P) v(O2N) v(O3P) v(O3N) v(SP2) v(SN2) v(GP2) v(GN2) v(SP3) v(SN3) v(GP3) v(GN3) v(tuv)
+.save v(VBN) v(O2P) v(O2N) v(O3P) v(O3N) v(SP2) v(SN2) v(GP2) v(GN2) v(SP3) v(SN3) v(GP3) v(GN3) v(tuv)
 .save vvp2#branch vvn2#branch vap2#branch van2#branch vvp3#branch vvn3#branch vap3#branch van3#branch
 
 .control
@@ -209,7 +213,13 @@ let ta = 145e-9*tuv
 let tb = 295e-9*tuv
 set tav = "$&ta"
 set tbv = "$&tb"
-tran $&tstep $&tstop 0 $&tstep
+set tstepv = "$&tstep"
+set tstopv = "$&tstop"
+let vbn0 = v(VBN)
+alterparam cmfb2 = $&vbn0
+alterparam cmfb3 = $&vbn0
+reset
+tran $tstepv $tstopv 0 $tstepv
 meas tran a2 find v(O2P) at=$tav
 meas tran a2n find v(O2N) at=$tav
 meas tran b2 find v(O2P) at=$tbv
@@ -224,5 +234,9 @@ let gain_err2_pct = 100*abs(g2/2-1)
 let gain_err3_pct = 100*abs(g3/2-1)
 echo "gain_err2_pct = $&gain_err2_pct"
 echo "gain_err3_pct = $&gain_err3_pct"
+let out_cm2_v = (a2+a2n)/2
+let out_cm3_v = (a3+a3n)/2
+echo "out_cm2_v = $&out_cm2_v"
+echo "out_cm3_v = $&out_cm3_v"
 .endc
 .end
