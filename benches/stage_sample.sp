@@ -68,9 +68,18 @@ XWR2N r2n 0 cparasitic c=0.4p
 .nodeset v(xs2.xcmph.ap)={supply} v(xs2.xcmph.an)={supply} v(h2)=0 v(xs2.hn)={supply}
 .nodeset v(xs2.xcmpl.ap)={supply} v(xs2.xcmpl.an)={supply} v(l2)=0 v(xs2.ln)={supply}
 .ic v(vbn)=0.4 v(vbp)={supply-0.545} v(vcmi)={supply/4} v(vcmo)={supply/2}
-.save v(vdd) v(p2e) v(r1p) v(r1n) v(xs2.bpp) v(xs2.bpn) v(xs2.xmdac.bbp) v(xs2.xmdac.bbn) v(h1) v(l1)
+* The CMFB control nodes have no DC path, so the operating point leaves them anywhere and
+* the switched-capacitor loop then needs more cycles than the run has. They start at VBN,
+* which the refresh aims them at, read from a first operating point.
+.param cmfbic=0.4
+.ic v(xs1.xmdac.cmfb)={cmfbic} v(xs2.xmdac.cmfb)={cmfbic}
+.save v(vdd) v(p2e) v(r1p) v(r1n) v(xs2.bpp) v(xs2.bpn) v(xs2.xmdac.bbp) v(xs2.xmdac.bbn) v(h1) v(l1) v(vbn) v(vcmo)
 .tran 20p 410n 0 20p
 .control
+op
+let vbn0 = v(vbn)
+alterparam cmfbic = $&vbn0
+reset
 run
 let half = 0.5*v(vdd)[0]
 * stage-2 samples close at the P2E falls at about 55 + 50 n ns (the first fall is the
@@ -100,6 +109,9 @@ let slope_neg_mv_ns = 1000*(oneg-oneg1)
 * Csa plates alone: the tgswitch without the mdac's own gate to Csb
 let erra_pos_mv = 1000*(apos-opos)
 let erra_neg_mv = 1000*(aneg-oneg)
-print res_pos_v res_neg_v err_pos_mv err_neg_mv erra_pos_mv erra_neg_mv slope_pos_mv_ns slope_neg_mv_ns
+let ocm = (v(r1p)+v(r1n))/2 - v(vcmo)
+meas tran ocmpos find ocm at=tpos
+let out_cm_mv = 1000*ocmpos
+print res_pos_v res_neg_v err_pos_mv err_neg_mv erra_pos_mv erra_neg_mv slope_pos_mv_ns slope_neg_mv_ns out_cm_mv
 .endc
 .end

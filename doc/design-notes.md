@@ -470,3 +470,65 @@ final value near 245 ns; the extracted drift is about 2 mV and crosses later.
 at tt. Cause: the P1 link between the channels was placed next to the SP spine (1.3 fF from SP
 to P1, 0.13 fF from SN). Fix: links of clocks and supplies at least 12 um from the axis
 (0.44 against 0.13 fF).
+
+## Stage-1 settling and the common-mode loops
+
+Figures in this section are schematic runs of `signoff sim ... --schematic --samples 0`.
+
+**Block benches stopped before simulating.** Symptom: mdac1_settle, cmfb, ota1_loop and
+ota_back_loop ended with "Too few parameters for subcircuit type comparator". Cause: the
+comparator gained its P1B port, and the stage-2 comparators written out in these benches kept
+the old port list. Fix: each passes the complement of its sampling phase (P2B for a comparator
+sampling in P2, 0 for one held tracking in the loop benches).
+
+**Residue error at 20 ns set by the reference decoupling.** Symptom: 0.287% at tt and 0.471%
+at ss_hot in case A (see above). Cause: after the sub-DAC step the reference error decays as
+(Q/C) exp(-t/RC) with R = 2 x 50 ohm, which is largest near C = t/R = 200 pF, so 50.8 pF sat on
+the wrong side of that peak. Fix: 25.4 pF (two 12.7 pF units) in the converter and in every
+bench that copies its references. The dip is twice as deep but recovers with 2.5 ns.
+mdac1_settle then reads err_pct 0.042% at tt, 0.133% at ss_hot, 0.024% at ss_cold and 0.035%
+at ff_cold. Cases C and D at ss_hot rose from under 0.07% to 0.088% and 0.101% because of the
+deeper dip. This takes the decoupling below the 50 pF that the plan asked for.
+
+**stage_sample at ss_cold depended on how the run started.** Symptom: +5.74 and -5.09 mV at
+ss_cold with the stage-1 output still moving 0.5 mV/ns at the sampling instant (see above).
+Cause: the two CMFB control nodes have no DC path, so the operating point left them at
+whatever the solver's gmin gave, and the switched-capacitor loop, which removes about a third
+of the error each cycle, had not settled in eight cycles. Fix: the bench reads VBN from a first
+operating point and starts both control nodes there (.ic through a parameter that alterparam
+sets), which is where the refresh aims them. ss_cold then reads +0.65 and -0.56 mV with the
+output moving 0.08 mV/ns, and tt +0.17 and -0.20 mV (0.72 and -0.73 before). The transient
+operating point with the control nodes held now fails at ff_cold as well as at ss_hot (gmin
+and source stepping and the transient fallback), with a fixed 0.4 V start too, so those two
+corners are open.
+
+**Stage-1 output common mode rings after the amplify edge.** Symptom: on the extracted mdac1
+the residue follows a slow drift of the output common mode (see the layout notes). Measured on
+the schematic at ss_cold, case A, stretched phase, in ns after the P2 rise: the output common
+mode reads +2, -6.5, -12.2, -1.0, +15.0, +4.3 and +8.8 mV at 2, 10, 20, 30, 50, 80 and 120 ns,
+the CMFB control node 465, 455, 448, 458, 472, 462 and 466 mV, and the first-stage common mode
+(d1, d2) 470, 486, 485, 480, 476, 480 and 479 mV. The residue moves by only 0.05 mV with it on
+the schematic. Cause: the summing-node common mode steps at the amplify edge (the sub-DAC moves
+three of the four Cs bottom plates to VREFN), the pMOS pair passes that step into d1/d2, and the
+first-stage common-mode loop (300 kohm rhigh into the loads' gates, with d1/d2 and cm1 both
+slow nodes) answers with an underdamped swing of about 70 ns period that the CMFB loop then
+follows. Fix: open. A capacitor beside each 300 kohm resistor (a zero in that loop) or a
+smaller resistor would damp it, at some cost in phase margin or first-stage gain, and must be
+judged on the extracted cell.
+
+**Back-stage output common mode collapses at 5 MS/s.** Symptom: ota_back_loop at tt, speed 0,
+gain_err2_pct 5.66 and gain_err3_pct 22.3, output common modes 0.171 and 0.119 V 80 ns into
+amplify. Not the cause: the DC balance of the amplifier (the ota1_loop deck with k = 1/2 and
+1/4 puts the control node at 0.293 and 0.278 V at speed 0 against VBN 0.316 V, and 0.411 and
+0.400 V at speed 1), nor the bench's start at 0.4 V (now at VBN, same figures). Measured on the
+k = 1/4 stage at tt, speed 0, in the gain-error transient: just before the first amplify phase
+the outputs sit at 0.516 and 0.520 V with the control node at 0.340 V; 50 ns into it both
+outputs are at 0.08 V, the control node at -0.093 V (M5C off), d1 at 0.423 V against 0.360 V
+in P1, and the tail node at 0.491 V against 0.708 V. The tail drop shows the summing-node
+common-mode step reaching the pair, and with M5C off the output common mode is no longer under
+control, so M5/M6 follow the first-stage common mode. Probable cause, not yet shown by a run
+with a change: at a quarter of the current the devices are near weak inversion, where the
+step moves the tail and first-stage currents by more than the CMFB's range (M5C carries only
+about 15% of M7's current). Fix: open. Candidates are a
+wider CMFB range (larger M7 and M5C), a damped first-stage common-mode loop as above, or a
+smaller summing-node step.
