@@ -532,3 +532,17 @@ step moves the tail and first-stage currents by more than the CMFB's range (M5C 
 about 15% of M7's current). Fix: open. Candidates are a
 wider CMFB range (larger M7 and M5C), a damped first-stage common-mode loop as above, or a
 smaller summing-node step.
+
+Rows after these changes (schematic, bias cell, 25.4 pF references):
+
+| bench, figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| mdac1_settle err_pct (%) | 0.042 | 0.133 | 0.024 | 0.035 |
+| ota1_loop pm_deg, speed 1 / 0 | 65.5 / 59.9 | 66.4 / 60.4 | 64.9 / 59.9 | 64.8 / 59.2 |
+| ota_back_loop pm2/pm3_deg, speed 1 | 69.4 / 69.6 | 69.9 / 69.0 | 73.7 / 71.3 | 69.3 / 68.5 |
+| ota_back_loop gain_err2/3_pct, speed 1 | 0.77 / 0.79 | 1.18 / 1.59 | 0.88 / 1.06 | 0.56 / 1.58 |
+| cmfb cm_err_mv, stage 1 / k = 1/4 | 9.70 / 3.37 | 13.6 / 12.1 | 4.99 / 5.43 | 1.81 / 21.7 |
+| stage_sample err_pos/neg_mv | 0.17 / -0.20 | no operating point | 0.65 / -0.56 | no operating point |
+
+The back-stage gain errors at 20 MS/s exceed the 1% that the plan allows stages 4-6 at ss_hot,
+ss_cold and ff_cold for k = 1/4.
