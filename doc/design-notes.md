@@ -544,5 +544,10 @@ Rows after these changes (schematic, bias cell, 25.4 pF references):
 | cmfb cm_err_mv, stage 1 / k = 1/4 | 9.70 / 3.37 | 13.6 / 12.1 | 4.99 / 5.43 | 1.81 / 21.7 |
 | stage_sample err_pos/neg_mv | 0.17 / -0.20 | no operating point | 0.65 / -0.56 | no operating point |
 
+At 5 MS/s ota_back_loop keeps its margins (pm2/pm3 70.5/71.3 deg at tt, 73.1/75.0 at ss_hot,
+71.7/72.7 at ss_cold, 70.4/70.7 at ff_cold) but the gain errors stay open: gain_err2/3_pct
+5.66/22.3 at tt, 0.95/45.9 at ss_hot, 1.92/67.7 at ss_cold and 17.5/13.2 at ff_cold, with
+output common modes of 0.05-0.17 V wherever the error is large.
+
 The back-stage gain errors at 20 MS/s exceed the 1% that the plan allows stages 4-6 at ss_hot,
 ss_cold and ff_cold for k = 1/4.
