@@ -19,8 +19,6 @@ Vrn vrn0 0 PWL(0 0 1u 0.4)
 Rrn vrn0 VREFN 50
 XCREF1 VREFP VREFN cap_cmim w=92u l=92u
 XCREF2 VREFP VREFN cap_cmim w=92u l=92u
-XCREF3 VREFP VREFN cap_cmim w=92u l=92u
-XCREF4 VREFP VREFN cap_cmim w=92u l=92u
 
 * input +0.39 V differential around 0.6 V, 50 ohm per side
 Vip vip 0 PWL(0 0 1u 0.795)

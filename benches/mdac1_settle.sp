@@ -22,8 +22,6 @@ Vrn vrn0 0 0.4
 Rrn vrn0 VREFN 50
 XCREF1 VREFP VREFN cap_cmim w=92u l=92u
 XCREF2 VREFP VREFN cap_cmim w=92u l=92u
-XCREF3 VREFP VREFN cap_cmim w=92u l=92u
-XCREF4 VREFP VREFN cap_cmim w=92u l=92u
 
 * input around 0.6 V, 50 ohm per side; changes 10 ns into an amplify phase
 Vip vip 0 PWL(0n 0.69 385n 0.69 385.2n 0.67 685n 0.67 685.2n 0.795 835n 0.795 835.2n 0.405)

@@ -14,8 +14,6 @@ Vrn0 vrn0 0 0.4
 Rrn vrn0 VREFN 50
 XCREF1 VREFP VREFN cap_cmim w=92u l=92u
 XCREF2 VREFP VREFN cap_cmim w=92u l=92u
-XCREF3 VREFP VREFN cap_cmim w=92u l=92u
-XCREF4 VREFP VREFN cap_cmim w=92u l=92u
 * static amplify phase
 Vp2 P2 0 {vdd}
 Vp1 P1 0 0
