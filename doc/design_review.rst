@@ -3,7 +3,10 @@ Design review
 
 The plan was reviewed before any circuit existed (DR1-DR12, then R1-R4), and again after the first
 converter had run on transistors at every corner (CR1-CR9, cases found by simulating the netlists on
-their real neighbours). Each row gives the failing case, its severity, the fix or the reason for none,
+their real neighbours). The changes those cases brought to the plan (a 3 kohm reference chain,
+25.4 pF of reference decoupling, the comparator's P1B port, switch wells on their plates, the
+stage-1 MDAC's FBP/FBN pins) were read against the specification by a reviewer who had no part in
+them, after they were built (RV1, RV2). Each row gives the failing case, its severity, the fix or the reason for none,
 and the run that covers it with what that run gave. A result marked open is also in signoff/pending.
 
 .. list-table::
@@ -166,3 +169,15 @@ and the run that covers it with what that run gave. A result marked open is also
      - the results table is taken from the clean-clone CI run of the commit that lands, each figure naming bench, corner and netlist
      - README, Results
      - see the README
+   * - RV1
+     - With 25.4 pF of reference decoupling the residue_settling row holds only for reference sources of up to about 65 ohm a pin: at ss_hot, schematic, case A reads 0.133% at 50 ohm, 0.186% at 60 ohm and 0.370% at 75 ohm (a 12.7 pF decoupling read 0.138% and 0.114% at 50 and 75 ohm)
+     - medium
+     - the reference source impedance is stated as at most 50 ohm a pin (README, Pins), which the benches use; a single 12.7 pF unit, nearly independent of the source, is the alternative once comp_step and the back-stage gain error have been rerun with its deeper dip
+     - mdac1_settle at 50 ohm, every corner; review runs at 60 and 75 ohm (scratch, not kept)
+     - open: the maximum is stated; the 12.7 pF alternative is not built
+   * - RV2
+     - The bias cell with the 3 kohm reference chain takes 0.152 mW at tt and 0.181 mW at ff_cold against the plan's 0.1 mW line; no limit fails (power_20 is far under 5 mW)
+     - low
+     - the plan's bias line reads 0.15 mW at tt; a 6 kohm chain would halve it and, from the 1.6 mV shift measured on the blocks, still hold the references within 10 mV, which is not yet shown on the whole converter
+     - bias_start prints power_mw; sine prints power_mw
+     - bias_start, tt, schematic: 0.152 mW

@@ -16,7 +16,7 @@ with the logic co-simulated in Icarus through d_cosim.
 ## Block diagram
 
 ```
-              VREFP VREFN (50 ohm, 50 pF cap_cmim decap)          CLK      SPEED
+              VREFP VREFN (50 ohm, 25 pF cap_cmim decap)          CLK      SPEED
                  |                                                  |         |
 VINP/VINN --+--[bootstrap x2]--[mdac1]--+--[stage 2]--...--[stage 6]--[flash]   [bias]  [clkgen]
    50 ohm   |                           |    tgswitch, mdac k=1/2,        3 comp  VBP VBN  P1 P1E P2 P2E
@@ -42,7 +42,7 @@ two quarter-LSB bits below D0.
 |---|---|---|
 | VDD, VSS | supply | 1.14-1.26 V |
 | VINP, VINN | in | 0.8 V peak-to-peak differential, common mode 0.6 V |
-| VREFP, VREFN | in | 0.8 V and 0.4 V (Vref = 0.4 V differential), decoupled on chip |
+| VREFP, VREFN | in | 0.8 V and 0.4 V (Vref = 0.4 V differential), from sources of at most 50 ohm each; 25.4 pF of cap_cmim decoupling on chip |
 | CLK | in | 20 MHz (SPEED=1) or 5 MHz (SPEED=0), 50% duty |
 | SPEED | in | 1: full amplifier currents, 20 MS/s; 0: currents ÷4, 5 MS/s |
 | CAL | in | high: conversion stops, the capture schedule runs, then the engine |
