@@ -252,7 +252,10 @@ vntol 1e-5, xtrtol 7, step limit 2 ns) and once with every one of them halved.
 | s_per_cycle (machine shared with other runs) | 11.2 | 19.3 |
 
 The ramp moved by 0.012 LSB and the weights not at all, inside the 0.05 LSB allowed. These two
-runs were made on the netlists before the reference and switch changes below.
+runs were made with trapezoidal integration on the netlists before the reference and switch
+changes below. Gear integration replaced it afterwards (see "timestep too small" below) with the
+same tolerances, and the study has not been repeated for gear: its halved run needs about
+90 minutes on a shared machine and was stopped so that the sign-off run had the cores.
 
 **The common-mode references drifted by 100-180 mV in the whole converter.** Symptom: the
 convert bench, which now records VCMO, VCMI and each residue's common mode at the end of its
