@@ -124,9 +124,9 @@ and the run that covers it with what that run gave. A result marked open is also
    * - CR2
      - The bias cell gives 7.59 uA at ss_cold against 10.34 at tt, and mdac1_settle on the bias cell read 0.63% there
      - medium
-     - none needed for the current: mdac1_settle on the bias cell reads 0.201% at ss_cold; the earlier reading took the final value after the next stage's early phase had kicked the residue, and the bench now reads it 223 ns into the stretched phase
+     - no change to the current: the earlier 0.63% took the final value after the next stage's early phase had kicked the residue (the bench now reads it 223 ns into the stretched phase); the remaining error at tt and ss_hot came from the reference decoupling's recovery, so the decoupling went from 50.8 to 25.4 pF
      - mdac1_settle on the bias cell, every corner
-     - mdac1_settle, schematic: ss_cold 0.201%, ff_cold 0.185%; tt 0.287% and ss_hot 0.471% miss, from the reference decoupling's recovery (open, signoff/pending)
+     - mdac1_settle, stage 1 extracted, CI run of the landed circuits: tt 0.105%, ss_cold 0.051%, ff_cold 0.099%; ss_hot 0.292% misses (open, signoff/pending); with 50.8 pF it read 0.361/0.725/0.292/0.275%
    * - CR3
      - VCMO and VCMI from unbuffered 25 kohm dividers drift under the switched-capacitor load; in the whole converter VCMO sat 100-180 mV high (0.70 V at tt, 0.75 V at ss_cold)
      - high
@@ -138,7 +138,7 @@ and the run that covers it with what that run gave. A result marked open is also
      - high
      - pMOS well on the capacitor side, 8/16 um at cu = 0.2 pF with widths following cu (1.86 kohm at ss_cold)
      - stage_sample (stage 2 sampling the stage-1 residue through the real switch), every corner
-     - stage_sample, schematic: ss_cold -9.28/+7.96 mV before, +0.24/-0.70 mV after with the same start; from the bench's settled start 5.74/-5.09 mV at ss_cold, where the stage-1 output is still moving (open)
+     - stage_sample, schematic: ss_cold -9.28/+7.96 mV before, +0.24/-0.70 mV after with the same start; with the CMFB control nodes started at VBN 0.65/-0.56 mV at ss_cold and 0.17/-0.20 mV at tt; the bench finds no operating point at ss_hot and ff_cold, so it has no row yet (open, signoff/pending)
    * - CR5
      - The comparator input switches were nMOS only (212 kohm at 0.65 V, 1.76 Mohm at 0.7 V at ss_cold), so a full-scale step left the trip point up to 100 mV off
      - high
