@@ -78,50 +78,64 @@ The output latency is six clock cycles from the sampling phase to D7..D0.
 
 ## Results
 
-Every figure below is from the schematic netlists (estimated wire loads, no layout drawn yet),
-run by `signoff` at the corners of the locked limits: tt (1.2 V, 27 C), ss_hot (1.14 V, 85 C),
-ss_cold (1.14 V, -40 C) and ff_cold (1.26 V, -40 C). The whole-converter figures are from the
-convert and sine benches of the clean-clone CI run, whose records were replayed through the
-same analysis after the replay's time-zero fix (doc/design-notes.md). Rows that the
-specification wants extracted are met here on the schematic only; signoff/pending lists what
-is open.
+Every figure below comes from the clean-clone sign-off run (`make check`, as CI runs it) of commit
+81e9918, whose cells, benches and configurations are those of this release; later commits changed
+only documents and the pending list. The corners are the locked ones: tt (1.2 V, 27 C), ss_hot
+(1.14 V, 85 C), ss_cold (1.14 V, -40 C) and ff_cold (1.26 V, -40 C). Stage 1's MDAC is the
+extracted layout in every run that contains it (convert, sine, power5, ota1_loop,
+mdac1_settle); the other cells are schematics with estimated wire loads. signoff/pending lists
+what is open. That run ended SIGNOFF OPEN for mdac1 and SIGNOFF FAIL for sarvessa, only because
+three pending rows had nothing failing under them: ramp_linearity, met at every corner in that run,
+and the model's two uncalibrated stretch rows, which gate nothing while the model bench does not
+exist. The pending list was corrected after the run, which was not repeated.
 
-| row | limit | result | bench, corner, netlist | status |
+| row | limit | result | bench, netlist | status |
 |---|---|---|---|---|
-| ramp_linearity | ≤ 1.5 LSB | 0.94 (tt), 1.07 (ss_hot), 0.81 (ff_cold), **7.29 (ss_cold)** | convert, every corner, schematic | open |
-| ramp_linearity_mismatch | ≤ 1.5 LSB, 3 seeds | 1.02, 0.90, 0.90 | convert, tt, schematic with mismatch | met |
-| sine_sndr | ≥ 44 dB | 47.9 dB (uncorrected for noise: ngspice transients are noiseless) | sine, tt, schematic | met |
-| power_20 | ≤ 5 mW | 2.30 mW (logic estimate not included) | sine, tt, schematic | met |
-| ota1_phase_margin | ≥ 55° | 67.9 / 61.5 at tt (speed 1 / 0); worst 60.5 (ff_cold, speed 0) | ota1_loop, every corner, schematic | met on schematic |
-| residue_settling | ≤ 0.25% | 0.034 (tt); worst 0.153 (ss_cold) | mdac1_settle, every corner, schematic | met on schematic |
-| comparator_offset | σ ≤ 15 mV | 11.2 mV over 30 seeds | comp_offset, tt, schematic | met |
-| ota2_phase_margin | ≥ 55° | worst 63.0 (ff_cold, speed 0) | ota_back_loop, every corner, schematic | met |
-| ota3_phase_margin | ≥ 55° | worst 60.4 (ff_cold, speed 0) | ota_back_loop, every corner, schematic | met |
-| cmfb_settling | ≤ 30 mV | 0.9 (tt); worst 27.8 (ss_cold) | cmfb, every corner, schematic | met |
-| bias_startup | ≤ 2 us | 0.77 (tt), worst 0.92 (ss_cold) from the supply ramp; ≤ 0.004 from the zero-current state | bias_start, every corner, schematic | met |
+| ramp_linearity | ≤ 1.5 LSB | 0.935 (tt), 1.109 (ss_hot), 0.917 (ss_cold), 0.861 (ff_cold) | convert, stage 1 extracted | met |
+| ramp_linearity_mismatch | ≤ 1.5 LSB, 3 seeds | 0.862, 0.971, 1.006 | convert at tt with mismatch, stage 1 extracted | met |
+| sine_sndr | ≥ 44 dB | 48.59 dB (noiseless transient) | sine, tt, stage 1 extracted | met |
+| power_20 | ≤ 5 mW | 2.444 mW (logic not included) | sine, tt, stage 1 extracted | met |
+| ota1_phase_margin | ≥ 55° | speed 0 / 1: 56.5 / 61.4 (tt), 57.2 / 62.3 (ss_hot), 56.1 / 60.2 (ss_cold), 55.7 / 60.6 (ff_cold) | ota1_loop on the mdac1 cell, extracted | met |
+| residue_settling | ≤ 0.25% | 0.105 (tt), **0.292 (ss_hot)**, 0.051 (ss_cold), 0.099 (ff_cold) | mdac1_settle, stage 1 extracted | open at ss_hot |
+| comparator_offset | σ ≤ 15 mV | 10.0 mV over 30 seeds | comp_offset, tt, schematic | met |
+| comparator_step_trip (project row) | ≤ 10 mV | 4.88 (tt), 4.88 (ss_hot), 4.49 (ss_cold), 5.27 (ff_cold) | comp_step, schematic | met |
+| ota2_phase_margin | ≥ 55° | worst 69.3 (ff_cold, speed 1) | ota_back_loop, schematic | met |
+| ota3_phase_margin | ≥ 55° | worst 68.5 (ff_cold, speed 1) | ota_back_loop, schematic | met |
+| cmfb_settling | ≤ 30 mV | 2.6 (tt), 6.9 (ss_hot), 16.8 (ss_cold), 5.7 (ff_cold) | cmfb, schematic | met |
+| bias_startup | ≤ 2 us | 0.77 (tt), 0.85 (ss_hot), 0.92 (ss_cold), 0.71 (ff_cold) from the supply ramp | bias_start, schematic | met |
 | logic_bench | 0 | 0 mismatches over 26 checks | logic, Icarus | met |
 | logic_reset | 0 | 0 unknown outputs | logic_reset, Icarus | met |
+| power_5 (stretch) | ≤ 2.5 mW | 0.845 mW | power5, tt, stage 1 extracted | met |
 | bootstrap_sfdr (stretch) | ≥ 60 dB | 77.7 dB | bootstrap, tt, schematic | met |
-| beta1_agreement, model_sndr_20/5 | | model not built | | open |
+| beta1_agreement, model_sndr_20/5, model_sndr_uncal_20/5 | | model not built | | open |
 | flow_slack_slow/fast, flow_route_violations | | flow not built | | open |
-| power_5 (stretch) | ≤ 2.5 mW | bench not built | | open |
 
-Calibration at tt (convert, schematic): W1 = 60.33, W2 = 30.49, W3 = 15.63 LSB; 16, 8 and 8
-pairs kept; CALERR low; the replayed force outputs equal the live ones; input-referred offset
--1.7 mV; no ramp sample clipped. With mismatch the offset is 3.7, -7.1 and -4.4 mV.
+The calibration at tt (convert, stage 1 extracted) gave W1 = 60.11, W2 = 30.48 and W3 = 15.62 LSB
+with 16, 8 and 8 pairs kept and CALERR low, and the replayed force outputs equal the live ones in
+every run. W1 is 58.47 at ss_hot, 60.42 at ss_cold and 61.01 at ff_cold. The input-referred offset
+is -1.4 to -1.5 mV at the corners and 2.3, -4.2 and -3.2 mV with mismatch, and no ramp sample
+clipped. The convert bench also reads the common-mode references: VCMO stays within 7.1 mV of VDD/2
+at tt, 9.4 at ss_cold, 11.0 at ss_hot and 3.7 at ff_cold over the capture and the ramp, against
+116-192 mV with the former 25 kohm divider.
+
+Two results are weaker than the plan wants and are listed in signoff/pending beside the open rows:
+at 5 MS/s the back stages' output common mode falls to 0.05-0.17 V in ota_back_loop's transient
+(gain errors up to 68% at k = 1/4), and at 20 MS/s the k = 1/4 stage's gain error is 1.06-1.59% at
+ss_hot, ss_cold and ff_cold against the 1% budget (the ramp row is met regardless).
 
 ## Simulation cost
 
-The whole converter is 986 MOS instances, kit cells included (comparators 345, sub-DAC
-multiplexers 222, MDACs with their OTAs and CMFB 252). PSP costs about 12 us per device and
-Newton iteration here, so ngspice needs 17.6 s per 50 ns cycle at tt (17.3-18.3 s over the
-eight runs of the CI) with trapezoidal integration at reltol 1e-3, against 46 s with gear at
-1e-4. A convert run is 274 cycles and a sine run 338, so these benches take about 80 and 101
-minutes. `signoff run` starts the seven convert runs and the sine run together on eight cores,
-and the clean-clone CI run took 102 minutes: under the 120 allowed, with little margin, and far
-over the 30 minutes aimed at. The per-device cost of PSP and about 700 timepoints a cycle
-(fifteen regenerating comparators, six sub-DAC multiplexers and the clock edges) dominate. On a
-two-core machine the same CI would need about four times as long.
+The whole converter is 1031 MOS instances, kit cells included (comparators 390, sub-DAC
+multiplexers 222, MDACs with their OTAs and CMFB 252). The long runs use gear integration at
+reltol 1e-3, xtrtol 7 and a 2 ns step limit. In the sign-off run above, with the eight long runs
+and the short benches sharing the eight cores, convert took 12.4-13.3 s a 50 ns cycle (12.77 s at
+tt; about 870 Newton iterations and 216 timepoints a cycle), so each convert run took 56-61
+minutes and the sine run (338 cycles at 12.68 s) 71 minutes; power5 took 8 minutes for 36 cycles of 200 ns. The whole clean-clone
+CI took 73 minutes (560 CPU-minutes), under the 120 allowed but over the 60 aimed at. The earlier settings
+(trapezoidal integration, trtol forced to 1 by the XSPICE devices, a 0.5 ns step limit) took
+17.6 s a cycle on 986 devices; trapezoidal integration with xtrtol 7 reached 11.2 s a cycle but
+stopped with "timestep too small" on the present netlists (doc/design-notes.md). PSP's cost per
+device and Newton iteration, about 1,000 devices and about 4 iterations a timepoint dominate.
 
 ## Stage-1 layout
 
