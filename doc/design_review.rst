@@ -132,7 +132,7 @@ and the run that covers it with what that run gave. A result marked open is also
      - high
      - a 3 kohm rppd chain (0.15 mW at tt) in place of the 25 kohm rhigh chain
      - convert prints vcmo_err_mv and vcmi_err_mv over the capture and the ramp; bias_start prints the references 0.65 us after the supply ramp
-     - convert, ss_cold, schematic, 25 kohm chain: vcmo_err_mv 191.6, vcmi_err_mv 99.3, ramp 7.29 LSB; with the 3 kohm chain: see the README's results
+     - convert, ss_cold, schematic, 25 kohm chain: vcmo_err_mv 191.6, vcmi_err_mv 99.3, ramp 7.29 LSB; with the 3 kohm chain and the other fixes (sign-off run, stage 1 extracted): vcmo_err_mv 7.1 (tt), 11.0 (ss_hot, just over the plan's 10 mV), 9.4 (ss_cold), 3.7 (ff_cold), and the ramp 0.917 LSB at ss_cold
    * - CR4
      - The stage 2-6 sampling gate is 10.9 kohm at 0.6 V at ss_cold (pMOS well at VDD), so stage 2 sampled 8-9 mV short of a 0.28 V residue
      - high
@@ -168,7 +168,7 @@ and the run that covers it with what that run gave. A result marked open is also
      - medium
      - the results table is taken from the clean-clone CI run of the commit that lands, each figure naming bench, corner and netlist
      - README, Results
-     - see the README
+     - README figures from the clean-clone sign-off run of commit 81e9918, whose circuits, benches and configurations are those that land (later commits change documents and the pending list only)
    * - RV1
      - With 25.4 pF of reference decoupling the residue_settling row holds only for reference sources of up to about 65 ohm a pin: at ss_hot, schematic, case A reads 0.133% at 50 ohm, 0.186% at 60 ohm and 0.370% at 75 ohm (a 12.7 pF decoupling read 0.138% and 0.114% at 50 and 75 ohm)
      - medium

@@ -221,8 +221,11 @@ without CALERR and with 16/8/8 pairs, but the ramp deviates by 7.29 LSB from its
 W3 = 13.4 LSB, 15-19% under nominal. Cause, from those weights: the stages' closed-loop gain falls
 to about 1.7 at slow, cold and 1.14 V, and stages 4-6, which keep their nominal weights, then
 carry a gain error far over the 1% their budget allows. The back-stage amplifiers at ss_cold have
-not yet been simulated on their own for gain error. Fix: open; the corners are the next step, and
-the row stays in signoff/pending with this figure.
+not yet been simulated on their own for gain error. Fix: the common-mode references drifted
+100-180 mV under the MDACs' switched-capacitor load and took the amplifiers' headroom (see
+"Corners on the real environment"); with the 3 kohm reference chain, the CMFB switch wells and the
+other changes of that section, convert at ss_cold with stage 1 extracted reads 0.917 LSB and
+W1 = 60.42 LSB (sign-off run of commit 81e9918).
 
 **The planted logic fault was not caught.** Symptom: in the first clean-clone CI the faults check
 reported that logic_bench did not go from pass to fail: with the planted decision bug the bench
