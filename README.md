@@ -121,7 +121,8 @@ at tt, 9.4 at ss_cold, 11.0 at ss_hot and 3.7 at ff_cold over the capture and th
 Two results are weaker than the plan wants and are listed in signoff/pending beside the open rows:
 at 5 MS/s the back stages' output common mode falls to 0.05-0.17 V in ota_back_loop's transient
 (gain errors up to 68% at k = 1/4), and at 20 MS/s the k = 1/4 stage's gain error is 1.06-1.59% at
-ss_hot, ss_cold and ff_cold against the 1% budget (the ramp row is met regardless).
+ss_hot, ss_cold and ff_cold, and the k = 1/2 stage's 1.18% at ss_hot, against the 1% budget (the
+ramp row is met regardless).
 
 ## Simulation cost
 
