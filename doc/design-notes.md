@@ -534,10 +534,11 @@ resistors and capacitors, 1.14 V, 27 C). `make crossings` runs crossings/run.py:
 the second), `-j 2`, `--samples 0`, schematic netlists (no cell has a layout key there). The
 script prints one table and exits non-zero when a figure has no value at some crossing.
 
-Run on commit 8db6a26, schematics, 2026-12-21; the script exited 1 (see "No value" below). A
-value marked * misses a locked limit of signoff/sarvessa.limits.toml; (*) would miss a limit
-that binds only at another corner. A range a..b is one bench printing the figure twice
-(bias_start: the supply ramp, then a supply step).
+Run on commit 4936c44 (the cells, benches and configurations of the sign-off run of 81e9918),
+schematics, with eight jobs instead of the script's two; the script exited 1 because stage_sample
+gave no value at two crossings. A range a..b is one bench printing the figure twice (bias_start:
+the supply ramp, then a supply step). A first run on commit 8db6a26 could not run four of these
+benches, whose comparator instances still had eleven nodes after the comparator gained P1B.
 
 | block | bench | figure | ss_cold_typ | ff_hot_low | ss_bcs | ff_wcs | limit |
 |---|---|---|---|---|---|---|---|
@@ -553,72 +554,44 @@ that binds only at another corner. A range a..b is one bench printing the figure
 | clkgen | clkgen | power_mw | 0.090357 | 0.092123 | 0.082723 | 0.099191 |  |
 | bootstrap | bootstrap | vgs_on_min | 1.055 | 1.0526 | 1.0497 | 1.0577 |  |
 | bootstrap | bootstrap | sfdr_db | 73.17 | 78.31 | 74.82 | 77.34 | >= 60 (row at tt; stretch) |
-| tgswitch | stage_sample | err_pos_mv | NO VALUE | 0.0351 | NO VALUE | 0.06 |  |
-| tgswitch | stage_sample | err_neg_mv | NO VALUE | -0.0672 | NO VALUE | -0.0763 |  |
-| tgswitch | stage_sample | erra_pos_mv | NO VALUE | 0.0559 | NO VALUE | 0.0772 |  |
-| tgswitch | stage_sample | erra_neg_mv | NO VALUE | -0.0509 | NO VALUE | -0.0631 |  |
-| ota/mdac1 | mdac1_settle | err_pct | NO VALUE | NO VALUE | NO VALUE | NO VALUE | <= 0.25 |
-| ota/mdac1 | mdac1_settle | gain | NO VALUE | NO VALUE | NO VALUE | NO VALUE |  |
-| cmfb | cmfb | cm_err_mv | NO VALUE | NO VALUE | NO VALUE | NO VALUE | <= 30 |
-| cmfb | cmfb | cm_err_k4_mv | NO VALUE | NO VALUE | NO VALUE | NO VALUE |  |
+| tgswitch | stage_sample | err_pos_mv | NO VALUE | -0.0038 | NO VALUE | 0.0534 |  |
+| tgswitch | stage_sample | err_neg_mv | NO VALUE | -0.0422 | NO VALUE | -0.0709 |  |
+| tgswitch | stage_sample | erra_pos_mv | NO VALUE | 0.0231 | NO VALUE | 0.0723 |  |
+| tgswitch | stage_sample | erra_neg_mv | NO VALUE | -0.0304 | NO VALUE | -0.0593 |  |
+| ota/mdac1 | mdac1_settle | err_pct | 0.12547 | 0.13986 | 0.1798 | 0.076914 | <= 0.25 |
+| ota/mdac1 | mdac1_settle | gain | 1.984 | 1.971 | 1.9779 | 1.9869 |  |
+| cmfb | cmfb | cm_err_mv | 0.5589 | 12.432 | 20.813 | 2.4741 | <= 30 |
+| cmfb | cmfb | cm_err_k4_mv | 3.1745 | 13.283 | 7.4683 | 18.692 |  |
 | comparator | comp_step | s1_hi_n_mv | -0.19531 | -0.97656 | -0.19531 | -0.58594 |  |
 | comparator | comp_step | s1_lo_p_mv | 0.19531 | 0.97656 | 0.19531 | 0.58594 |  |
 | comparator | comp_step | worst_mv | 4.4922 | 5.2734 | 4.8828 | 5.2734 |  |
 | submux | submux | errors | 0 | 0 | 0 | 0 |  |
 | submux | submux | delay_sap_ns | 0.69582 | 0.47117 | 0.67053 | 0.4965 |  |
 | submux | submux | power_mw | 0.04526 | 0.046229 | 0.041413 | 0.049965 |  |
-| ota/mdac1 | ota1_loop | pm_deg (speed 1) | NO VALUE | NO VALUE | NO VALUE | NO VALUE | >= 55 |
-| ota/mdac1 | ota1_loop | ugf_mhz (speed 1) | NO VALUE | NO VALUE | NO VALUE | NO VALUE |  |
-| ota/mdac1 | ota1_loop | loop_dc_db (speed 1) | NO VALUE | NO VALUE | NO VALUE | NO VALUE |  |
-| ota/mdac1 | ota1_loop | pm_deg (speed 0) | NO VALUE | NO VALUE | NO VALUE | NO VALUE | >= 55 |
-| ota/mdac1 | ota1_loop | ugf_mhz (speed 0) | NO VALUE | NO VALUE | NO VALUE | NO VALUE |  |
-| ota/mdac1 | ota1_loop | loop_dc_db (speed 0) | NO VALUE | NO VALUE | NO VALUE | NO VALUE |  |
-| mdac/back stages | ota_back_loop | pm2_deg (speed 1) | NO VALUE | NO VALUE | NO VALUE | NO VALUE | >= 55 |
-| mdac/back stages | ota_back_loop | pm3_deg (speed 1) | NO VALUE | NO VALUE | NO VALUE | NO VALUE | >= 55 |
-| mdac/back stages | ota_back_loop | ugf2_mhz (speed 1) | NO VALUE | NO VALUE | NO VALUE | NO VALUE |  |
-| mdac/back stages | ota_back_loop | ugf3_mhz (speed 1) | NO VALUE | NO VALUE | NO VALUE | NO VALUE |  |
-| mdac/back stages | ota_back_loop | pm2_deg (speed 0) | NO VALUE | NO VALUE | NO VALUE | NO VALUE | >= 55 |
-| mdac/back stages | ota_back_loop | pm3_deg (speed 0) | NO VALUE | NO VALUE | NO VALUE | NO VALUE | >= 55 |
-| mdac/back stages | ota_back_loop | ugf2_mhz (speed 0) | NO VALUE | NO VALUE | NO VALUE | NO VALUE |  |
-| mdac/back stages | ota_back_loop | ugf3_mhz (speed 0) | NO VALUE | NO VALUE | NO VALUE | NO VALUE |  |
+| ota/mdac1 | ota1_loop | pm_deg (speed 1) | 63.705 | 64.715 | 62.977 | 67.886 | >= 55 |
+| ota/mdac1 | ota1_loop | ugf_mhz (speed 1) | 78.594 | 82.317 | 86.383 | 77.234 |  |
+| ota/mdac1 | ota1_loop | loop_dc_db (speed 1) | 39.196 | 37.085 | 37.181 | 38.82 |  |
+| ota/mdac1 | ota1_loop | pm_deg (speed 0) | 58.846 | 59.372 | 58.151 | 61.613 | >= 55 |
+| ota/mdac1 | ota1_loop | ugf_mhz (speed 0) | 38.706 | 41.053 | 42.671 | 37.702 |  |
+| ota/mdac1 | ota1_loop | loop_dc_db (speed 0) | 41.048 | 38.775 | 38.791 | 40.567 |  |
+| mdac/back stages | ota_back_loop | pm2_deg (speed 1) | 71.682 | 67.855 | 67.676 | 71.877 | >= 55 |
+| mdac/back stages | ota_back_loop | pm3_deg (speed 1) | 69.53 | 70.176 | 65.977 | 70.883 | >= 55 |
+| mdac/back stages | ota_back_loop | ugf2_mhz (speed 1) | 73.767 | 70.65 | 78.42 | 65.299 |  |
+| mdac/back stages | ota_back_loop | ugf3_mhz (speed 1) | 58.769 | 52.534 | 62.783 | 49.298 |  |
+| mdac/back stages | ota_back_loop | pm2_deg (speed 0) | 70.422 | 70.994 | 68.042 | 72.136 | >= 55 |
+| mdac/back stages | ota_back_loop | pm3_deg (speed 0) | 71.771 | 71.092 | 70.349 | 72.282 | >= 55 |
+| mdac/back stages | ota_back_loop | ugf2_mhz (speed 0) | 29.516 | 28.968 | 33.592 | 25.848 |  |
+| mdac/back stages | ota_back_loop | ugf3_mhz (speed 0) | 21.49 | 21.875 | 24.254 | 19.55 |  |
 
-No value (the same in an earlier run of the script on the same cells and benches):
-- ota1_loop (speed 1 and 0), ota_back_loop (speed 1 and 0), mdac1_settle and cmfb, at every
-  crossing: ngspice stops on the netlist ("Too few parameters for subcircuit type
-  comparator"; in ota_back_loop "unknown subckt ... comparator"). These benches still place
-  the comparator with eleven nodes (P1 P1E LATCH), while the comparator now has twelve
-  (P1 P1B P1E LATCH); stage, stage1 and flash were changed, these four benches were not.
-  ota1_loop fails the same way in signoff/sarvessa.toml at tt (`signoff sim
-  signoff/sarvessa.toml ota1_loop --corner tt --samples 0`), so the rows ota1_phase_margin,
-  ota2_phase_margin, ota3_phase_margin, residue_settling and cmfb_settling give no value on
-  this commit at any corner. The OTA, CMFB and MDACs are therefore not judged at the
-  crossings.
+- No printed figure misses a locked limit, and every block works at every crossing: settling
+  0.077-0.180%, stage-1 phase margin at least 58.2 deg, back-stage margins at least 66.0 deg,
+  CMFB error at most 20.8 mV (ss_bcs), comparator trips within 5.3 mV after a full-scale step,
+  no multiplexer error, at least 0.42 ns of clock non-overlap, and bias start-up within 0.93 us.
 - stage_sample at ss_cold_typ and ss_bcs: the operating point fails ("gmin stepping failed",
-  "source stepping failed", "Transient op failed, timestep too small", trouble with node
-  vrefp), as it does at ss_hot (see "The operating point of a bench with the clock generator
-  failed" above). The same bench at ss_cold (wcs passives) and tt in signoff/sarvessa.toml,
-  schematics, found its operating point on this commit (0.79 and -0.65 mV at ss_cold, 0.18
-  and -0.21 mV at tt), so it is the .nodeset start that does not reach ss MOS with typical or
-  bcs passives, not a switch that failed; the tgswitch is not judged at those two crossings.
-
-Findings where a value was printed:
-- No printed figure misses a locked limit. bias_start t90_us is at most 0.93 us (limit 2 us)
-  at every crossing; the bootstrap's SFDR is 73.2-78.3 dB (its stretch row binds at tt only).
-- Every block that ran works at every crossing: the clock generator keeps 0.42-0.65 ns of
-  non-overlap and its early phases lead by 0.29-0.45 ns; the bootstrapped gate keeps at least
-  1.05 V of Vgs at 1.14 V; the multiplexer makes no decision error; the comparator trips lie
-  within 5.3 mV of their thresholds after a full-scale step; stage 2 samples the stage-1
-  residue within 0.08 mV at ff_hot_low and ff_wcs.
-
-Scratch check, not part of the table: copies of ota1_loop and ota_back_loop under build/
-(not committed) with P1B added to the comparator instances (0 where P1 is tied high, P2B in
-the next-stage load) ran at the four crossings, schematics, speed 1 and 0. ota1_loop pm_deg:
-62.96/58.51 (ss_cold_typ, speed 1/0), 64.61/59.40 (ff_hot_low), 62.52/58.00 (ss_bcs),
-67.73/61.61 (ff_wcs), all above 55. ota_back_loop pm2_deg/pm3_deg, read from the run logs of
-its AC part (the run was stopped by a time-out in the transient part, so signoff printed
-nothing): speed 1: 71.7/69.5, 67.8/70.2, 67.7/66.0, 71.9/70.9; speed 0: 70.4/71.8,
-71.0/71.1, 68.0/70.3, 72.1/72.3 (same corner order), all above 55. mdac1_settle and cmfb were
-not run in such a copy.
+  "source stepping failed", "Transient op failed, timestep too small"), as it does at ss_hot and
+  ff_cold in the sign-off configuration, so the stage 2-6 sampling switch is judged at the two
+  fast crossings only (within 0.08 mV there). The bench stays out of the sign-off configuration
+  and on the pending list until its start is mended.
 
 ## Stage-1 settling and the common-mode loops
 
