@@ -30,9 +30,10 @@ SINE_SAMPLES = 128
 SINE_BIN = 61
 POWER5_SAMPLES = 16
 
-# Simulator settings, chosen by a tolerance study (the convert bench with every tolerance and the
-# step limit halved gave the same figures; doc/design-notes.md). ngspice sets trtol to 1 when
-# XSPICE devices are present, so xtrtol restores the usual 7.
+# Simulator settings. Under trapezoidal integration a tolerance study (the convert bench with every
+# tolerance and the step limit halved) gave the same figures; it has not been repeated under gear
+# (doc/design-notes.md). ngspice sets trtol to 1 when XSPICE devices are present, so xtrtol
+# restores the usual 7.
 TOLERANCES = {"reltol": 1e-3, "abstol": 1e-10, "vntol": 1e-5, "xtrtol": 7, "tmax": 2e-9}
 
 # Gear integration: trapezoidal integration, damped or not, stopped with "timestep too small"
