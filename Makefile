@@ -27,7 +27,7 @@ sine: deps rtl
 	signoff sim signoff/sarvessa.toml sine --corner tt
 
 # simulator settings: convert at tt as set, and with every tolerance and the step limit halved
-tolerance: deps rtl
+tolerance: deps rtl layout
 	mkdir -p build
 	signoff sim signoff/sarvessa.toml convert --corner tt --samples 0 --out build/tolerance/set \
 	  > build/tolerance-set.txt 2>&1 & set=$$!; \

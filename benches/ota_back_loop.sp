@@ -78,8 +78,8 @@ XLCP LSP LP cap_cmim w={csn*1.414} l={csn*1.414}
 XLCN LSN LN cap_cmim w={csn*1.414} l={csn*1.414}
 XLTP LSP VDD VCMI 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XLTN LSN VDD VCMI 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XCMPH VDD 0 OUTP OUTN VREFP VREFN VDD 0 VDD 0 H HN comparator ratio=0.25
-XCMPL VDD 0 OUTN OUTP VREFP VREFN VDD 0 VDD 0 L LN comparator ratio=0.25
+XCMPH VDD 0 OUTP OUTN VREFP VREFN VDD 0 VDD 0 CH CHN comparator ratio=0.25
+XCMPL VDD 0 OUTN OUTP VREFP VREFN VDD 0 VDD 0 CL CLN comparator ratio=0.25
 * OTA inputs held at VCMI through 1 Gohm (corner ~kHz)
 Rbp GN VCMI 1G
 Rbn GP VCMI 1G
@@ -152,8 +152,8 @@ XLTP LSP P2E VCMI 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68
 XLTN LSN P2E VCMI 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 RLTP LSP VCMI 100Meg
 RLTN LSN VCMI 100Meg
-XCMPH VDD 0 OUTP OUTN VREFP VREFN P2 P2B P2E P1L H HN comparator ratio=0.25
-XCMPL VDD 0 OUTN OUTP VREFP VREFN P2 P2B P2E P1L L LN comparator ratio=0.25
+XCMPH VDD 0 OUTP OUTN VREFP VREFN P2 P2B P2E P1L CH CHN comparator ratio=0.25
+XCMPL VDD 0 OUTN OUTP VREFP VREFN P2 P2B P2E P1L CL CLN comparator ratio=0.25
 .ends gstage
 XG2 VDD VBP VBN VCMI VCMO VREFP VREFN P1 P1E P2 P2E P1B P2B P1L SAP SB0 LO INP INN O2P O2N gstage cu=0.2p k=0.5 cn=0.1p
 XG3 VDD VBP VBN VCMI VCMO VREFP VREFN P1 P1E P2 P2E P1B P2B P1L SAP SB0 LO INP INN O3P O3N gstage cu=0.1p k=0.25 cn=0.1p
@@ -162,11 +162,11 @@ XG3 VDD VBP VBN VCMI VCMO VREFP VREFN P1 P1E P2 P2E P1B P2B P1L SAP SB0 LO INP I
 * needs many cycles to remove that.
 .param cmfb2=0.4 cmfb3=0.4
 .ic v(xg2.xd.CMFB)={cmfb2} v(xg3.xd.CMFB)={cmfb3}
-.nodeset v(xg2.H)=0 v(xg2.HN)={vdd} v(xg2.L)=0 v(xg2.LN)={vdd} v(xg3.H)=0 v(xg3.HN)={vdd} v(xg3.L)=0 v(xg3.LN)={vdd}
+.nodeset v(xg2.CH)=0 v(xg2.CHN)={vdd} v(xg2.CL)=0 v(xg2.CLN)={vdd} v(xg3.CH)=0 v(xg3.CHN)={vdd} v(xg3.CL)=0 v(xg3.CLN)={vdd}
 * The gain stages' comparator plates float until their first sample; 1 Tohm from every node
 * gives the operating point a path (below 1 Hz with the smallest capacitance here).
 .options rshunt=1e12
-.nodeset v(xl2.H)=0 v(xl2.HN)={vdd} v(xl2.L)=0 v(xl2.LN)={vdd} v(xl3.H)=0 v(xl3.HN)={vdd} v(xl3.L)=0 v(xl3.LN)={vdd}
+.nodeset v(xl2.CH)=0 v(xl2.CHN)={vdd} v(xl2.CL)=0 v(xl2.CLN)={vdd} v(xl3.CH)=0 v(xl3.CHN)={vdd} v(xl3.CL)=0 v(xl3.CLN)={vdd}
 .save v(VBN) v(O2P) v(O2N) v(O3P) v(O3N) v(SP2) v(SN2) v(GP2) v(GN2) v(SP3) v(SN3) v(GP3) v(GN3) v(tuv)
 .save vvp2#branch vvn2#branch vap2#branch van2#branch vvp3#branch vvn3#branch vap3#branch van3#branch
 

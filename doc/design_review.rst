@@ -6,7 +6,8 @@ converter had run on transistors at every corner (CR1-CR9, cases found by simula
 their real neighbours). The changes those cases brought to the plan (a 3 kohm reference chain,
 25.4 pF of reference decoupling, the comparator's P1B port, switch wells on their plates, the
 stage-1 MDAC's FBP/FBN pins) were read against the specification by a reviewer who had no part in
-them, after they were built (RV1, RV2). Each row gives the failing case, its severity, the fix or the reason for none,
+them, after they were built (RV1, RV2). BF1 is a fault of a bench found while chasing a circuit
+result. Each row gives the failing case, its severity, the fix or the reason for none,
 and the run that covers it with what that run gave. A result marked open is also in signoff/pending.
 
 .. list-table::
@@ -181,3 +182,9 @@ and the run that covers it with what that run gave. A result marked open is also
      - the plan's bias line reads 0.15 mW at tt; a 6 kohm chain would halve it and, from the 1.6 mV shift measured on the blocks, still hold the references within 10 mV, which is not yet shown on the whole converter
      - bias_start prints power_mw; sine prints power_mw
      - bias_start, tt, schematic: 0.152 mW
+   * - BF1
+     - ota_back_loop's stage copies wired the low comparator's complementary output to LN, the net of the next stage's Cs plate, so a logic output held the plate and, through the closed sampling switch, the OTA output (35 uA out of OUTN in amplify at tt, 5 MS/s); the AC loop copies had the same clash. It read as a back-stage collapse at 5 MS/s (gain errors up to 68%, output common mode 0.05-0.17 V) and raised the phase margins by up to 13 deg
+     - high
+     - comparator outputs renamed CH, CHN, CL, CLN in the bench; no circuit change (the stage cell names its nets apart)
+     - ota_back_loop, every corner, both speeds
+     - schematic: pm2/pm3 at least 60.6/57.4 deg; gain errors 0.32-0.73% at 5 MS/s and 0.35-1.30% at 20 MS/s (ss_hot k = 1/4 above the plan's 1%); output common mode 0.54-0.58 V at 5 MS/s

@@ -118,11 +118,10 @@ clipped. The convert bench also reads the common-mode references: VCMO stays wit
 at tt, 9.4 at ss_cold, 11.0 at ss_hot and 3.7 at ff_cold over the capture and the ramp, against
 116-192 mV with the former 25 kohm divider.
 
-Two results are weaker than the plan wants and are listed in signoff/pending beside the open rows:
-at 5 MS/s the back stages' output common mode falls to 0.05-0.17 V in ota_back_loop's transient
-(gain errors up to 68% at k = 1/4), and at 20 MS/s the k = 1/4 stage's gain error is 1.06-1.59% at
-ss_hot, ss_cold and ff_cold, and the k = 1/2 stage's 1.18% at ss_hot, against the 1% budget (the
-ramp row is met regardless).
+At 20 MS/s the k = 1/4 stage's gain error is 1.30% at ss_hot (ota_back_loop, schematic) against
+the plan's 1% for the uncalibrated stages 4-6; the ramp row is met there regardless. At 5 MS/s
+the back stages' gain errors are 0.32-0.73% at the four corners (doc/design-notes.md; an earlier
+collapse at 5 MS/s was a name clash in that bench, review item BF1).
 
 ## Simulation cost
 

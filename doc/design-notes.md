@@ -641,19 +641,24 @@ judged on the extracted cell.
 **Back-stage output common mode collapses at 5 MS/s.** Symptom: ota_back_loop at tt, speed 0,
 gain_err2_pct 5.66 and gain_err3_pct 22.3, output common modes 0.171 and 0.119 V 80 ns into
 amplify. Not the cause: the DC balance of the amplifier (the ota1_loop deck with k = 1/2 and
-1/4 puts the control node at 0.293 and 0.278 V at speed 0 against VBN 0.316 V, and 0.411 and
-0.400 V at speed 1), nor the bench's start at 0.4 V (now at VBN, same figures). Measured on the
-k = 1/4 stage at tt, speed 0, in the gain-error transient: just before the first amplify phase
-the outputs sit at 0.516 and 0.520 V with the control node at 0.340 V; 50 ns into it both
-outputs are at 0.08 V, the control node at -0.093 V (M5C off), d1 at 0.423 V against 0.360 V
-in P1, and the tail node at 0.491 V against 0.708 V. The tail drop shows the summing-node
-common-mode step reaching the pair, and with M5C off the output common mode is no longer under
-control, so M5/M6 follow the first-stage common mode. Probable cause, not yet shown by a run
-with a change: at a quarter of the current the devices are near weak inversion, where the
-step moves the tail and first-stage currents by more than the CMFB's range (M5C carries only
-about 15% of M7's current). Fix: open. Candidates are a
-wider CMFB range (larger M7 and M5C), a damped first-stage common-mode loop as above, or a
-smaller summing-node step.
+1/4 puts the control node at 0.293 and 0.278 V at speed 0 against VBN 0.316 V), the bench's
+start at 0.4 V, a wider CMFB range (M5C 12 um against 5 um, M5 17.6 um: 21.2% instead of
+22.3%), a 2:1 speed ratio in the bias cell (44.9%), or the summing-node common-mode step of the
+sub-DAC (both halves of a 0 shorted instead of put at VREFN: 16.5%); these were runs of the
+bench's deck with the change made in a copy of the cells. Cause: a name clash in the bench,
+not a circuit fault. Zero-volt sources in series with each output device of the k = 1/4 stage
+showed 35 uA leaving OUTN in amplify and 12.9 uA still leaving it 60 ns later with both outputs
+at 0.08 V, all of it into the next stage's sampling switch (XT2N). In the bench's stage copy
+the next stage's Cs plate on that side is the net LN, and the low-threshold comparator's
+complementary output was also wired to LN, so the comparator's output stage held the next
+stage's plate and, through the closed switch, the OTA output; the .nodeset even started LN at
+VDD. The same clash sat in the loop copies (bloop) of the AC analysis. Fix: the comparator
+outputs in ota_back_loop are CH, CHN, CL and CLN. At tt the gain errors are then 0.50% (k = 1/2)
+and 0.45% (k = 1/4) at 5 MS/s with output common modes 0.567 and 0.551 V, and 0.73% and 0.83% at
+20 MS/s (schematic). The phase margins fall with the plate no longer held by a logic output:
+pm2/pm3 61.5/58.5 deg at speed 0 and 65.4/61.0 deg at speed 1, tt (were 70.5/71.3 and
+69.4/69.6). The ota_back_loop lines of the next table were run with the clash; the table
+after it has the same bench without it.
 
 Rows after these changes (schematic, bias cell, 25.4 pF references):
 
@@ -666,10 +671,17 @@ Rows after these changes (schematic, bias cell, 25.4 pF references):
 | cmfb cm_err_mv, stage 1 / k = 1/4 | 9.70 / 3.37 | 13.6 / 12.1 | 4.99 / 5.43 | 1.81 / 21.7 |
 | stage_sample err_pos/neg_mv | 0.17 / -0.20 | no operating point | 0.65 / -0.56 | no operating point |
 
-At 5 MS/s ota_back_loop keeps its margins (pm2/pm3 70.5/71.3 deg at tt, 73.1/75.0 at ss_hot,
-71.7/72.7 at ss_cold, 70.4/70.7 at ff_cold) but the gain errors stay open: gain_err2/3_pct
-5.66/22.3 at tt, 0.95/45.9 at ss_hot, 1.92/67.7 at ss_cold and 17.5/13.2 at ff_cold, with
-output common modes of 0.05-0.17 V wherever the error is large.
+The rows of ota_back_loop and its gain errors with the comparator outputs renamed
+(`signoff sim ... ota_back_loop --schematic --at speed=S`, bias cell, 25.4 pF references):
 
-The back-stage gain errors at 20 MS/s exceed the 1% that the plan allows stages 4-6 at ss_hot,
-ss_cold and ff_cold for k = 1/4.
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| pm2/pm3_deg, speed 1 | 65.4 / 61.0 | 66.0 / 62.0 | 62.8 / 58.6 | 64.8 / 60.2 |
+| pm2/pm3_deg, speed 0 | 61.5 / 58.5 | 62.1 / 59.4 | 60.6 / 57.9 | 60.7 / 57.4 |
+| gain_err2/3_pct, speed 1 | 0.73 / 0.83 | 1.29 / 1.30 | 0.78 / 0.90 | 0.37 / 0.35 |
+| gain_err2/3_pct, speed 0 | 0.50 / 0.45 | 0.73 / 0.71 | 0.59 / 0.57 | 0.37 / 0.32 |
+| out_cm2/3_v, speed 0 | 0.567 / 0.551 | 0.554 / 0.545 | 0.556 / 0.551 | 0.576 / 0.538 |
+
+Both loops keep at least 57.4 deg (row limit 55). The k = 1/4 gain error at ss_hot, 20 MS/s
+(1.30%, read 20 ns into amplify) is above the 1% that the plan gives stages 4-6, which are not
+calibrated; the convert run at ss_hot, which includes it, met the ramp row (1.109 LSB).
