@@ -260,6 +260,28 @@ changes below. Gear integration replaced it afterwards (see "timestep too small"
 same tolerances, and the study has not been repeated for gear: its halved run needs about
 90 minutes on a shared machine and was stopped so that the sign-off run had the cores.
 
+**A cycle still costs 12-13 s against the 8 s aimed at.** Symptom: the sign-off run of 81e9918
+read s_per_cycle 12.4-13.3 (12.77 at tt) with the eight long runs sharing the cores, and the
+clean-clone CI took 73 minutes against the 60 aimed at. Runs made to find the cost, each the
+first microsecond (20 cycles) of the convert deck at tt, schematic, one ngspice thread, beside
+other runs on the machine:
+
+| deck | Newton iterations | timepoints | ngspice seconds |
+|---|---|---|---|
+| as set (Sparse 1.3) | 15,054 | 3,828 | 262 |
+| `.option klu` | 15,093 | 3,832 | 244 |
+| logic's co-simulation replaced by ties (d_cosim and bridges out) | 14,686 | 3,773 | 228 |
+
+Cause: about 750 Newton iterations a cycle on 1031 PSP transistors, about 17 ms an iteration;
+the solver (KLU saved 7%, within the spread between runs on a shared machine) and the
+co-simulation (2.4% of the iterations) are not where the time goes. KLU also breaks `.noise`,
+so the decks keep Sparse 1.3. Fix: none found. 8 s a cycle needs a third fewer device
+evaluations: fewer transistors (the comparators are 390 of the 1031 and each is needed; the
+unforced stages' multiplexers could lose about 30 devices in all) or fewer iterations, which
+trapezoidal integration would give if its "timestep too small" stops were understood.
+Together with the earlier settings (xtrtol 7 and the 2 ns step limit, then gear) these are
+the recorded attempts; the cost stays above the target.
+
 **The common-mode references drifted by 100-180 mV in the whole converter.** Symptom: the
 convert bench, which now records VCMO, VCMI and each residue's common mode at the end of its
 amplify phase, read VCMO at 0.69-0.72 V and VCMI at 0.35-0.36 V at tt (targets 0.60 and
@@ -637,6 +659,28 @@ slow nodes) answers with an underdamped swing of about 70 ns period that the CMF
 follows. Fix: open. A capacitor beside each 300 kohm resistor (a zero in that loop) or a
 smaller resistor would damp it, at some cost in phase margin or first-stage gain, and must be
 judged on the extracted cell.
+
+**Residue settling at ss_hot is not the references.** Symptom: mdac1_settle, stage 1
+extracted, ss_hot: err_pct 0.292% (limit 0.25%), from case A, whose 40 mV residue reads
+-38.905 mV at 20 ns against -39.019 mV at the end of the stretched phase. Runs on copies of the
+bench's deck at ss_hot (extracted mdac1), err_a/err_c/err_d in %:
+
+| change | err_a | err_c | err_d |
+|---|---|---|---|
+| none | 0.292 | 0.189 | 0.217 |
+| one 12.7 pF decoupling unit instead of two | 0.329 | 0.186 | 0.215 |
+| reference sources 0.01 ohm instead of 50 | 0.361 | 0.182 | 0.215 |
+| 50 fF across each first-stage common-mode resistor (d1, d2 to cm1) | 0.438 | 0.203 | 0.223 |
+| 150 fF across each | 0.843 | 0.444 | 0.483 |
+
+In the stretched phase the same conversion reads -38.942, -39.009 and -39.018 mV at 20, 50 and
+150 ns while the output common mode moves from -0.8 to +23.1 and +16.5 mV. Cause: the last
+0.1 mV is the amplifier's own slow settling, and the first-stage outputs are where it is set:
+capacitance added there slows every case, while the references, ideal or halved, move case A
+the wrong way and the others by under 0.01%. Fix: none yet; the candidates are less wiring
+capacitance on d1/d2 in the layout (66 fF on d1 now, see the layout notes) or more
+second-stage current at the cost of power. The row stays in signoff/pending with its best
+figure, 0.292%.
 
 **Back-stage output common mode collapses at 5 MS/s.** Symptom: ota_back_loop at tt, speed 0,
 gain_err2_pct 5.66 and gain_err3_pct 22.3, output common modes 0.171 and 0.119 V 80 ns into
