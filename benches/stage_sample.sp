@@ -5,8 +5,10 @@ stage_sample: stage-2 sampling of the stage-1 residue, error at the sampling ins
 * samples that residue in P2 and opens its summing node at P2E. Bias cell, clock generator,
 * references 0.8/0.4 V through 50 ohm, input through 50 ohm; stage 2 drives a stage-3 load.
 * Error: the charge-weighted mean of the Cs bottom plates against the stage-1 output at the
-* falling P2E, differential, in mV; also the Csa plates alone, and the stage-1 output's
-* own motion in the last ns (the error is about the sampling time constant times it).
+* falling P2E, differential, in mV, and the larger of the two signs (worst_mv); also the Csa
+* plates alone, and the stage-1 output's own motion in the last ns (the error is about the
+* sampling time constant times it). VBN and the two CMFB control nodes are printed against
+* their values two cycles earlier, to show that the run has settled.
 
 .include cells/stage1.spice
 .include cells/stage.spice
@@ -39,14 +41,12 @@ VSPD speed 0 {supply}
 XBIAS vdd vss speed vbp vbn vcmi vcmo bias
 
 * input: +vin in even cycles, -vin in odd ones, changed in the middle of P2
-VINP inp_s 0 PWL(0 {0.6+vin/2} 39.9n {0.6+vin/2} 40.1n {0.6-vin/2} 89.9n {0.6-vin/2} 90.1n {0.6+vin/2}
-+ 139.9n {0.6+vin/2} 140.1n {0.6-vin/2} 189.9n {0.6-vin/2} 190.1n {0.6+vin/2}
-+ 239.9n {0.6+vin/2} 240.1n {0.6-vin/2} 289.9n {0.6-vin/2} 290.1n {0.6+vin/2}
-+ 339.9n {0.6+vin/2} 340.1n {0.6-vin/2} 389.9n {0.6-vin/2} 390.1n {0.6+vin/2})
-VINN inn_s 0 PWL(0 {0.6-vin/2} 39.9n {0.6-vin/2} 40.1n {0.6+vin/2} 89.9n {0.6+vin/2} 90.1n {0.6-vin/2}
-+ 139.9n {0.6-vin/2} 140.1n {0.6+vin/2} 189.9n {0.6+vin/2} 190.1n {0.6-vin/2}
-+ 239.9n {0.6-vin/2} 240.1n {0.6+vin/2} 289.9n {0.6+vin/2} 290.1n {0.6-vin/2}
-+ 339.9n {0.6-vin/2} 340.1n {0.6+vin/2} 389.9n {0.6+vin/2} 390.1n {0.6-vin/2})
+VINP inp_s 0 PWL(0 {0.6+vin/2} 39.9n {0.6+vin/2} 40.1n {0.6-vin/2} 89.9n {0.6-vin/2} 90.1n {0.6+vin/2} 139.9n {0.6+vin/2} 140.1n {0.6-vin/2} 189.9n {0.6-vin/2} 190.1n {0.6+vin/2}
++ 239.9n {0.6+vin/2} 240.1n {0.6-vin/2} 289.9n {0.6-vin/2} 290.1n {0.6+vin/2} 339.9n {0.6+vin/2} 340.1n {0.6-vin/2} 389.9n {0.6-vin/2} 390.1n {0.6+vin/2}
++ 439.9n {0.6+vin/2} 440.1n {0.6-vin/2} 489.9n {0.6-vin/2} 490.1n {0.6+vin/2} 539.9n {0.6+vin/2} 540.1n {0.6-vin/2} 589.9n {0.6-vin/2} 590.1n {0.6+vin/2})
+VINN inn_s 0 PWL(0 {0.6-vin/2} 39.9n {0.6-vin/2} 40.1n {0.6+vin/2} 89.9n {0.6+vin/2} 90.1n {0.6-vin/2} 139.9n {0.6-vin/2} 140.1n {0.6+vin/2} 189.9n {0.6+vin/2} 190.1n {0.6-vin/2}
++ 239.9n {0.6-vin/2} 240.1n {0.6+vin/2} 289.9n {0.6+vin/2} 290.1n {0.6-vin/2} 339.9n {0.6-vin/2} 340.1n {0.6+vin/2} 389.9n {0.6+vin/2} 390.1n {0.6-vin/2}
++ 439.9n {0.6-vin/2} 440.1n {0.6+vin/2} 489.9n {0.6+vin/2} 490.1n {0.6-vin/2} 539.9n {0.6-vin/2} 540.1n {0.6+vin/2} 589.9n {0.6+vin/2} 590.1n {0.6-vin/2})
 RINP inp_s vinp 50
 RINN inn_s vinn 50
 
@@ -67,25 +67,39 @@ XWR2N r2n 0 cparasitic c=0.4p
 .nodeset v(xs1.xcmpl.ap)=0 v(xs1.xcmpl.an)={supply} v(l1)=0 v(xs1.ln)={supply}
 .nodeset v(xs2.xcmph.ap)={supply} v(xs2.xcmph.an)={supply} v(h2)=0 v(xs2.hn)={supply}
 .nodeset v(xs2.xcmpl.ap)={supply} v(xs2.xcmpl.an)={supply} v(l2)=0 v(xs2.ln)={supply}
-.ic v(vbn)=0.4 v(vbp)={supply-0.545} v(vcmi)={supply/4} v(vcmo)={supply/2}
-* The CMFB control nodes have no DC path, so the operating point leaves them anywhere and
-* the switched-capacitor loop then needs more cycles than the run has. They start at VBN,
-* which the refresh aims them at, read from a first operating point.
+* The bias cell has an off state as well as its working one; these lead Newton to the latter
+* without holding it, so the first pass below reads the corner's own VBN.
+.nodeset v(vbn)=0.4 v(vbp)={supply-0.545} v(vcmi)={supply/4} v(vcmo)={supply/2}
+* Nodes with no DC path at time zero (P2 high): stage 1's summing nodes (P1E low, only
+* capacitors and the OTA gates), both CMFB control nodes (refresh switch open), and the
+* top and bottom plates of stage 1's comparators (reset and input switches open; the
+* bottom-plate short joins the pair to nothing else). Left free, the operating point is
+* singular once gmin stepping ends. They are held here for the operating point only and
+* are released at t = 0+ with the charge it gives them. The CMFB control nodes start at
+* VBN, which the refresh aims them at (the switched-capacitor loop removes about a third
+* of its error a cycle, too slowly to forget a wrong start within the run).
 .param cmfbic=0.4
 .ic v(xs1.xmdac.cmfb)={cmfbic} v(xs2.xmdac.cmfb)={cmfbic}
+.ic v(xs1.xmdac.sp)={supply/4} v(xs1.xmdac.sn)={supply/4}
+.ic v(xs1.xcmph.xp)=0.4 v(xs1.xcmph.xn)=0.4 v(xs1.xcmpl.xp)=0.4 v(xs1.xcmpl.xn)=0.4
+.ic v(xs1.xcmph.bp)=0.6 v(xs1.xcmph.bn)=0.6 v(xs1.xcmpl.bp)=0.6 v(xs1.xcmpl.bn)=0.6
 .save v(vdd) v(p2e) v(r1p) v(r1n) v(xs2.bpp) v(xs2.bpn) v(xs2.xmdac.bbp) v(xs2.xmdac.bbn) v(h1) v(l1) v(vbn) v(vcmo)
-.tran 20p 410n 0 20p
+.save v(xs1.xmdac.cmfb) v(xs2.xmdac.cmfb)
+.tran 20p 610n 0 20p
 .control
-op
-let vbn0 = v(vbn)
+* first pass: the operating point alone (one step), for the corner's VBN
+tran 20p 20p
+let vbn0 = v(vbn)[0]
 alterparam cmfbic = $&vbn0
 reset
 run
 let half = 0.5*v(vdd)[0]
 * stage-2 samples close at the P2E falls at about 55 + 50 n ns (the first fall is the
-* one at 5 ns); the last two are compared: 355 ns (+vin) and 405 ns (-vin)
-meas tran tpos when v(p2e)=half fall=8
-meas tran tneg when v(p2e)=half fall=9
+* one at 5 ns); the last two are compared: 555 ns (+vin) and 605 ns (-vin). Eleven cycles
+* come before them: after eight the CMFB control nodes still moved 1.1-1.6 mV in two cycles
+* at ss_hot, after twelve 0.1-0.2 mV, and the errors moved by at most 0.05 mV.
+meas tran tpos when v(p2e)=half fall=12
+meas tran tneg when v(p2e)=half fall=13
 let vs = (v(xs2.bpp)+v(xs2.xmdac.bbp)-v(xs2.bpn)-v(xs2.xmdac.bbn))/2
 let vo = v(r1p)-v(r1n)
 let va = v(xs2.bpp)-v(xs2.bpn)
@@ -112,6 +126,22 @@ let erra_neg_mv = 1000*(aneg-oneg)
 let ocm = (v(r1p)+v(r1n))/2 - v(vcmo)
 meas tran ocmpos find ocm at=tpos
 let out_cm_mv = 1000*ocmpos
-print res_pos_v res_neg_v err_pos_mv err_neg_mv erra_pos_mv erra_neg_mv slope_pos_mv_ns slope_neg_mv_ns out_cm_mv
+* the larger error of the two signs
+let worst_mv = (abs(err_pos_mv)+abs(err_neg_mv)+abs(abs(err_pos_mv)-abs(err_neg_mv)))/2
+* the bias and CMFB control nodes two cycles (100 ns) before the +vin sample, against it:
+* small once the run has settled
+let tpos2 = tpos - 100n
+meas tran vbn1 find v(vbn) at=tpos2
+meas tran vbn2 find v(vbn) at=tpos
+meas tran cma1 find v(xs1.xmdac.cmfb) at=tpos2
+meas tran cma2 find v(xs1.xmdac.cmfb) at=tpos
+meas tran cmb1 find v(xs2.xmdac.cmfb) at=tpos2
+meas tran cmb2 find v(xs2.xmdac.cmfb) at=tpos
+let vbn_v = vbn2
+let vbn_drift_mv = 1000*(vbn2-vbn1)
+let cmfb1_drift_mv = 1000*(cma2-cma1)
+let cmfb2_drift_mv = 1000*(cmb2-cmb1)
+print res_pos_v res_neg_v err_pos_mv err_neg_mv worst_mv erra_pos_mv erra_neg_mv slope_pos_mv_ns slope_neg_mv_ns out_cm_mv
+print vbn_v vbn_drift_mv cmfb1_drift_mv cmfb2_drift_mv
 .endc
 .end

@@ -138,7 +138,7 @@ and the run that covers it with what that run gave. A result marked open is also
      - high
      - pMOS well on the capacitor side, 8/16 um at cu = 0.2 pF with widths following cu (1.86 kohm at ss_cold)
      - stage_sample (stage 2 sampling the stage-1 residue through the real switch), every corner
-     - stage_sample, schematic: ss_cold -9.28/+7.96 mV before, +0.24/-0.70 mV after with the same start; with the CMFB control nodes started at VBN 0.65/-0.56 mV at ss_cold and 0.17/-0.20 mV at tt; the bench finds no operating point at ss_hot and ff_cold, so it has no row yet (open, signoff/pending)
+     - stage_sample, schematic: ss_cold -9.28/+7.96 mV before, +0.24/-0.70 mV after with the same start; with the CMFB control nodes started at VBN 0.65/-0.56 mV at ss_cold and 0.17/-0.20 mV at tt; with every node that has no DC path held for the operating point (stage 1 extracted, twelve cycles) worst_mv 0.060 (tt), 0.083 (ss_hot), 0.434 (ss_cold), 0.066 (ff_cold) against the project row stage_sample_error, at most 1 mV
    * - CR5
      - The comparator input switches were nMOS only (212 kohm at 0.65 V, 1.76 Mohm at 0.7 V at ss_cold), so a full-scale step left the trip point up to 100 mV off
      - high

@@ -624,6 +624,45 @@ operating point with the control nodes held now fails at ff_cold as well as at s
 and source stepping and the transient fallback), with a fixed 0.4 V start too, so those two
 corners are open.
 
+**stage_sample found no operating point (mended).** Symptom: at ss_hot and ff_cold the
+transient operating point ran through gmin stepping, source stepping and the transient
+fallback ("Transient op failed, timestep too small", every node NaN), and after the CMFB start
+above the bench failed at tt too: the first `op`, meant to read VBN, ended the same way, so
+alterparam found no value and the run was void. Cause: with P2 high at time zero several nodes
+have no DC path: stage 1's summing nodes (P1E low: only capacitors and the OTA gates), both
+CMFB control nodes (refresh switch open), and the top and bottom plates of stage 1's
+comparators (reset and input switches open; the bottom-plate short joins the two plates only
+to each other). Once gmin stepping takes its gmin away the matrix is singular; tt and ss_cold
+had converged by chance, and a plain `op` ignores .ic, so there nothing was held at all. Fix:
+.ic holds those nodes for the transient operating point only (released at t = 0+ with the
+charge it gives them); the bias nodes go from .ic to .nodeset, so the operating point finds
+the bias cell's own VBN; a first pass of one 20 ps step reads it, and alterparam starts both
+CMFB control nodes there (0.3993 V against VBN 0.3993 V at tt, checked). The operating point
+now converges at once, 3-4 s, at every corner. `.options rshunt=1e12` with only the CMFB nodes
+held also converged at ss_hot (through gmin stepping, 18 s, scratch run), but leaves the free
+nodes where 1 Tohm puts them, so the bench holds them instead. With eight cycles before the
+samples the CMFB control nodes still moved 0.2-1.6 mV in two cycles (1.1 and 1.6 mV at
+ss_hot); with twelve they move at most 0.21 mV and VBN 0.005 mV, and the errors moved by at
+most 0.05 mV (ss_hot +0.083/-0.103 to +0.050/-0.083 mV, ss_cold -0.381/+0.407 to
+-0.428/+0.434 mV), so the bench runs twelve cycles (610 ns). It prints worst_mv, the larger
+error of the two signs, which the project row stage_sample_error holds to 1 mV.
+
+stage_sample, stage-1 MDAC extracted (other cells schematic), twelve cycles, `signoff sim
+... --samples 0`:
+
+| corner | err_pos_mv | err_neg_mv | worst_mv | slope_pos/neg_mv_ns | out_cm_mv | CMFB drift, stage 1/2 (mV in 100 ns) | run time |
+|---|---|---|---|---|---|---|---|
+| tt | +0.013 | -0.060 | 0.060 | -0.032 / +0.039 | +2.6 | 0.13 / 0.10 | 7.8 min |
+| ss_hot | +0.050 | -0.083 | 0.083 | +0.191 / -0.179 | +0.7 | 0.12 / 0.21 | 7.7 min |
+| ss_cold | -0.428 | +0.434 | 0.434 | +0.146 / -0.144 | -28.1 | 0.06 / 0.14 | 8.1 min |
+| ff_cold | -0.009 | -0.066 | 0.066 | +0.005 / +0.003 | +1.4 | 0.05 / -0.04 | 8.2 min |
+
+At ss_cold stage 2 samples short of the residue (the schematic, with the earlier start, read
+beyond it, +0.65/-0.56 mV), and the stage-1 output common mode sits 28 mV under VCMO at the
+sampling instant, the same after eight and twelve cycles, with VBN and both control nodes
+steady: it is the extracted stage 1's common mode, not the run's start (see the common-mode
+ringing below). The crossings have not been run again with this start.
+
 **Stage-1 output common mode rings after the amplify edge.** Symptom: on the extracted mdac1
 the residue follows a slow drift of the output common mode (see the layout notes). Measured on
 the schematic at ss_cold, case A, stretched phase, in ns after the P2 rise: the output common
