@@ -661,7 +661,10 @@ At ss_cold stage 2 samples short of the residue (the schematic, with the earlier
 beyond it, +0.65/-0.56 mV), and the stage-1 output common mode sits 28 mV under VCMO at the
 sampling instant, the same after eight and twelve cycles, with VBN and both control nodes
 steady: it is the extracted stage 1's common mode, not the run's start (see the common-mode
-ringing below). The crossings have not been run again with this start.
+ringing below). On the schematic netlists, with the same start and twelve cycles, the bench
+reads +0.273/-0.305 mV at ss_hot (out_cm_mv +12.5) and -0.003/-0.059 mV at ff_cold (5.6 and
+5.9 min); tt and ss_cold were not run again on the schematic. The crossings have not been run
+again with this start.
 
 **Stage-1 output common mode rings after the amplify edge.** Symptom: on the extracted mdac1
 the residue follows a slow drift of the output common mode (see the layout notes). Measured on
@@ -703,7 +706,7 @@ Rows after these changes (schematic, bias cell, 25.4 pF references):
 | ota_back_loop pm2/pm3_deg, speed 1 | 69.4 / 69.6 | 69.9 / 69.0 | 73.7 / 71.3 | 69.3 / 68.5 |
 | ota_back_loop gain_err2/3_pct, speed 1 | 0.77 / 0.79 | 1.18 / 1.59 | 0.88 / 1.06 | 0.56 / 1.58 |
 | cmfb cm_err_mv, stage 1 / k = 1/4 | 9.70 / 3.37 | 13.6 / 12.1 | 4.99 / 5.43 | 1.81 / 21.7 |
-| stage_sample err_pos/neg_mv | 0.17 / -0.20 | no operating point | 0.65 / -0.56 | no operating point |
+| stage_sample err_pos/neg_mv | 0.17 / -0.20 | 0.27 / -0.31 (held start, 12 cycles) | 0.65 / -0.56 | -0.003 / -0.059 (held start, 12 cycles) |
 
 At 5 MS/s ota_back_loop keeps its margins (pm2/pm3 70.5/71.3 deg at tt, 73.1/75.0 at ss_hot,
 71.7/72.7 at ss_cold, 70.4/70.7 at ff_cold) but the gain errors stay open: gain_err2/3_pct
