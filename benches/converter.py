@@ -30,10 +30,10 @@ SINE_SAMPLES = 128
 SINE_BIN = 61
 POWER5_SAMPLES = 16
 
-# Simulator settings. Under trapezoidal integration a tolerance study (the convert bench with every
-# tolerance and the step limit halved) gave the same figures; it has not been repeated under gear
-# (doc/design-notes.md). ngspice sets trtol to 1 when XSPICE devices are present, so xtrtol
-# restores the usual 7.
+# Simulator settings. A tolerance study (the convert bench at tt with every tolerance and the step
+# limit halved) moved the ramp by 0.025 LSB and W2, W3 not at all under gear, but W1 by 0.125 LSB,
+# over the 0.05 LSB it allows (doc/design-notes.md). ngspice sets trtol to 1 when XSPICE devices
+# are present, so xtrtol restores the usual 7.
 TOLERANCES = {"reltol": 1e-3, "abstol": 1e-10, "vntol": 1e-5, "xtrtol": 7, "tmax": 2e-9}
 
 # Gear integration: trapezoidal integration, damped or not, stopped with "timestep too small"

@@ -78,16 +78,14 @@ The output latency is six clock cycles from the sampling phase to D7..D0.
 
 ## Results
 
-Every figure below comes from the clean-clone sign-off run (`make check`, as CI runs it) of commit
-81e9918, whose cells, benches and configurations are those of this release; later commits changed
-only documents and the pending list. The corners are the locked ones: tt (1.2 V, 27 C), ss_hot
-(1.14 V, 85 C), ss_cold (1.14 V, -40 C) and ff_cold (1.26 V, -40 C). Stage 1's MDAC is the
-extracted layout in every run that contains it (convert, sine, power5, ota1_loop,
-mdac1_settle); the other cells are schematics with estimated wire loads. signoff/pending lists
-what is open. That run ended SIGNOFF OPEN for mdac1 and SIGNOFF FAIL for sarvessa, only because
-three pending rows had nothing failing under them: ramp_linearity, met at every corner in that run,
-and the model's two uncalibrated stretch rows, which gate nothing while the model bench does not
-exist. The pending list was corrected after the run, which was not repeated.
+Every figure below comes from the clean-clone sign-off run (`bash .ci/run` with an empty HOME,
+which runs `make check`) of commit c14416c, whose cells, benches and configurations are those of
+this release; later commits changed only documents and comments. The corners are the locked ones:
+tt (1.2 V, 27 C), ss_hot (1.14 V, 85 C), ss_cold (1.14 V, -40 C) and ff_cold (1.26 V, -40 C).
+Stage 1's MDAC is the extracted layout in every run that contains it (convert, sine, power5,
+ota1_loop, mdac1_settle, stage_sample); the other cells are schematics with estimated wire loads.
+signoff/pending lists what is open. That run ended SIGNOFF OPEN for both configurations, sarvessa
+and mdac1.
 
 | row | limit | result | bench, netlist | status |
 |---|---|---|---|---|
@@ -99,8 +97,9 @@ exist. The pending list was corrected after the run, which was not repeated.
 | residue_settling | ≤ 0.25% | 0.105 (tt), **0.292 (ss_hot)**, 0.051 (ss_cold), 0.099 (ff_cold) | mdac1_settle, stage 1 extracted | open at ss_hot |
 | comparator_offset | σ ≤ 15 mV | 10.0 mV over 30 seeds | comp_offset, tt, schematic | met |
 | comparator_step_trip (project row) | ≤ 10 mV | 4.88 (tt), 4.88 (ss_hot), 4.49 (ss_cold), 5.27 (ff_cold) | comp_step, schematic | met |
-| ota2_phase_margin | ≥ 55° | worst 69.3 (ff_cold, speed 1) | ota_back_loop, schematic | met |
-| ota3_phase_margin | ≥ 55° | worst 68.5 (ff_cold, speed 1) | ota_back_loop, schematic | met |
+| stage_sample_error (project row) | ≤ 1 mV | 0.060 (tt), 0.083 (ss_hot), 0.434 (ss_cold), 0.066 (ff_cold) | stage_sample, stage 1 extracted | met |
+| ota2_phase_margin | ≥ 55° | worst 60.6 (ss_cold, speed 0); 61.5 / 65.4 at tt, speed 0 / 1 | ota_back_loop, schematic | met |
+| ota3_phase_margin | ≥ 55° | worst 57.4 (ff_cold, speed 0); 58.5 / 61.0 at tt, speed 0 / 1 | ota_back_loop, schematic | met |
 | cmfb_settling | ≤ 30 mV | 2.6 (tt), 6.9 (ss_hot), 16.8 (ss_cold), 5.7 (ff_cold) | cmfb, schematic | met |
 | bias_startup | ≤ 2 us | 0.77 (tt), 0.85 (ss_hot), 0.92 (ss_cold), 0.71 (ff_cold) from the supply ramp | bias_start, schematic | met |
 | logic_bench | 0 | 0 mismatches over 26 checks | logic, Icarus | met |
@@ -112,7 +111,10 @@ exist. The pending list was corrected after the run, which was not repeated.
 
 The calibration at tt (convert, stage 1 extracted) gave W1 = 60.11, W2 = 30.48 and W3 = 15.62 LSB
 with 16, 8 and 8 pairs kept and CALERR low, and the replayed force outputs equal the live ones in
-every run. W1 is 58.47 at ss_hot, 60.42 at ss_cold and 61.01 at ff_cold. The input-referred offset
+every run. W1 is 58.47 at ss_hot, 60.42 at ss_cold and 61.01 at ff_cold, and 60.00, 59.91 and 60.70
+with mismatch. The logic's co-simulation reported "time reversal" 176 times at ff_cold and once in
+the first mismatch sample (the analog step backed up behind a time the logic had reached); the
+replayed force outputs equal the live ones in those runs too. The input-referred offset
 is -1.4 to -1.5 mV at the corners and 2.3, -4.2 and -3.2 mV with mismatch, and no ramp sample
 clipped. The convert bench also reads the common-mode references: VCMO stays within 7.1 mV of VDD/2
 at tt, 9.4 at ss_cold, 11.0 at ss_hot and 3.7 at ff_cold over the capture and the ramp, against
@@ -128,14 +130,20 @@ collapse at 5 MS/s was a name clash in that bench, review item BF1).
 The whole converter is 1031 MOS instances, kit cells included (comparators 390, sub-DAC
 multiplexers 222, MDACs with their OTAs and CMFB 252). The long runs use gear integration at
 reltol 1e-3, xtrtol 7 and a 2 ns step limit. In the sign-off run above, with the eight long runs
-and the short benches sharing the eight cores, convert took 12.4-13.3 s a 50 ns cycle (12.77 s at
-tt; about 870 Newton iterations and 216 timepoints a cycle), so each convert run took 56-61
-minutes and the sine run (338 cycles at 12.68 s) 71 minutes; power5 took 8 minutes for 36 cycles of 200 ns. The whole clean-clone
-CI took 73 minutes (560 CPU-minutes), under the 120 allowed but over the 60 aimed at. The earlier settings
-(trapezoidal integration, trtol forced to 1 by the XSPICE devices, a 0.5 ns step limit) took
-17.6 s a cycle on 986 devices; trapezoidal integration with xtrtol 7 reached 11.2 s a cycle but
-stopped with "timestep too small" on the present netlists (doc/design-notes.md). PSP's cost per
-device and Newton iteration, about 1,000 devices and about 4 iterations a timepoint dominate.
+and the short benches sharing the eight cores, convert took 13.4-14.5 s a 50 ns cycle (13.90 s
+at tt; about 870 Newton iterations and 216 timepoints a cycle), so each convert run of 274 cycles
+took 61-66 minutes, the sine run (338 cycles at 13.80 s) 78 minutes and power5 (36 cycles of
+200 ns) 8 minutes. The whole clean-clone CI took 82.7 minutes (602 CPU-minutes), under the 120
+allowed but over the 60 aimed at, and s_per_cycle stays above the 8 s aimed at. Runs made to
+find the cost (doc/design-notes.md) showed that the matrix solver (KLU saved 7%) and the logic's
+co-simulation (2.4% of the iterations) are not where the time goes: it is about 750-870 Newton
+iterations a cycle on about 1,000 PSP transistors. Trapezoidal integration would take about 40%
+fewer iterations but stopped with "timestep too small" on these netlists.
+
+The settings were checked by a tolerance study under gear (`make tolerance`: convert at tt with
+every tolerance and the step limit halved): the ramp moved by 0.025 LSB and W2, W3 not at all,
+but W1 moved by 0.125 LSB (60.110 against 59.985), over the 0.05 LSB the study allows, so the
+settings are not yet shown adequate for W1 (doc/design-notes.md).
 
 ## Stage-1 layout
 

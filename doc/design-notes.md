@@ -257,8 +257,26 @@ vntol 1e-5, xtrtol 7, step limit 2 ns) and once with every one of them halved.
 The ramp moved by 0.012 LSB and the weights not at all, inside the 0.05 LSB allowed. These two
 runs were made with trapezoidal integration on the netlists before the reference and switch
 changes below. Gear integration replaced it afterwards (see "timestep too small" below) with the
-same tolerances, and the study has not been repeated for gear: its halved run needs about
-90 minutes on a shared machine and was stopped so that the sign-off run had the cores.
+same tolerances. The study was then repeated under gear (`make tolerance` on commit f4d0e08,
+stage 1 extracted, the two runs side by side with other runs on the machine):
+
+| figure | as set | halved |
+|---|---|---|
+| ramp_dev_lsb | 0.9352 | 0.9103 |
+| W1, W2, W3 (LSB) | 60.110, 30.485, 15.624 | 59.985, 30.485, 15.624 |
+| offset_mv | -1.413 | -1.429 |
+| gain_lsb_per_lsb | 0.94146 | 0.93967 |
+| pairs kept, CALERR, force mismatches | 16/8/8, 0, 0 | 16/8/8, 0, 0 |
+| Newton iterations, timepoints | 237,830, 59,273 | 414,998, 113,812 |
+| d_cosim time reversals | 0 | 48 |
+| s_per_cycle | 13.34 | 23.95 |
+
+The ramp moved by 0.025 LSB and W2 and W3 not at all, but W1 moved by 0.125 LSB (0.21%),
+more than the 0.05 LSB that the study allows, so the gear settings are not shown adequate for
+W1. The halved run also met 48 "time reversal" reports from the Icarus shim of d_cosim (the
+analog step backed up behind a time the logic had already reached); its replayed force outputs
+still equal the live ones. Which tolerance moves W1 is not known yet (see "The tolerance study
+under gear" below).
 
 **A cycle still costs 12-13 s against the 8 s aimed at.** Symptom: the sign-off run of 81e9918
 read s_per_cycle 12.4-13.3 (12.77 at tt) with the eight long runs sharing the cores, and the
