@@ -280,7 +280,8 @@ under gear" below).
 
 **A cycle still costs 12-13 s against the 8 s aimed at.** Symptom: the sign-off run of 81e9918
 read s_per_cycle 12.4-13.3 (12.77 at tt) with the eight long runs sharing the cores, and the
-clean-clone CI took 73 minutes against the 60 aimed at. Runs made to find the cost, each the
+clean-clone CI took 73 minutes against the 60 aimed at (the run of c14416c, with the
+stage_sample row added: 13.4-14.5 s, 13.90 at tt, and 82.7 minutes). Runs made to find the cost, each the
 first microsecond (20 cycles) of the convert deck at tt, schematic, one ngspice thread, beside
 other runs on the machine:
 
