@@ -137,8 +137,9 @@ took 61-66 minutes, the sine run (338 cycles at 13.80 s) 78 minutes and power5 (
 allowed but over the 60 aimed at, and s_per_cycle stays above the 8 s aimed at. Runs made to
 find the cost (doc/design-notes.md) showed that the matrix solver (KLU saved 7%) and the logic's
 co-simulation (2.4% of the iterations) are not where the time goes: it is about 750-870 Newton
-iterations a cycle on about 1,000 PSP transistors. Trapezoidal integration would take about 40%
-fewer iterations but stopped with "timestep too small" on these netlists.
+iterations a cycle on about 1,000 PSP transistors. Trapezoidal integration, run on the present
+netlists, took about 25% less time a cycle and gave at tt the figures of the halved gear run, but
+stopped with "timestep too small" at ss_cold, 3.98 us into the run, so gear stays.
 
 The settings were checked by a tolerance study under gear (`make tolerance`: convert at tt with
 every tolerance and the step limit halved): the ramp moved by 0.025 LSB and W2, W3 not at all,

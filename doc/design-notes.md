@@ -275,8 +275,8 @@ The ramp moved by 0.025 LSB and W2 and W3 not at all, but W1 moved by 0.125 LSB 
 more than the 0.05 LSB that the study allows, so the gear settings are not shown adequate for
 W1. The halved run also met 48 "time reversal" reports from the Icarus shim of d_cosim (the
 analog step backed up behind a time the logic had already reached); its replayed force outputs
-still equal the live ones. Which tolerance moves W1 is not known yet (see "The tolerance study
-under gear" below).
+still equal the live ones. Trapezoidal integration at the set tolerances gives the halved gear
+run's figures (see "Trapezoidal integration on the present netlists" below).
 
 **A cycle still costs 12-13 s against the 8 s aimed at.** Symptom: the sign-off run of 81e9918
 read s_per_cycle 12.4-13.3 (12.77 at tt) with the eight long runs sharing the cores, and the
@@ -298,6 +298,30 @@ so the decks keep Sparse 1.3. Fix: none found. 8 s a cycle needs a third fewer d
 evaluations: fewer transistors (the comparators are 390 of the 1031 and each is needed; the
 unforced stages' multiplexers could lose about 30 devices in all) or fewer iterations, which
 trapezoidal integration would give if its "timestep too small" stops were understood.
+
+**Trapezoidal integration on the present netlists.** Runs of the convert bench with only the
+integration method changed to trap (scratch copy of benches/converter.py; cells, benches and
+tolerances of c14416c; six runs side by side on the machine):
+
+| corner | ramp_dev_lsb trap / gear | W1 trap / gear | W2, W3 trap / gear | s_per_cycle trap / gear | d_cosim time reversals trap / gear |
+|---|---|---|---|---|---|
+| tt | 0.9103 / 0.9352 | 59.985 / 60.110 | 30.485, 15.624 / the same | 10.36 / 13.90 | 1 / 0 |
+| ss_hot | 1.2292 / 1.1093 | 58.172 / 58.467 | 30.012, 15.372 / 30.315, 15.500 | 10.22 / 13.72 | 0 / 0 |
+| ss_cold | stopped at 3.98 us | | | | |
+| ff_cold | 0.8608 / 0.8608 | 61.013 / 61.013 | the same | 10.62 / 13.99 | 234 / 176 |
+
+At tt, trap at the set tolerances gives exactly the halved gear run's ramp and weights
+(0.9103, 59.985), so gear at reltol 1e-3 is the less accurate of the two there, and the cycle
+costs about 25% less. At ss_cold, trap stopped with "Timestep too small; time = 3.98165e-06,
+timestep = 2.5e-21: cause unrecorded", as it did on earlier netlists; shorter runs of the first 2.1 us
+went through at ss_hot (with and without xmu 0.45) and at ss_cold. ngspice names no node, and a step of
+2.5e-21 s is where a breakpoint cannot be met rather than where Newton fails, which points at
+the event side (the d_cosim and bridge events, whose "time reversal" reports show the logic
+running ahead of a rejected analog step), not yet shown by a run. At ss_hot the two methods
+differ by 0.12 LSB on the ramp and 0.3 LSB on W1, so the ss_hot figures themselves are not yet
+settled to 0.05 LSB either. Fix: open. Gear stays in the decks because it finishes at every
+corner; trap with the event-side stop found would meet both the study and most of the cost
+target.
 Together with the earlier settings (xtrtol 7 and the 2 ns step limit, then gear) these are
 the recorded attempts; the cost stays above the target.
 
