@@ -310,6 +310,9 @@ tolerances of c14416c; six runs side by side on the machine):
 | ss_cold | stopped at 3.98 us | | | | |
 | ff_cold | 0.8608 / 0.8608 | 61.013 / 61.013 | the same | 10.62 / 13.99 | 234 / 176 |
 
+The sine bench at tt under trap read sndr_db 48.005 against 48.593 under gear (W1 59.985 against
+60.110, s_per_cycle 10.41 against 13.80), so the tolerance question reaches the sine row too.
+
 At tt, trap at the set tolerances gives exactly the halved gear run's ramp and weights
 (0.9103, 59.985), so gear at reltol 1e-3 is the less accurate of the two there, and the cycle
 costs about 25% less. At ss_cold, trap stopped with "Timestep too small; time = 3.98165e-06,
