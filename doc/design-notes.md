@@ -310,6 +310,14 @@ tolerances of c14416c; six runs side by side on the machine):
 | ss_cold | stopped at 3.98 us | | | | |
 | ff_cold | 0.8608 / 0.8608 | 61.013 / 61.013 | the same | 10.62 / 13.99 | 234 / 176 |
 
+The same trap deck at tt with every tolerance and the step limit halved read ramp 0.9198, W1
+60.210, W2 30.608, W3 15.624 (449 time reversals, force outputs still equal to the replay):
+against trap as set the ramp moved 0.010 LSB, W1 0.225 and W2 0.123 LSB. The four tt runs put
+W1 at 60.110, 59.985, 59.985 and 60.210, which looks less like a tolerance that converges than
+like the LMS result moving with single decisions of the later stages that round one way or the
+other; whether a W criterion of 0.05 LSB can be met by any tolerance is not shown. The ramp row
+moved at most 0.025 LSB across all four.
+
 The sine bench at tt under trap read sndr_db 48.005 against 48.593 under gear (W1 59.985 against
 60.110, s_per_cycle 10.41 against 13.80), so the tolerance question reaches the sine row too.
 
