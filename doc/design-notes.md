@@ -331,8 +331,8 @@ the event side (the d_cosim and bridge events, whose "time reversal" reports sho
 running ahead of a rejected analog step), not yet shown by a run. At ss_hot the two methods
 differ by 0.12 LSB on the ramp and 0.3 LSB on W1, so the ss_hot figures themselves are not yet
 settled to 0.05 LSB either. Fix: open. Gear stays in the decks because it finishes at every
-corner; trap with the event-side stop found would meet both the study and most of the cost
-target.
+corner; trap with the event-side stop found would take most of the way to the cost target, but
+its own halved run (below) does not meet the W criterion either.
 Together with the earlier settings (xtrtol 7 and the 2 ns step limit, then gear) these are
 the recorded attempts; the cost stays above the target.
 
