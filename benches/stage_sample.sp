@@ -127,7 +127,7 @@ let ocm = (v(r1p)+v(r1n))/2 - v(vcmo)
 meas tran ocmpos find ocm at=tpos
 let out_cm_mv = 1000*ocmpos
 * the larger error of the two signs
-let worst_mv = (abs(err_pos_mv)+abs(err_neg_mv)+abs(abs(err_pos_mv)-abs(err_neg_mv)))/2
+let worst_mv = max(abs(err_pos_mv), abs(err_neg_mv))
 * the bias and CMFB control nodes two cycles (100 ns) before the +vin sample, against it:
 * small once the run has settled
 let tpos2 = tpos - 100n
