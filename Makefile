@@ -35,6 +35,8 @@ tolerance: deps rtl layout
 	  --out build/tolerance/halved > build/tolerance-halved.txt 2>&1 & halved=$$!; \
 	wait $$set; a=$$?; wait $$halved; b=$$?; \
 	cat build/tolerance-set.txt build/tolerance-halved.txt; test $$a -eq 0 && test $$b -eq 0
+	$(PYTHON) -m sarvessa.tolerance build/tolerance/set/spec/convert/tt/sarvessa_cosim.rec \
+	  build/tolerance/halved/spec/convert/tt/sarvessa_cosim.rec
 
 # each block's shortest bench at the four corner crossings (schematics, -j 2), one table
 crossings: deps

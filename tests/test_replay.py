@@ -163,3 +163,18 @@ def test_record_without_reset_fails(record, tmp_path):
     path.write_text("\n".join(body) + "\n")
     with pytest.raises(R.RecordError):
         R.segments(R.read_record(path))
+
+
+def test_tolerance_reads_the_kept_pairs(record):
+    from sarvessa import tolerance as T
+    pairs = T.kept_pairs(record)
+    assert [len(pairs[k]) for k in (1, 2, 3)] == [16, 8, 8]
+    weights, _ = reference()
+    assert T.weights(pairs) == tuple(w / 2 ** 18 for w in weights)
+
+
+def test_tolerance_command_same_record(record):
+    result = subprocess.run([sys.executable, "-m", "sarvessa.tolerance", str(record), str(record)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout
+    assert result.stdout.count("difference +0.000 LSB; captured conversions that differ 0 of") == 3

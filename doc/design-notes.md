@@ -336,6 +336,24 @@ its own halved run (below) does not meet the W criterion either.
 Together with the earlier settings (xtrtol 7 and the 2 ns step limit, then gear) these are
 the recorded attempts; the cost stays above the target.
 
+**The W criterion is finer than one decision.** Symptom: every pair of tt runs above differs
+in W1 by 0.1-0.2 LSB while the ramp moves at most 0.025 LSB. Cause: the engine's weight is close
+to the mean, over the kept pairs, of the difference between a pair's two conversions, and that
+difference is a sum of whole decisions. sarvessa/tolerance.py reads the kept pairs from a
+record with the logic's cycle model, reruns the LMS and moves the flash code of one captured
+conversion by one LSB: on the tt record of the c14416c sign-off run (convert, gear, stage 1
+extracted) W1 moves by 0.0607-0.0643 LSB for one of the 32 stage-1 conversions, W2 by
+0.1232-0.1267 (and W1 by 0.18-0.19) for one of the 16 stage-2 conversions, and W3 by
+0.1234-0.1265 (W1 by 0.35-0.37) for one of the 16 stage-3 conversions. A study that changes
+any one of the 64 captured conversions' decisions therefore cannot keep W within 0.05 LSB,
+however small the tolerances are, and a residue that lands within the simulator's error of a
+threshold of a later stage or of the flash makes that happen by chance. The gear pair's
+0.125 LSB on W1 with W2 and W3 unmoved is the size of two stage-1 steps; the records of that
+pair were not kept, so it was not checked decision by decision. Fix: the criterion is
+not met and is left unmet; `make tolerance` now ends by printing, for each stage, the W
+difference, the number of captured conversions whose decisions differ between the two runs,
+and one decision's weight step, so that the study reads the W figures in decisions.
+
 **The common-mode references drifted by 100-180 mV in the whole converter.** Symptom: the
 convert bench, which now records VCMO, VCMI and each residue's common mode at the end of its
 amplify phase, read VCMO at 0.69-0.72 V and VCMI at 0.35-0.36 V at tt (targets 0.60 and
