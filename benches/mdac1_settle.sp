@@ -70,6 +70,7 @@ XWVCMO VCMO 0 cparasitic c=50f
 .control
 tran 50p 1405n 0 0.2n uic
 let vo = v(R1P)-v(R1N)
+wrdata residue.txt vo v(P2)
 let vs = (v(xs1.xmdac.SP)+v(xs1.xmdac.SN))/2
 let ocm = (v(R1P)+v(R1N))/2 - v(VCMO)
 let hv = v(VDD)/2
