@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all deps rtl convert sine tolerance crossings test check clean layout layout-png
+.PHONY: all deps rtl convert sine tolerance crossings test check clean layout layout-png datasheet
 
 all: rtl
 
@@ -58,6 +58,15 @@ build/layout/mdac1.gds: layout/mdac1.py
 # the committed picture (doc/), redrawn on request
 layout-png: build/layout/mdac1.gds
 	$(PYTHON_EXE) layout/mdac1_png.py $< doc/mdac1_layout.png $(KLAYOUT_PATH)/tech/sg13g2.lyp
+
+# datasheet plots and performance tables from a sign-off run folder; the layout picture needs
+# klayout's Python, the rest matplotlib. TRANSFER=1 makes the model's transfer plot compulsory.
+SIGNOFF_RUN ?= build/signoff/sarvessa
+
+datasheet: deps build/layout/mdac1.gds
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE (a Python with the klayout module) is not set" >&2; exit 1; }
+	$(PYTHON_EXE) doc/plots.py --layout build/layout/mdac1.gds doc/mdac1_layout.png $(KLAYOUT_PATH)/tech/sg13g2.lyp
+	$(PYTHON) doc/plots.py --run $(SIGNOFF_RUN) $(if $(TRANSFER),--require transfer)
 
 # tests, then every signoff configuration; the configurations run side by side and their
 # reports follow one another
