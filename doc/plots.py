@@ -315,15 +315,13 @@ def performance_tables(run, config, pending):
         bad_unit = {v.unit for v in mine} - {row.unit}
         if bad_unit:
             raise DatasheetError(f"{row.name}: unit {bad_unit.pop()!r} in values.csv, {row.unit!r} in {config}")
-        pick, held = worst(row, mine)
-        status = "met" if held else "missed"
-        if pick is None:
-            status = "printed"
-        if row.stretch:
-            status += " (stretch)"
         speeds = sorted({split_where(v.where)[1] for v in mine})
         for speed in speeds:
             group = [v for v in mine if split_where(v.where)[1] == speed]
+            pick, held = worst(row, group)
+            status = "printed" if pick is None else "met" if held else "missed"
+            if row.stretch:
+                status += " (stretch)"
             cells = []
             for corner in corners:
                 here = [v for v in group if split_where(v.where)[0] == corner]
@@ -558,7 +556,7 @@ def settling_plot(spec, path):
         right.semilogy(window * 1e9, np.maximum(error, 1e-4), color=colour)
     left.set_xlabel("time into amplify (ns)")
     left.set_ylabel("stage-1 residue, differential (V)")
-    left.legend(fontsize=6, loc="center right")
+    left.legend(fontsize=6, loc="center right", bbox_to_anchor=(1.0, 0.68))
     right.axhline(limit, color="tab:red", linewidth=1)
     right.axvline(SETTLE_AT * 1e9, color="0.4", linewidth=0.8, linestyle="--")
     right.text(1, limit * 1.3, f"limit {limit:g}%", color="tab:red")
