@@ -39,7 +39,7 @@ RST_N ------------->|  correction, capture sequencer, pair store, LMS engine, tw
 Each stage samples its input on Cs, compares it with ±Vref/4 in two capacitor-ratio
 comparators, and amplifies the difference between its input and d·Vref/2 by two in a
 non-flip-around MDAC (d = -1, 0 or +1). Stage 1 samples through bootstrapped switches and has
-Cs = 0.8 pF and Cf = 0.4 pF per side; stage 2 has half and stages 3 to 6 a quarter of that.
+Cs = 0.8 pF and Cf = 0.4 pF per side. Stage 2 has half of that and stages 3 to 6 a quarter.
 The logic sums the decisions with the calibrated weights of stages 1 to 3 and the nominal
 weights of stages 4 to 6, adds the flash code, and rounds the sum to a quarter LSB.
 
@@ -49,11 +49,11 @@ weights of stages 4 to 6, adds the flash code, and rounds the sum to a quarter L
 |---|---|---|---|---|
 | VDD | supply | 1.14-1.26 V | | analog and logic supply |
 | VSS | supply | 0 V | | ground |
-| VINP, VINN | analog in | 0.6 V common mode, ±0.4 V differential full scale | benched from 50 Ω per side; each pin drives about 1 pF (Cs and the inputs of two comparators) through a bootstrapped switch while CLK is high | signal input |
-| VREFP | analog in | 0.8 V | benched from 50 Ω; 25.4 pF to VREFN on chip | positive reference |
+| VINP, VINN | analog in | 0.6 V common mode, ±0.4 V differential full scale | benched from 50 Ω per side, each pin drives about 1 pF (Cs and the inputs of two comparators) through a bootstrapped switch while CLK is high | signal input |
+| VREFP | analog in | 0.8 V | benched from 50 Ω, with 25.4 pF to VREFN on chip | positive reference |
 | VREFN | analog in | 0.4 V | benched from 50 Ω | negative reference |
-| CLK | in | 0 to VDD, 50% duty | benched from 50 Ω with 0.2 ns edges; drives two kit gate inputs (sg13g2_inv_1, sg13g2_nor2_1) | conversion clock, 20 MHz at SPEED = 1, 5 MHz at SPEED = 0 |
-| SPEED | in | 0 to VDD, static | one nMOS switch gate in the bias cell and a kit inverter in the logic | 1: full amplifier currents, 20 MS/s; 0: currents divided by four, 5 MS/s |
+| CLK | in | 0 to VDD, 50% duty | benched from 50 Ω with 0.2 ns edges, drives two kit gate inputs (sg13g2_inv_1, sg13g2_nor2_1) | conversion clock, 20 MHz at SPEED = 1, 5 MHz at SPEED = 0 |
+| SPEED | in | 0 to VDD, static | one nMOS switch gate in the bias cell and a kit inverter in the logic | high for full amplifier currents (20 MS/s), low for a quarter of them (5 MS/s) |
 | CAL | in | 0 to VDD | a kit inverter, synchronised by two flip-flops | high starts a calibration of the speed set on SPEED |
 | RST_N | in | 0 to VDD | a kit inverter | asynchronous active-low reset of the logic |
 | BUSY | out | 0 to VDD | see below | high while a calibration runs |
@@ -164,7 +164,7 @@ and level L takes three conversions:
 
 | Conversion | Use |
 |---|---|
-| 3L | guard, discarded; the input may change to the new level during it |
+| 3L | guard, discarded (the input may change to the new level during it) |
 | 3L + 1 | calibrated stage forced to +1 |
 | 3L + 2 | calibrated stage forced to 0 (multiply-by-two) |
 
