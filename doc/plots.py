@@ -4,8 +4,10 @@ import argparse
 import csv
 import hashlib
 import json
+import os
 import re
 import sys
+import tempfile
 import tomllib
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -405,8 +407,8 @@ def save(figure, path):
     plt.close(figure)
     size = Path(path).stat().st_size
     if size > PNG_LIMIT:
-        raise DatasheetError(f"{path} is {size // 1024} kB, over the {PNG_LIMIT // 1024} kB a datasheet plot may take")
-    print(f"wrote {display(path)}")
+        raise DatasheetError(f"{Path(path).name} is {size // 1024} kB, over the {PNG_LIMIT // 1024} kB "
+                             "a datasheet plot may take")
 
 
 def converter_bench():
@@ -688,17 +690,22 @@ def main(argv=None):
         spec = run / "spec"
         if not spec.is_dir():
             raise DatasheetError(f"no sign-off run folder {spec}")
-        out.mkdir(parents=True, exist_ok=True)
-        tables = performance_tables(run, args.config, args.pending)
-        spectrum_plot(spec, out / "sine_spectrum.png")
-        phase_margin_plot(spec, args.config, out / "phase_margin.png")
-        settling_plot(spec, out / "mdac1_settling.png")
         layout = out / "mdac1_layout.png"
         if not layout.is_file():
             raise DatasheetError(f"no {layout}: make datasheet draws it from build/layout/mdac1.gds")
-        transfer(spec, out / "transfer_inl.png", "transfer" in args.require)
-        (out / "performance.md").write_text(tables)
-        print(f"wrote {display(out / 'performance.md')}")
+        out.mkdir(parents=True, exist_ok=True)
+
+        # everything is made in a staging folder first, so a failure leaves no mix of two runs
+        with tempfile.TemporaryDirectory(prefix=".datasheet-", dir=out) as staging:
+            staging = Path(staging)
+            (staging / "performance.md").write_text(performance_tables(run, args.config, args.pending))
+            spectrum_plot(spec, staging / "sine_spectrum.png")
+            phase_margin_plot(spec, args.config, staging / "phase_margin.png")
+            settling_plot(spec, staging / "mdac1_settling.png")
+            transfer(spec, staging / "transfer_inl.png", "transfer" in args.require)
+            for made in sorted(staging.iterdir()):
+                os.replace(made, out / made.name)
+                print(f"wrote {display(out / made.name)}")
     except DatasheetError as error:
         sys.stderr.write(f"datasheet: {error}\n")
         return 1
