@@ -444,12 +444,17 @@ def sine_codes(folder):
     return np.array([table[m + early] for m in samples], float) / 4, converter.SINE_BIN
 
 
+def measure_sndr(codes, signal_bin):
+    import measure
+    return measure.sndr_db(codes, signal_bin=signal_bin)
+
+
 def spectrum_plot(spec, path):
     import numpy as np
     import measure
     folder = spec / "sine" / "tt"
     codes, signal_bin = sine_codes(folder)
-    sndr = measure.sndr_db(codes, signal_bin=signal_bin)
+    sndr = measure_sndr(codes, signal_bin)
     sfdr = measure.sfdr_db(codes, signal_bin=signal_bin)
     printed, power_mw = need(read_figures(folder / "command.log"), ["sndr_db", "power_mw"], folder / "command.log")
     if abs(sndr - printed) > 0.01:

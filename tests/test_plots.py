@@ -355,3 +355,74 @@ def test_datasheet_timing_figures():
     for figure in (f"{S.CAL_TO_BUSY} clock cycles", f"{S.BUSY_CYCLES} clock cycles",
                    f"{S.LATENCY} clock cycles", f"{S.UPDATES} updates"):
         assert figure in text
+
+
+# ---- spectrum and phase margin from their runs
+
+def sine_folder(tmp_path, printed=None):
+    """A sine run folder: codes numbered as the replay numbers them, one posedge at time zero."""
+    folder = tmp_path / "spec" / "sine" / "tt"
+    folder.mkdir(parents=True)
+    converter = plots.converter_bench()
+    first = converter.WARMUP_CYCLES + S.CAL_HOLD + 2
+    n = np.arange(converter.SINE_SAMPLES)
+    quarter = np.round(4 * (128 + 120 * np.sin(2 * np.pi * converter.SINE_BIN * n / n.size)))
+    lines = ["# sample_cycle dout (quarter LSB)"] + [f"{first + 1 + i} {int(q)}" for i, q in enumerate(quarter)]
+    (folder / "codes.txt").write_text("\n".join(lines) + "\n")
+    (folder / "sarvessa_cosim.rec").write_text("# record\nP 0.000 1 x\nN 25.000 0 x\nP 55.000 1 x\n")
+    sndr = plots.measure_sndr(quarter / 4, converter.SINE_BIN) if printed is None else printed
+    (folder / "command.log").write_text(f"sndr_db = {sndr:.3f}\npower_mw = 2.5\n")
+    (folder / "cells.spice").write_text(EXTRACTED)
+    return tmp_path / "spec"
+
+
+def test_spectrum_from_the_bench_codes(tmp_path):
+    spec = sine_folder(tmp_path)
+    plots.spectrum_plot(spec, tmp_path / "spectrum.png")
+    assert (tmp_path / "spectrum.png").stat().st_size > 1000
+
+
+def test_spectrum_of_other_codes_fails(tmp_path):
+    spec = sine_folder(tmp_path, printed=30.0)
+    with pytest.raises(plots.DatasheetError, match="not the ones the bench measured"):
+        plots.spectrum_plot(spec, tmp_path / "spectrum.png")
+
+
+def test_phase_margin_without_its_rows_fails(run, tmp_path):
+    folder, config, _ = run
+    with pytest.raises(plots.DatasheetError, match="no row ota2_phase_margin"):
+        plots.phase_margin_plot(folder / "spec", config, tmp_path / "pm.png")
+
+
+def test_phase_margin_with_a_missing_speed_fails(tmp_path):
+    config = tmp_path / "loops.toml"
+    rows = "".join(f'[[spec]]\nname = "{name}"\nfigure = "{bench}.{figure}"\nmin = 55\nunit = "deg"\n'
+                   f'at = {{speed = [0, 1]}}\n\n'
+                   for name, bench, figure in [("ota1_phase_margin", "ota1_loop", "pm_deg"),
+                                               ("ota2_phase_margin", "ota_back_loop", "pm2_deg"),
+                                               ("ota3_phase_margin", "ota_back_loop", "pm3_deg")])
+    config.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\n\n' + rows)
+    spec = tmp_path / "spec"
+    values = ["row,where,value,unit,netlist"]
+    for row, bench in [("ota1_phase_margin", "ota1_loop"), ("ota2_phase_margin", "ota_back_loop"),
+                       ("ota3_phase_margin", "ota_back_loop")]:
+        for speed in (0, 1):
+            if row != "ota3_phase_margin" or speed == 0:
+                values.append(f"{row},tt speed={speed},60,deg,schematic")
+            (spec / bench / f"tt_speed_{speed}").mkdir(parents=True, exist_ok=True)
+            (spec / bench / f"tt_speed_{speed}" / "cells.spice").write_text(SCHEMATIC)
+    (spec / "values.csv").write_text("\n".join(values) + "\n")
+    with pytest.raises(plots.DatasheetError, match="0 values of ota3_phase_margin at tt speed=1"):
+        plots.phase_margin_plot(spec, config, tmp_path / "pm.png")
+
+
+def test_failed_run_replaces_nothing(run, tmp_path):
+    folder, config, pending = run
+    out = tmp_path / "doc"
+    out.mkdir()
+    (out / "mdac1_layout.png").write_bytes(b"layout")
+    (out / "performance.md").write_text("old")
+    args = ["--run", str(folder), "--config", str(config), "--pending", str(pending), "--out", str(out)]
+    assert plots.main(args) == 1
+    assert sorted(p.name for p in out.iterdir()) == ["mdac1_layout.png", "performance.md"]
+    assert (out / "performance.md").read_text() == "old"
