@@ -79,8 +79,8 @@ through place and route.
 | Clock | 20 MHz (SPEED = 1) or 5 MHz (SPEED = 0), 50% duty, rail to rail |
 | Start-up (recommended) | at least 2 µs from VDD and the references reaching their values to CAL rising |
 
-The benches drive every source through the impedance listed here, so a lower source impedance
-is safe and a higher one has not been simulated. The supply power in the performance tables is
+The benches drive every source through the impedance listed here, and no higher source
+impedance has been simulated. The supply power in the performance tables is
 the current drawn from VDD alone. The references' own current is not included, and neither is
 the logic's, which will come from the place-and-route flow.
 
@@ -115,11 +115,12 @@ half a cycle away from their change.
 | Recommended capture edge | falling edge of CLK |
 
 The ten bits D7..D0 DF1 DF0 form one word X in quarter LSB, offset binary, clipped to 0..1023.
-D7..D0 alone is X rounded down to a whole LSB. A zero differential input gives a code near 128.
-The calibrated gain is slightly below one output LSB per input LSB (the gain column of the
-calibration table in [performance.md](performance.md)), so a full-scale input does not quite
-reach codes 0 and 255. An input beyond full scale clips to 0 or 1023 without wrapping (logic
-bench case overrange).
+D7..D0 alone is X rounded down to a whole LSB. A zero differential input ideally gives code 128.
+The weights are measured in LSB of the uncalibrated back end (stages 4 to 6 and the flash), so
+the calibrated gain is the back end's. The offset and gain columns of the calibration table in
+[performance.md](performance.md) give both for every convert run. Where the gain is below one,
+a full-scale input does not reach codes 0 and 255. An input beyond full scale clips to 0 or
+1023 without wrapping (logic bench case overrange).
 
 ## Calibration
 
