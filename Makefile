@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all deps rtl convert sine tolerance crossings test check clean layout layout-png datasheet
+.PHONY: all deps rtl convert sine tolerance crossings test check clean layout datasheet
 
 all: rtl
 
@@ -54,10 +54,6 @@ layout: build/layout/mdac1.gds
 build/layout/mdac1.gds: layout/mdac1.py
 	mkdir -p $(@D)
 	klayout -zz -r layout/mdac1.py
-
-# the committed picture (doc/), redrawn on request
-layout-png: build/layout/mdac1.gds
-	$(PYTHON_EXE) layout/mdac1_png.py $< doc/mdac1_layout.png $(KLAYOUT_PATH)/tech/sg13g2.lyp
 
 # datasheet plots and performance tables from a sign-off run folder; the layout picture needs
 # klayout's Python, the rest matplotlib. TRANSFER=1 makes the model's transfer plot compulsory.
