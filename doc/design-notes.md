@@ -333,6 +333,28 @@ differ by 0.12 LSB on the ramp and 0.3 LSB on W1, so the ss_hot figures themselv
 settled to 0.05 LSB either. Fix: open. Gear stays in the decks because it finishes at every
 corner; trap with the event-side stop found would take most of the way to the cost target, but
 its own halved run (below) does not meet the W criterion either.
+The plain trap stop reproduces: the ss_cold deck of the c14416c sign-off run with only the
+method changed stopped again at 3.98165 us (step 2.5e-21 s, "cause unrecorded"), after 107,582
+Newton iterations for 12,042 timepoints (the damped run below needed 55,353 for 12,363 to
+4.3 us). The last 33 timepoints, every node saved, show the sub-DAC multiplexer outputs SA0 and
+SB0 of stages 2, 4 and 6 and nodes of the clock generator swinging from point to point (signs
+alternating, 15 mV decaying to 4 mV), the trapezoidal rule's ringing, 1.75 ns after CLK fell.
+Trap damped to xmu 0.45, run in full at all four corners on the netlists of d074198 (scratch
+worktree, only the method changed; five runs side by side on the machine):
+
+| corner | ramp_dev_lsb | W1, W2, W3 | Newton iterations, timepoints | s_per_cycle |
+|---|---|---|---|---|
+| tt | 0.9103 | 59.923, 30.485, 15.624 | 174,900, 40,303 | 7.15 |
+| ss_hot | 1.2292 | 58.172, 30.012, 15.372 | 182,440, 41,859 | 7.54 |
+| ss_cold | 0.7689 | 60.725, 30.659, 15.750 | 186,110, 41,405 | 7.62 |
+| ff_cold | stopped at 9.5049 us, "timestep too small ... cause unrecorded", after 124 d_cosim time reversals and "XSPICE time is behind vtime" reports | | | |
+
+So damping moves the stop to another corner, as it did on the earlier netlists, and gear stays:
+a run that stops is no figure at all. Compared decision by decision with the gear runs of the
+c14416c sign-off (`python3 -m sarvessa.tolerance GEAR.rec TRAP.rec`), every W difference is
+whole captured decisions: at tt W1 -0.187 LSB with 3 of the 32 stage-1 conversions different
+and stages 2 and 3 identical; at ss_hot W1 -0.295, W2 -0.302, W3 -0.128 with 4, 1 and 5
+conversions different; at ss_cold W1 +0.305, W2 +0.051, W3 +0.126 with 2, 1 and 1.
 Together with the earlier settings (xtrtol 7 and the 2 ns step limit, then gear) these are
 the recorded attempts; the cost stays above the target.
 
