@@ -354,7 +354,11 @@ a run that stops is no figure at all. Compared decision by decision with the gea
 c14416c sign-off (`python3 -m sarvessa.tolerance GEAR.rec TRAP.rec`), every W difference is
 whole captured decisions: at tt W1 -0.187 LSB with 3 of the 32 stage-1 conversions different
 and stages 2 and 3 identical; at ss_hot W1 -0.295, W2 -0.302, W3 -0.128 with 4, 1 and 5
-conversions different; at ss_cold W1 +0.305, W2 +0.051, W3 +0.126 with 2, 1 and 1.
+conversions different; at ss_cold W1 +0.305, W2 +0.051, W3 +0.126 with 2, 1 and 1. The damped trap deck at tt with
+every tolerance and the step limit halved (ramp 0.9198, W 60.170, 30.608, 15.624; 464 time
+reversals, force outputs equal to the replay; 13.09 s a cycle) against the same deck as set:
+W2 +0.123 LSB from one of the 16 stage-2 conversions, and W1 +0.247 LSB, which is that W2 step
+carried into stage 1's pairs (0.18-0.19) plus one of the 32 stage-1 conversions; W3 identical.
 Together with the earlier settings (xtrtol 7 and the 2 ns step limit, then gear) these are
 the recorded attempts; the cost stays above the target.
 
