@@ -169,7 +169,7 @@ and the run that covers it with what that run gave. A result marked open is also
      - medium
      - the results table is taken from the clean-clone CI run of the commit that lands, each figure naming bench, corner and netlist
      - README, Results
-     - README figures from the clean-clone sign-off run of commit c14416c, whose circuits, benches and configurations are those that land (later commits change documents and comments only)
+     - README figures from the clean-clone sign-off run of commit 74be72a, whose circuits, benches and configurations are those that land (later commits change documents only); the run of c14416c before it gave the same figures
    * - RV1
      - With 25.4 pF of reference decoupling the residue_settling row holds only for reference sources of up to about 65 ohm a pin: at ss_hot, schematic, case A reads 0.133% at 50 ohm, 0.186% at 60 ohm and 0.370% at 75 ohm (a 12.7 pF decoupling read 0.138% and 0.114% at 50 and 75 ohm)
      - medium

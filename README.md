@@ -79,11 +79,13 @@ The output latency is six clock cycles from the sampling phase to D7..D0.
 ## Results
 
 Every figure below comes from the clean-clone sign-off run (`bash .ci/run` with an empty HOME,
-which runs `make check`) of commit c14416c, whose cells, benches and configurations are those of
-this release; later commits changed only documents and comments. The corners are the locked ones:
+which runs `make check`) of commit 74be72a, whose cells, benches and configurations are those of
+this release; later commits changed only documents. Every figure equals that of the earlier
+sign-off run of c14416c, whose circuits and benches are the same. The corners are the locked ones:
 tt (1.2 V, 27 C), ss_hot (1.14 V, 85 C), ss_cold (1.14 V, -40 C) and ff_cold (1.26 V, -40 C).
 Stage 1's MDAC is the extracted layout in every run that contains it (convert, sine, power5,
-ota1_loop, mdac1_settle, stage_sample); the other cells are schematics with estimated wire loads.
+ota1_loop, mdac1_settle, stage_sample, cmfb); signoff's own tables call these runs "schematic"
+because the other cells are; the other cells are schematics with estimated wire loads.
 signoff/pending lists what is open. That run ended SIGNOFF OPEN for both configurations, sarvessa
 and mdac1.
 
@@ -100,7 +102,7 @@ and mdac1.
 | stage_sample_error (project row) | ≤ 1 mV | 0.060 (tt), 0.083 (ss_hot), 0.434 (ss_cold), 0.066 (ff_cold) | stage_sample, stage 1 extracted | met |
 | ota2_phase_margin | ≥ 55° | worst 60.6 (ss_cold, speed 0); 61.5 / 65.4 at tt, speed 0 / 1 | ota_back_loop, schematic | met |
 | ota3_phase_margin | ≥ 55° | worst 57.4 (ff_cold, speed 0); 58.5 / 61.0 at tt, speed 0 / 1 | ota_back_loop, schematic | met |
-| cmfb_settling | ≤ 30 mV | 2.6 (tt), 6.9 (ss_hot), 16.8 (ss_cold), 5.7 (ff_cold) | cmfb, schematic | met |
+| cmfb_settling | ≤ 30 mV | 2.6 (tt), 6.9 (ss_hot), 16.8 (ss_cold), 5.7 (ff_cold) | cmfb, stage 1 extracted | met |
 | bias_startup | ≤ 2 us | 0.77 (tt), 0.85 (ss_hot), 0.92 (ss_cold), 0.71 (ff_cold) from the supply ramp | bias_start, schematic | met |
 | logic_bench | 0 | 0 mismatches over 26 checks | logic, Icarus | met |
 | logic_reset | 0 | 0 unknown outputs | logic_reset, Icarus | met |
@@ -130,11 +132,13 @@ collapse at 5 MS/s was a name clash in that bench, review item BF1).
 The whole converter is 1031 MOS instances, kit cells included (comparators 390, sub-DAC
 multiplexers 222, MDACs with their OTAs and CMFB 252). The long runs use gear integration at
 reltol 1e-3, xtrtol 7 and a 2 ns step limit. In the sign-off run above, with the eight long runs
-and the short benches sharing the eight cores, convert took 13.4-14.5 s a 50 ns cycle (13.90 s
-at tt; about 870 Newton iterations and 216 timepoints a cycle), so each convert run of 274 cycles
-took 61-66 minutes, the sine run (338 cycles at 13.80 s) 78 minutes and power5 (36 cycles of
-200 ns) 8 minutes. The whole clean-clone CI took 82.7 minutes (602 CPU-minutes), under the 120
-allowed but over the 60 aimed at, and s_per_cycle stays above the 8 s aimed at. Runs made to
+and the short benches sharing the eight cores (and other jobs on the machine at the lowest
+scheduling priority), convert took 11.96-12.90 s a 50 ns cycle (12.20 s at tt; about 870 Newton
+iterations and 216 timepoints a cycle), so each convert run of 274 cycles took 55-59 minutes,
+the sine run (338 cycles at 11.92 s) 67 minutes and power5 (36 cycles of 200 ns at 11.44 s)
+7 minutes. The whole clean-clone CI took 71.4 minutes, under the 120 allowed but over the 60
+aimed at, and s_per_cycle stays above the 8 s aimed at (the earlier run of c14416c, with the
+same decks: 13.90 s at tt and 82.7 minutes). Runs made to
 find the cost (doc/design-notes.md) showed that the matrix solver (KLU saved 7%) and the logic's
 co-simulation (2.4% of the iterations) are not where the time goes: it is about 750-870 Newton
 iterations a cycle on about 1,000 PSP transistors. Trapezoidal integration, run on the present
