@@ -14,7 +14,8 @@ The performance figures of this datasheet are not typed in. They are generated b
 `make datasheet` from a sign-off run folder into [performance.md](performance.md) and into the
 plots below, and every figure there names its bench, its corner and the netlist it was
 simulated on. The release figures are those generated from the clean-clone sign-off run of the
-released commit.
+released commit. The committed performance.md and plots were generated from the clean-clone
+sign-off run (`bash .ci/run`, empty HOME) of commit 74be72a.
 
 ## Block diagram
 
