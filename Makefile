@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all deps rtl convert sine tolerance crossings test check clean layout layout-png
+.PHONY: all deps rtl convert sine tolerance crossings test check clean layout layout-png flow
 
 all: rtl
 
@@ -44,6 +44,10 @@ crossings: deps
 
 test: deps rtl
 	$(PYTHON) -m pytest -q tests
+
+# logic through the kit's OpenROAD flow, synthesis to detailed route; work folders in build/flow
+flow:
+	$(PYTHON) flow/run.py
 
 # stage-1 MDAC layout from the kit's PCells, and its picture
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
