@@ -170,6 +170,13 @@ the comparator's weak hold devices would carry the multiplexer's internal load.
 | A d_cosim run whose compiled logic was missing went on to the end with the logic outputs frozen | ngspice prints "Unable to open input file" for the `.vvp` and does not stop | the replay fails when the record is missing, empty or garbled, so a bench that replays cannot pass without the logic having run; `rtl/rtl.mk` builds the `.vvp` before any deck needs it |
 | Comparator-only decisions in the engine (planted as a test bug) gave about 78,000 mismatches in the logic bench | the correction and engine must use the applied decision, as the forced stage's comparators still see the real input | applied decisions go through the alignment delay with the sample's force descriptor; `tests/faults/logic_comparator_decision.patch` keeps the case |
 
+### OpenROAD flow (`flow/run.py`, `make flow`)
+
+| symptom | cause | fix |
+|---|---|---|
+| Logic power 2.53 mW at 20 MHz (typical Liberty, OpenSTA's default activity, extracted wires), against 0.3 mW for the logic in the power budget | every one of the 1,258 registers is clocked each cycle (1.26 mW of flop internal power), though the 768-bit pair store and the weight registers change only during calibration, and the clock tree of 236 buf_16 takes 1.09 mW | not fixed. Gating the clock of the pair store and of the weights in the RTL is the main saving; the platform lists its gating cells (sg13g2_lgcp_1, sg13g2_slgcp_1) as dont-use, so the flow needs them allowed first |
+| Detailed routing stalled once the clock tree was built from buf_8 (CTS_BUF_LIST of buf_4 and buf_8): its third iteration had done 30% after 18 minutes, where the whole iteration took 4 minutes with the stock buf_16 tree | not found; the machine was shared with eight other simulations at the time, and the run was stopped | the stock clock buffers are kept; the smaller tree is still worth a run on a quiet machine for its clock power |
+
 ### Changes against the first plan
 - dout carries two fractional bits below D0 (10 bits), so the back end does not add a second 0.5 LSB rounding error.
 - Stage 3 is offered 28 levels (60 levels, 180 conversions a speed), because its valid input window is only 15-16.6 mV wide at the ADC input and 16 levels 2.5 mV apart hold at most 7 usable pairs.
