@@ -18,8 +18,9 @@ set_timing_derate -early 0.95 -net_delay
 set_timing_derate -late 1.05 -net_delay
 
 # drivers and loads
-# Each input comes from a comparator's static hold latch or the clock generator, a
-# buf_1 stands in for them. Force lines go to one sub-DAC multiplexer gate pair each.
+# A buf_1 stands in for the comparators' weak hold latches and for the system's drivers. The
+# clock is taken from a buf_4, weaker than the buf_16 that drives P1 in clkgen. Each force line
+# drives the gates of one sub-DAC multiplexer.
 set data_inputs [get_ports {rst_n cal speed h[*] l[*] flash[*]}]
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X $data_inputs
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports clk]

@@ -174,7 +174,7 @@ the comparator's weak hold devices would carry the multiplexer's internal load.
 
 | symptom | cause | fix |
 |---|---|---|
-| Logic power 2.53 mW at 20 MHz (typical Liberty, OpenSTA's default activity, extracted wires), against 0.3 mW for the logic in the power budget | every one of the 1,258 registers is clocked each cycle (1.26 mW of flop internal power), though the 768-bit pair store and the weight registers change only during calibration, and the clock tree of 236 buf_16 takes 1.09 mW | not fixed. Gating the clock of the pair store and of the weights in the RTL is the main saving; the platform lists its gating cells (sg13g2_lgcp_1, sg13g2_slgcp_1) as dont-use, so the flow needs them allowed first |
+| Logic power 2.53 mW at 20 MHz (typical Liberty, OpenSTA's default activity, extracted wires), against 0.3 mW for the logic in the power budget | every one of the 1,148 registers is clocked each cycle (1.26 mW of flop internal power), though the 768-bit pair store and the weight registers change only during calibration, and the clock tree of 236 buf_16 (with 110 dummy loads that the tree builder adds) takes 1.09 mW | not fixed. Gating the clock of the pair store and of the weights in the RTL is the main saving; the platform lists its gating cells (sg13g2_lgcp_1, sg13g2_slgcp_1) as dont-use, so the flow needs them allowed first |
 | Detailed routing stalled once the clock tree was built from buf_8 (CTS_BUF_LIST of buf_4 and buf_8): its third iteration had done 30% after 18 minutes, where the whole iteration took 4 minutes with the stock buf_16 tree | not found; the machine was shared with eight other simulations at the time, and the run was stopped | the stock clock buffers are kept; the smaller tree is still worth a run on a quiet machine for its clock power |
 
 ### Changes against the first plan
