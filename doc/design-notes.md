@@ -176,6 +176,7 @@ the comparator's weak hold devices would carry the multiplexer's internal load.
 |---|---|---|
 | Logic power 2.53 mW at 20 MHz (typical Liberty, OpenSTA's default activity, extracted wires), against 0.3 mW for the logic in the power budget | every one of the 1,148 registers is clocked each cycle (1.26 mW of flop internal power), though the 768-bit pair store and the weight registers change only during calibration, and the clock tree of 236 buf_16 (with 110 dummy loads that the tree builder adds) takes 1.09 mW | not fixed. Gating the clock of the pair store and of the weights in the RTL is the main saving; the platform lists its gating cells (sg13g2_lgcp_1, sg13g2_slgcp_1) as dont-use, so the flow needs them allowed first |
 | Detailed routing stalled once the clock tree was built from buf_8 (CTS_BUF_LIST of buf_4 and buf_8): its third iteration had done 30% after 18 minutes, where the whole iteration took 4 minutes with the stock buf_16 tree | not found; the machine was shared with eight other simulations at the time, and the run was stopped | the stock clock buffers are kept; the smaller tree is still worth a run on a quiet machine for its clock power |
+| The flow bench took 59.6 minutes under `signoff sim`, against 21.3 minutes for the same flow on an idle machine | its processes ran at nice 19 while a full sign-off run kept eight ngspice jobs on the eight cores, and got 4-10% of a core until those ended | the bench's time-out is 120 minutes; the figures were the same in both runs |
 
 ### Changes against the first plan
 - dout carries two fractional bits below D0 (10 bits), so the back end does not add a second 0.5 LSB rounding error.
