@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 import numpy as np  # noqa: E402
 
 import measure  # noqa: E402
+import model as model_bench  # noqa: E402
 from sarvessa import replay, schedule  # noqa: E402
 
 PERIOD = 50e-9
@@ -284,7 +285,14 @@ def edges_before(record, seconds):
     return count
 
 
-def analyse(mode, folder, samples, vdd, supply):
+def beta1_error_pct(model_w1, transistor_w1):
+    """Model's stage-1 weight against the transistor run's, percent of the transistor value."""
+    if not (model_w1 > 0 and transistor_w1 > 0):
+        raise ValueError(f"weights {model_w1!r}, {transistor_w1!r} must be positive")
+    return 100 * abs(model_w1 - transistor_w1) / transistor_w1
+
+
+def analyse(mode, folder, samples, vdd, supply, model_w1=None):
     """Replay the run folder's record, then print the calibration and the measurement."""
     try:
         figures, codes, failures = replay.run_replay(folder / replay.RECORD, folder, folder / "codes.txt")
@@ -293,6 +301,13 @@ def analyse(mode, folder, samples, vdd, supply):
         sys.exit(1)
     for name in ("beta1", "w2", "w3", "pairs1", "pairs2", "pairs3", "calerr", "force_mismatches", "engine_cycles"):
         print(f"{name} = {figures[name]}")
+    if model_w1 is not None:
+        print(f"beta1_model = {model_w1:.4f}")
+        try:
+            print(f"beta1_err_pct = {beta1_error_pct(model_w1, float(figures['beta1'])):.3f}")
+        except ValueError as error:
+            sys.stderr.write(f"beta1 agreement: {error}\n")
+            sys.exit(1)
     if failures:
         sys.stderr.write("replay failed: " + "; ".join(failures) + "\n")
         sys.exit(1)
@@ -362,6 +377,16 @@ def main():
     # the tolerance study runs the same bench with every tolerance halved
     scale = float(os.environ.get("SARVESSA_TOLERANCE_SCALE", "1"))
 
+    # the model's W1 from its own short block runs at this corner, before the long run
+    model_w1 = None
+    if args.mode == "convert":
+        try:
+            model_w1 = model_bench.beta1(vdd, float(os.environ.get("SIGNOFF_TEMP", "27")), header,
+                                         netlist, folder / "model")
+        except (model_bench.model.BenchError, ValueError) as error:
+            sys.stderr.write(f"model: {error}\n")
+            sys.exit(1)
+
     deck, samples, cycles = build_deck(args.mode, vdd, header, netlist, folder, scale)
     seconds, supply, reversals, iterations, timepoints = run_ngspice(deck, folder)
     print(f"cycles = {cycles}")
@@ -382,7 +407,7 @@ def main():
             sys.exit(1)
         for name, value in figures.items():
             print(f"{name} = {value:.2f}")
-    analyse(args.mode, folder, samples, vdd, supply)
+    analyse(args.mode, folder, samples, vdd, supply, model_w1)
 
 
 if __name__ == "__main__":
