@@ -33,7 +33,7 @@ LEVELS = (
 # residue read at these shares of the half period into amplify, then when the next stage samples
 READ_AT = (0.64, 0.72, 0.8, 0.88)
 
-# chain: stage cell line, next-stage load (unit cap, switch scale), output wire load
+# chain: cell, its (cu, k), the next stage's unit capacitor and switch scale, output wire load
 CHAINS = {
     "s1": ("stage1", None, 0.2e-12, 1.0, 20e-15),
     "k2": ("stage", (0.2e-12, 0.5), 0.1e-12, 0.5, 15e-15),
@@ -210,14 +210,16 @@ rusage traniter
 
 
 def noise_deck(speed, header, netlist, folder):
-    """The stage-1 loop bench closed and held in amplify, for .noise at the residue."""
+    """The stage-1 loop bench closed and held in amplify, for .noise of the residue as stage
+    2's sampling capacitors take it (their plates behind its switches, the other side held at
+    VCMI), so that the switches' bandwidth bounds the integral."""
     body = (ROOT / "benches/ota1_loop.sp").read_text().splitlines()[1:]
     body = "\n".join(body).replace("Vin0 vin0 0 0.6", "Vin0 vin0 0 dc 0.6 ac 1")
     start = body.index("* loop break")
     closed = ("* loop closed: outputs tied to the feedback pins\n"
               "VTP OUTP FBP 0\nVTN OUTN FBN 0\n")
     control = """.control
-noise v(OUTP,OUTN) Vin0 dec 20 1e5 1e10
+noise v(LP,LN) Vin0 dec 20 1e5 1e10
 setplot noise2
 let onoise_v = onoise_total
 echo "onoise_v = $&onoise_v"

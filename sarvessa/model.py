@@ -319,11 +319,20 @@ def report(converter, speed):
     cal = sndr(converter, calibrated, np.random.default_rng(NOISE_SEED))
     uncal = sndr(converter, L.NOMINAL18, np.random.default_rng(NOISE_SEED))
     _, inl = ramp_inl(converter, calibrated)
+    # rms terms beside the calibrated SNDR: quantization of an ideal 8-bit converter, the
+    # noise estimate, and the rest (what the stages' errors add)
+    signal = VREF * 10 ** (SINE_DBFS / 20) / math.sqrt(2) / LSB
+    total = signal / 10 ** (cal / 20)
+    quantization = 1 / math.sqrt(12)
     noise_lsb = converter.noise / LSB
+    rest = math.sqrt(max(total ** 2 - quantization ** 2 - noise_lsb ** 2, 0.0))
     lines = [(f"beta1_{rate}", f"{w1:.4f}"), (f"w2_{rate}", f"{w2:.4f}"), (f"w3_{rate}", f"{w3:.4f}"),
              (f"sndr_cal_{rate}_db", f"{cal:.3f}"), (f"sndr_uncal_{rate}_db", f"{uncal:.3f}"),
-             (f"inl_peak_{rate}_lsb", f"{np.max(np.abs(inl)):.4f}"),
-             (f"noise_estimate_{rate}_lsb_rms", f"{noise_lsb:.4f}")]
+             (f"error_{rate}_lsb_rms", f"{total:.4f}"),
+             (f"quantization_{rate}_lsb_rms", f"{quantization:.4f}"),
+             (f"noise_estimate_{rate}_lsb_rms", f"{noise_lsb:.4f}"),
+             (f"rest_{rate}_lsb_rms", f"{rest:.4f}"),
+             (f"inl_peak_{rate}_lsb", f"{np.max(np.abs(inl)):.4f}")]
     for k, name in ((1, "s1"), (2, "k2"), (3, "k4")):
         stage = converter.stages[k - 1]
         gain = float((stage.residue(0.05, 0) - stage.residue(-0.05, 0)) / 0.1)

@@ -843,3 +843,55 @@ The rows of ota_back_loop and its gain errors with the comparator outputs rename
 Both loops keep at least 57.4 deg (row limit 55). The k = 1/4 gain error at ss_hot, 20 MS/s
 (1.30%, read 20 ns into amplify) is above the 1% that the plan gives stages 4-6, which are not
 calibrated; the convert run at ss_hot, which includes it, met the ramp row (1.109 LSB).
+
+## Model
+
+The model (sarvessa/model.py) takes its stage parameters from its own short block runs at each
+corner (benches/model.py): stage 1 with the extracted MDAC, a k = 1/2 and a k = 1/4 stage, each
+with its real switches, comparators and sub-DAC multiplexer on the bias cell and the clock
+generator, loaded by the next stage's sampling network, converting 15 levels side by side; the
+comparator step bench for the trip points; and a `.noise` run of the stage-1 loop bench for the
+noise estimate. The calibration is the logic model's own, on pairs the model converts through
+the capture schedule, and the codes are the macro's ten output bits (a quarter LSB), as in the
+transistor benches.
+
+**A stretched amplify phase is no settled value.** Symptom: with the amplify phase stretched to
+225 ns, the residue read at its end was 2.4 mV below the value at the sampling instant (24 ns)
+for a 0.35 V residue and 0.9 mV above it for -0.04 V, in all three stages alike. Cause: not
+isolated; the residue drifts by about 0.7% over a phase nine times the converter's. Fix: the
+bench no longer stretches the phase. It reads each residue four times in the tail of the normal
+amplify phase (16 to 22 ns at 20 MS/s) and once when the next stage samples, and the fit takes
+the static transfer and the linear time constant from those.
+
+**Decisions read as the previous conversion's.** Symptom: the 0.05 V level read d = +1 and the
+-0.13 V level d = 0, while their residues (0.100 and 0.138 V) showed d = 0 and -1. Cause: H and L
+were read at the rise of the amplify phase, before the latch had decided. Fix: they are read in
+the middle of the amplify phase.
+
+**One time constant over the whole phase did not fit.** Symptom: fitted over readings from 6 ns
+on, the residues at the sampling instant missed by up to 4-6 mV, and a free slew limit ran to
+infinity (an overflow in the fit). Cause: the loop rings (overshoot of 15-27 mV at 6 ns), which a
+first-order settling law cannot follow. Fix: only the tail is fitted (readings from 16 ns,
+weighted 0.3 against the sampling instant), and the slew limit is the steepest residue slope of
+any amplify phase, measured apart.
+
+**Output compression alone left a pattern.** Symptom: with the loop gain falling with the output
+(A0 beta / (1 + a v^2)) the fit left 0.75 mV rms with a smooth pattern over the input. Cause: the
+gain rises with the input rather than the output, which points at the sampling network. Fix: the
+stage takes its input as vin (1 + c vin^2) before the gain (c = 0.015-0.035 /V^2 at 20 MS/s, tt).
+
+**The block runs show sample-to-sample memory that the converter's weights do not.** Symptom:
+with two memory terms (1.2% of the previous residue and 2.6 mV per unit of the previous
+decision at 20 MS/s, tt; 0.4-0.5% and 0.6 mV at 5 MS/s) the fit residual fell from 0.74 to
+0.2 mV rms, but the model's calibration then gave W2 = 31.12 and W3 = 15.75 LSB against the
+transistor converter's 30.485 and 15.624, and W1 60.71 against 60.11. Without them the model gives
+W2 = 30.485 and W3 = 15.624, the transistor run's to 0.001 LSB, and W1 = 59.92 (-0.31%). Cause:
+not isolated. The weights are means over 8 or 16 pairs whose back-end codes are whole LSB, so one
+back-end decision moves W3 by 1/8 LSB, and the memory terms shift the capture residues enough to
+flip some of them. Fix: the model has no memory term, and the worst fit residual at the sampling
+instant (about 1.4 mV at 20 MS/s, 0.7 mV at 5 MS/s, tt) is printed as fit_*_mv.
+
+**The noise run printed an empty figure and exited 0.** Symptom: `onoise_v = ` with no number.
+Cause: the stage-1 loop bench's input source has no AC value, so `.noise` did not run, and
+ngspice still exited 0. Fix: the source gets `ac 1` in the model's copy of the deck, and the bench
+fails on any figure that is missing or not a number.
