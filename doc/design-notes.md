@@ -896,12 +896,12 @@ Cause: the stage-1 loop bench's input source has no AC value, so `.noise` did no
 ngspice still exited 0. Fix: the source gets `ac 1` in the model's copy of the deck, and the bench
 fails on any figure that is missing or not a number.
 
-**The model misses its 47 dB row at 20 MS/s.** Symptom: sndr_cal_20_db 46.99 at tt, 44.62 at
-ss_hot and 44.89 at ss_cold (5 MS/s: 47.16, 46.87, 46.98); at ss_cold the calibrated figure is
+**The model misses its 47 dB row at 20 MS/s.** Symptom: sndr_cal_20_db 46.88 at tt, 44.62 at
+ss_hot and 44.89 at ss_cold (5 MS/s: 47.08, 46.87, 46.98); at ss_cold the calibrated figure is
 below the uncalibrated one (46.83). Cause: at 20 MS/s the stages settle to an effective loop gain
 of 29-34 dB (gain 1.93-1.96 against 2), against 38-40 dB at 5 MS/s, and stages 4-6 keep their
 nominal weights: the rms error left beside quantization (0.289 LSB) and the noise estimate
-(0.11-0.12 LSB, above the 0.1 planned) is 0.22 LSB at tt and 0.37-0.39 LSB at ss_hot and
+(0.11-0.13 LSB, above the 0.1 planned) is 0.23 LSB at tt and 0.37-0.39 LSB at ss_hot and
 ss_cold, against the 0.15 planned. Calibrated weights come from 8 or 16 pairs whose back-end
 codes are whole LSB, so they fit the back end only near the capture levels. Not mended yet. For
 comparison, the model gives 47.3 dB on the transistor sine's own record (128 samples, bin 61) at
@@ -913,9 +913,8 @@ tt, where the transistors gave 48.59 dB without noise.
 | difference | -0.31% | +0.42% | +0.48% | -0.78% |
 | W2, W3, model | 30.485, 15.624 | 30.434, 15.498 | 30.656, 15.748 | 30.656, 15.748 |
 
-The tt figures come from the records of a model run whose noise deck still read the stage-1
-outputs (0.114 LSB estimate) rather than stage 2's sampling capacitors; ss_hot the same
-(0.123 LSB). The ff_cold run timed out in its comparator deck (25 minutes, on a machine loaded
+At ss_hot the noise deck still read the stage-1 outputs (0.123 LSB estimate) rather than
+stage 2's sampling capacitors (0.125 LSB at tt, 0.118 at ss_cold). The ff_cold run timed out in its comparator deck (25 minutes, on a machine loaded
 with eight other ngspice runs at a higher priority); its figures above are from its stage
 records with the tt comparator trips, so its SNDR (47.19 dB at 20 MS/s, 47.61 at 5 MS/s) is not
 a sign-off figure. Unloaded, one corner takes 6.5-7.5 minutes with two ngspice processes.
