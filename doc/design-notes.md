@@ -904,7 +904,7 @@ nominal weights: the rms error left beside quantization (0.289 LSB) and the nois
 (0.11-0.13 LSB, above the 0.1 planned) is 0.23 LSB at tt and 0.37-0.39 LSB at ss_hot and
 ss_cold, against the 0.15 planned. Calibrated weights come from 8 or 16 pairs whose back-end
 codes are whole LSB, so they fit the back end only near the capture levels. Not mended yet. For
-comparison, the model gives 47.3 dB on the transistor sine's own record (128 samples, bin 61) at
+comparison, the model gives 47.3 dB without noise on the transistor sine's own record (128 samples, bin 61) at
 tt, where the transistors gave 48.59 dB without noise.
 
 | model figure (20 MS/s) | tt | ss_hot | ss_cold | ff_cold |
