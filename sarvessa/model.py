@@ -314,7 +314,11 @@ def weights_lsb(weights18):
 def report(converter, speed):
     """(name, value) figures of one speed: weights, calibrated and uncalibrated SNDR, INL."""
     rate = RATE_MS[speed]
-    calibrated = calibrate(converter)
+    # too few pairs: the logic raises CALERR and keeps its nominal weights
+    try:
+        calibrated, calerr = calibrate(converter), 0
+    except ValueError:
+        calibrated, calerr = dict(L.NOMINAL18), 1
     w1, w2, w3 = weights_lsb(calibrated)
     cal = sndr(converter, calibrated, np.random.default_rng(NOISE_SEED))
     uncal = sndr(converter, L.NOMINAL18, np.random.default_rng(NOISE_SEED))
@@ -326,7 +330,8 @@ def report(converter, speed):
     quantization = 1 / math.sqrt(12)
     noise_lsb = converter.noise / LSB
     rest = math.sqrt(max(total ** 2 - quantization ** 2 - noise_lsb ** 2, 0.0))
-    lines = [(f"beta1_{rate}", f"{w1:.4f}"), (f"w2_{rate}", f"{w2:.4f}"), (f"w3_{rate}", f"{w3:.4f}"),
+    lines = [(f"calerr_{rate}", str(calerr)),
+             (f"beta1_{rate}", f"{w1:.4f}"), (f"w2_{rate}", f"{w2:.4f}"), (f"w3_{rate}", f"{w3:.4f}"),
              (f"sndr_cal_{rate}_db", f"{cal:.3f}"), (f"sndr_uncal_{rate}_db", f"{uncal:.3f}"),
              (f"error_{rate}_lsb_rms", f"{total:.4f}"),
              (f"quantization_{rate}_lsb_rms", f"{quantization:.4f}"),

@@ -242,3 +242,13 @@ def test_saved_block_runs_garbled_fail():
     values.pop("fl_mid_p_mv")
     with pytest.raises(M.BenchError):
         M.comparator_trips(values)
+
+
+def test_too_few_pairs_report_calerr_with_nominal_weights():
+    broken = with_stage(2, M.Stage(ratio=1.0))
+    with pytest.raises(ValueError):
+        M.calibrate(broken)
+    figures = dict(M.report(broken, 1))
+    assert figures["calerr_20"] == "1"
+    assert float(figures["beta1_20"]) == 64
+    assert dict(M.report(M.Converter(), 1))["calerr_20"] == "0"

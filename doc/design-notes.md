@@ -918,3 +918,12 @@ stage 2's sampling capacitors (0.125 LSB at tt, 0.118 at ss_cold). The ff_cold r
 with eight other ngspice runs at a higher priority); its figures above are from its stage
 records with the tt comparator trips, so its SNDR (47.19 dB at 20 MS/s, 47.61 at 5 MS/s) is not
 a sign-off figure. Unloaded, one corner takes 6.5-7.5 minutes with two ngspice processes.
+
+**A halved back-stage tail current did not move the model's SNDR down.** Symptom: with the OTA
+tail drawn at l=1u (half its ratio to the VBP reference, so half the tail current in stages 2-6;
+the drawn stage 1 unchanged), the model at tt gave sndr_cal_20_db 47.18 against 46.88 on the
+design, gains 1.955 against 1.957, and W1 59.98 against 59.92. Cause: at 20 MS/s the back
+stages' error is their low effective loop gain, which the tail current hardly changes, and a
+change of one capture decision moves the figure by a few tenths of a dB either way. Fix: none
+yet; that planted fault was withdrawn, and a fault aimed at the model row needs a slip that
+makes an uncalibrated error grow (stages 4-6 gain or sub-DAC level) by well over 1%.
