@@ -924,6 +924,10 @@ tail drawn at l=1u (half its ratio to the VBP reference, so half the tail curren
 the drawn stage 1 unchanged), the model at tt gave sndr_cal_20_db 47.18 against 46.88 on the
 design, gains 1.955 against 1.957, and W1 59.98 against 59.92. Cause: at 20 MS/s the back
 stages' error is their low effective loop gain, which the tail current hardly changes, and a
-change of one capture decision moves the figure by a few tenths of a dB either way. Fix: none
-yet; that planted fault was withdrawn, and a fault aimed at the model row needs a slip that
-makes an uncalibrated error grow (stages 4-6 gain or sub-DAC level) by well over 1%.
+change of one capture decision moves the figure by a few tenths of a dB either way. A second slip,
+the first-stage common-mode resistors scaled by k instead of 1/k (rcm = 300k*k), took the
+k = 1/4 stage's effective loop gain from 33.5 to 31.0 dB (gain 1.944) and the figure only from
+46.88 to 46.85 dB (tt, read with the design's comparator trips; the run was stopped before its own
+comparator deck ended). Fix: none yet; neither is planted, and a fault aimed at the model row
+needs a slip that makes an uncalibrated error (stages 4-6 gain or sub-DAC level) grow by several
+percent, on a design whose row passes.
