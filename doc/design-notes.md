@@ -877,3 +877,91 @@ The rows of ota_back_loop and its gain errors with the comparator outputs rename
 Both loops keep at least 57.4 deg (row limit 55). The k = 1/4 gain error at ss_hot, 20 MS/s
 (1.30%, read 20 ns into amplify) is above the 1% that the plan gives stages 4-6, which are not
 calibrated; the convert run at ss_hot, which includes it, met the ramp row (1.109 LSB).
+
+## Model
+
+The model (sarvessa/model.py) takes its stage parameters from its own short block runs at each
+corner (benches/model.py): stage 1 with the extracted MDAC, a k = 1/2 and a k = 1/4 stage, each
+with its real switches, comparators and sub-DAC multiplexer on the bias cell and the clock
+generator, loaded by the next stage's sampling network, converting 15 levels side by side; the
+comparator step bench for the trip points; and a `.noise` run of the stage-1 loop bench for the
+noise estimate. The calibration is the logic model's own, on pairs the model converts through
+the capture schedule, and the codes are the macro's ten output bits (a quarter LSB), as in the
+transistor benches.
+
+**A stretched amplify phase is no settled value.** Symptom: with the amplify phase stretched to
+225 ns, the residue read at its end was 2.4 mV below the value at the sampling instant (24 ns)
+for a 0.35 V residue and 0.9 mV above it for -0.04 V, in all three stages alike. Cause: not
+isolated; the residue drifts by about 0.7% over a phase nine times the converter's. Fix: the
+bench no longer stretches the phase. It reads each residue four times in the tail of the normal
+amplify phase (16 to 22 ns at 20 MS/s) and once when the next stage samples, and the fit takes
+the static transfer and the linear time constant from those.
+
+**Decisions read as the previous conversion's.** Symptom: the 0.05 V level read d = +1 and the
+-0.13 V level d = 0, while their residues (0.100 and 0.138 V) showed d = 0 and -1. Cause: H and L
+were read at the rise of the amplify phase, before the latch had decided. Fix: they are read in
+the middle of the amplify phase.
+
+**One time constant over the whole phase did not fit.** Symptom: fitted over readings from 6 ns
+on, the residues at the sampling instant missed by up to 4-6 mV, and a free slew limit ran to
+infinity (an overflow in the fit). Cause: the loop rings (overshoot of 15-27 mV at 6 ns), which a
+first-order settling law cannot follow. Fix: only the tail is fitted (readings from 16 ns,
+weighted 0.3 against the sampling instant), and the slew limit is the steepest residue slope of
+any amplify phase, measured apart.
+
+**Output compression alone left a pattern.** Symptom: with the loop gain falling with the output
+(A0 beta / (1 + a v^2)) the fit left 0.75 mV rms with a smooth pattern over the input. Cause: the
+gain rises with the input rather than the output, which points at the sampling network. Fix: the
+stage takes its input as vin (1 + c vin^2) before the gain (c = 0.015-0.035 /V^2 at 20 MS/s, tt).
+
+**The block runs show sample-to-sample memory that the converter's weights do not.** Symptom:
+with two memory terms (1.2% of the previous residue and 2.6 mV per unit of the previous
+decision at 20 MS/s, tt; 0.4-0.5% and 0.6 mV at 5 MS/s) the fit residual fell from 0.74 to
+0.2 mV rms, but the model's calibration then gave W2 = 31.12 and W3 = 15.75 LSB against the
+transistor converter's 30.485 and 15.624, and W1 60.71 against 60.11. Without them the model gives
+W2 = 30.485 and W3 = 15.624, the transistor run's to 0.001 LSB, and W1 = 59.92 (-0.31%). Cause:
+not isolated. The weights are means over 8 or 16 pairs whose back-end codes are whole LSB, so one
+back-end decision moves W3 by 1/8 LSB, and the memory terms shift the capture residues enough to
+flip some of them. Fix: the model has no memory term, and the worst fit residual at the sampling
+instant (about 1.4 mV at 20 MS/s, 0.7 mV at 5 MS/s, tt) is printed as fit_*_mv.
+
+**The noise run printed an empty figure and exited 0.** Symptom: `onoise_v = ` with no number.
+Cause: the stage-1 loop bench's input source has no AC value, so `.noise` did not run, and
+ngspice still exited 0. Fix: the source gets `ac 1` in the model's copy of the deck, and the bench
+fails on any figure that is missing or not a number.
+
+**The model misses its 47 dB row at 20 MS/s.** Symptom: sndr_cal_20_db 46.88 at tt, 44.62 at
+ss_hot and 44.89 at ss_cold (5 MS/s: 47.08, 46.87, 46.98); at ss_cold the calibrated figure is
+below the uncalibrated one (46.83). Cause: at 20 MS/s the stages settle to an effective loop gain
+of 29-34 dB (gain 1.93-1.96 against 2), against 38-40 dB at 5 MS/s, and stages 4-6 keep their
+nominal weights: the rms error left beside quantization (0.289 LSB) and the noise estimate
+(0.11-0.13 LSB, above the 0.1 planned) is 0.23 LSB at tt and 0.37-0.39 LSB at ss_hot and
+ss_cold, against the 0.15 planned. Calibrated weights come from 8 or 16 pairs whose back-end
+codes are whole LSB, so they fit the back end only near the capture levels. Not mended yet. For
+comparison, the model gives 47.3 dB without noise on the transistor sine's own record (128 samples, bin 61) at
+tt, where the transistors gave 48.59 dB without noise.
+
+| model figure (20 MS/s) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| beta1 (W1), model / transistors, LSB | 59.92 / 60.11 | 58.72 / 58.47 | 60.71 / 60.42 | 60.53 / 61.01 |
+| difference | -0.31% | +0.42% | +0.48% | -0.78% |
+| W2, W3, model | 30.485, 15.624 | 30.434, 15.498 | 30.656, 15.748 | 30.656, 15.748 |
+
+At ss_hot the noise deck still read the stage-1 outputs (0.123 LSB estimate) rather than
+stage 2's sampling capacitors (0.125 LSB at tt, 0.118 at ss_cold). The ff_cold run timed out in its comparator deck (25 minutes, on a machine loaded
+with eight other ngspice runs at a higher priority); its figures above are from its stage
+records with the tt comparator trips, so its SNDR (47.19 dB at 20 MS/s, 47.61 at 5 MS/s) is not
+a sign-off figure. Unloaded, one corner takes 6.5-7.5 minutes with two ngspice processes.
+
+**A halved back-stage tail current did not move the model's SNDR down.** Symptom: with the OTA
+tail drawn at l=1u (half its ratio to the VBP reference, so half the tail current in stages 2-6;
+the drawn stage 1 unchanged), the model at tt gave sndr_cal_20_db 47.18 against 46.88 on the
+design, gains 1.955 against 1.957, and W1 59.98 against 59.92. Cause: at 20 MS/s the back
+stages' error is their low effective loop gain, which the tail current hardly changes, and a
+change of one capture decision moves the figure by a few tenths of a dB either way. A second slip,
+the first-stage common-mode resistors scaled by k instead of 1/k (rcm = 300k*k), took the
+k = 1/4 stage's effective loop gain from 33.5 to 31.0 dB (gain 1.944) and the figure only from
+46.88 to 46.85 dB (tt, read with the design's comparator trips; the run was stopped before its own
+comparator deck ended). Fix: none yet; neither is planted, and a fault aimed at the model row
+needs a slip that makes an uncalibrated error (stages 4-6 gain or sub-DAC level) grow by several
+percent, on a design whose row passes.
