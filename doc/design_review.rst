@@ -84,8 +84,8 @@ and the run that covers it with what that run gave. A result marked open is also
      - model SNDR budget mixed peak and rms
      - medium
      - rms budget at -0.5 dBFS
-     - model (not built yet)
-     - open: model not built
+     - model bench: prints quantization, noise estimate and the rest in LSB rms beside each SNDR at -0.5 dBFS
+     - covered by the model bench; the rest is 0.23 LSB rms at tt, 20 MS/s, over the 0.15 planned (model_sndr_20 open)
    * - DR12
      - "Cs and Cf each 0.4 pF" gives gain 1 non-flip-around
      - high
