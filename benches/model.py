@@ -380,6 +380,13 @@ def main():
         for speed in speeds:
             for name, value in model.report(sets[speed], speed):
                 print(f"{name} = {value}")
+        # full-code calibrated ramp at the fastest speed fitted, for the datasheet's transfer plot
+        speed = max(speeds)
+        vin, out = model.ramp_codes(sets[speed], model.calibrate(sets[speed]))
+        with open(folder / "ramp_codes.txt", "w") as f:
+            f.write(f"# model bench, speed {speed}: input (V, differential) and D7..D0, calibrated\n")
+            for v, code in zip(vin, out):
+                f.write(f"{v:.6e} {code}\n")
     except model.BenchError as error:
         sys.stderr.write(f"model bench: {error}\n")
         return 1

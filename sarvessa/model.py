@@ -201,6 +201,12 @@ def ramp_inl(converter, weights18, samples=RAMP_SAMPLES):
     return code, (levels - (slope * code + intercept)) / slope
 
 
+def ramp_codes(converter, weights18, samples=RAMP_SAMPLES):
+    """A fine ramp from 2 LSB below to 2 LSB above full scale: (input in V, D7..D0 whole codes)."""
+    vin = np.linspace(-VREF - 2 * LSB, VREF + 2 * LSB, samples)
+    return vin, np.floor(codes(*converter.convert(vin), weights18)).astype(int)
+
+
 # ---- parameters from block runs -------------------------------------------------------------
 
 def _stage_from(p, time, slew):

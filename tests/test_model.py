@@ -252,3 +252,12 @@ def test_too_few_pairs_report_calerr_with_nominal_weights():
     assert figures["calerr_20"] == "1"
     assert float(figures["beta1_20"]) == 64
     assert dict(M.report(M.Converter(), 1))["calerr_20"] == "0"
+
+
+def test_ramp_codes_cover_every_code_in_order():
+    vin, out = M.ramp_codes(M.Converter(), L.NOMINAL18)
+    assert out[0] == 0 and out[-1] == 255
+    assert np.all(np.diff(out) >= 0)
+    assert sorted(set(out.tolist())) == list(range(256))
+    # an ideal converter puts its mid code at zero input
+    assert abs(vin[np.searchsorted(out, 128)]) < 1.5 * M.LSB
