@@ -60,13 +60,14 @@ build/layout/mdac1.gds: layout/mdac1.py
 	klayout -zz -r layout/mdac1.py
 
 # datasheet plots and performance tables from a sign-off run folder; the layout picture needs
-# klayout's Python, the rest matplotlib. TRANSFER=1 makes the model's transfer plot compulsory.
+# klayout's Python, the rest matplotlib. TRANSFER=1 makes the model's transfer plot compulsory;
+# MODEL_RUN takes it from another run folder's model bench.
 SIGNOFF_RUN ?= build/signoff/sarvessa
 
 datasheet: deps build/layout/mdac1.gds
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE (a Python with the klayout module) is not set" >&2; exit 1; }
 	$(PYTHON_EXE) doc/plots.py --layout build/layout/mdac1.gds doc/mdac1_layout.png $(KLAYOUT_PATH)/tech/sg13g2.lyp
-	$(PYTHON) doc/plots.py --run $(SIGNOFF_RUN) $(if $(TRANSFER),--require transfer)
+	$(PYTHON) doc/plots.py --run $(SIGNOFF_RUN) $(if $(MODEL_RUN),--model-run $(MODEL_RUN)) $(if $(TRANSFER),--require transfer)
 
 # tests, then every signoff configuration; the configurations run side by side and their
 # reports follow one another

@@ -681,6 +681,8 @@ def main(argv=None):
     parser.add_argument("--config", default="signoff/sarvessa.toml")
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--out", default="doc")
+    parser.add_argument("--model-run", help="sign-off run folder of the model bench for the transfer "
+                        "plot, where it is another run than --run")
     parser.add_argument("--require", action="append", default=[], choices=["transfer"],
                         help="fail when this optional plot cannot be made")
     parser.add_argument("--layout", nargs=3, metavar=("GDS", "PNG", "LYP"),
@@ -707,7 +709,8 @@ def main(argv=None):
             spectrum_plot(spec, staging / "sine_spectrum.png")
             phase_margin_plot(spec, args.config, staging / "phase_margin.png")
             settling_plot(spec, staging / "mdac1_settling.png")
-            transfer(spec, staging / "transfer_inl.png", "transfer" in args.require)
+            model_spec = Path(args.model_run) / "spec" if args.model_run else spec
+            transfer(model_spec, staging / "transfer_inl.png", "transfer" in args.require)
             for made in sorted(staging.iterdir()):
                 os.replace(made, out / made.name)
                 print(f"wrote {display(out / made.name)}")
