@@ -181,4 +181,8 @@ pending list, signoff/pending, which `make check` prints.
 
 Longer studies are make targets outside CI: `make tolerance` runs the simulator-settings study
 (convert at tt as set and with every tolerance halved), and `make crossings` runs each block's
-shortest bench at the corner crossings (crossings/crossings.toml).
+shortest bench at the corner crossings (crossings/crossings.toml). `make flow` runs the logic
+through the stock OpenROAD flow scripts for ihp-sg13g2 (flow/, $FLOW_HOME, Yosys with read_slang
+built in; build/flow/), as the sign-off's flow bench does, and `make datasheet` draws the
+datasheet's plots and tables (doc/datasheet.md, doc/performance.md) from a sign-off run folder
+(`SIGNOFF_RUN=...`, by default build/signoff/sarvessa).
