@@ -79,9 +79,10 @@ The output latency is six clock cycles from the sampling phase to D7..D0.
 ## Results
 
 Every figure below comes from the clean-clone sign-off run (`bash .ci/run` with an empty HOME,
-which runs `make check`) of commit 74be72a, whose cells, benches and configurations are those of
-this release; later commits changed only documents. Every figure equals that of the earlier
-sign-off run of c14416c, whose circuits and benches are the same. The corners are the locked ones:
+which runs `make check`) of commit 89701d2. Later commits changed documents, the datasheet
+generator, and the model bench's extra ramp file for the transfer plot (no printed figure). The
+transistor figures equal those of the earlier sign-off runs of 74be72a and c14416c, whose
+circuits and benches are the same. The corners are the locked ones:
 tt (1.2 V, 27 C), ss_hot (1.14 V, 85 C), ss_cold (1.14 V, -40 C) and ff_cold (1.26 V, -40 C).
 Stage 1's MDAC is the extracted layout in every run that contains it (convert, sine, power5,
 ota1_loop, mdac1_settle, stage_sample, cmfb); signoff's own tables call these runs "schematic"
@@ -94,7 +95,7 @@ and mdac1.
 | ramp_linearity | ≤ 1.5 LSB | 0.935 (tt), 1.109 (ss_hot), 0.917 (ss_cold), 0.861 (ff_cold) | convert, stage 1 extracted | met |
 | ramp_linearity_mismatch | ≤ 1.5 LSB, 3 seeds | 0.862, 0.971, 1.006 | convert at tt with mismatch, stage 1 extracted | met |
 | sine_sndr | ≥ 44 dB | 48.59 dB (noiseless transient) | sine, tt, stage 1 extracted | met |
-| power_20 | ≤ 5 mW | 2.444 mW (logic not included) | sine, tt, stage 1 extracted | met |
+| power_20 | ≤ 5 mW | 2.444 mW (logic not included; the flow estimates 2.53 mW for the logic, typical Liberty, default activity) | sine, tt, stage 1 extracted; flow | met |
 | ota1_phase_margin | ≥ 55° | speed 0 / 1: 56.5 / 61.4 (tt), 57.2 / 62.3 (ss_hot), 56.1 / 60.2 (ss_cold), 55.7 / 60.6 (ff_cold) | ota1_loop on the mdac1 cell, extracted | met |
 | residue_settling | ≤ 0.25% | 0.105 (tt), **0.292 (ss_hot)**, 0.051 (ss_cold), 0.099 (ff_cold) | mdac1_settle, stage 1 extracted | open at ss_hot |
 | comparator_offset | σ ≤ 15 mV | 10.0 mV over 30 seeds | comp_offset, tt, schematic | met |
@@ -108,8 +109,23 @@ and mdac1.
 | logic_reset | 0 | 0 unknown outputs | logic_reset, Icarus | met |
 | power_5 (stretch) | ≤ 2.5 mW | 0.845 mW | power5, tt, stage 1 extracted | met |
 | bootstrap_sfdr (stretch) | ≥ 60 dB | 77.7 dB | bootstrap, tt, schematic | met |
-| beta1_agreement, model_sndr_20/5, model_sndr_uncal_20/5 | | model not built | | open |
-| flow_slack_slow/fast, flow_route_violations | | flow not built | | open |
+| beta1_agreement | ≤ 1% | 0.312 (tt), 0.428 (ss_hot), 0.485 (ss_cold), 0.786 (ff_cold); W1 model / transistors 59.92 / 60.11 at tt | convert, the model from its own block runs in the same run, stage 1 extracted | met |
+| model_sndr_20 | ≥ 47 dB | **46.875 (tt), 44.512 (ss_hot), 44.890 (ss_cold)**, 47.209 (ff_cold) | model, stage 1 extracted, noise an estimate from .noise | open |
+| model_sndr_5 | ≥ 47 dB | 47.075 (tt), **46.702 (ss_hot), 46.981 (ss_cold)**, 47.482 (ff_cold) | model, stage 1 extracted | open |
+| model_sndr_uncal_20 / _5 (stretch) | printed | 45.36 / 46.75 (tt), 43.67 / 46.08 (ss_hot), 46.83 / 47.29 (ss_cold), 46.26 / 47.25 (ff_cold) | model | printed |
+| flow_slack_slow, flow_slack_fast | ≥ 0 ns | 0.360 (slow), 0.094 (fast), both hold; setup 5.08 / 4.78 | flow, routed logic, 5% derate | met |
+| flow_route_violations | 0 | 0 | flow | met |
+
+The model (sarvessa/model.py, bench `model`) takes every stage's parameters from its own short
+block runs at the corner: stage 1 extracted, a k = 1/2 and a k = 1/4 stage with their real
+switches, comparators, sub-DAC multiplexers and next-stage loads on the bias cell, the
+comparator step deck, and a `.noise` run for the noise estimate. Its calibration is the logic's
+own arithmetic on the pairs it converts through the capture schedule. It misses 47 dB at
+20 MS/s at tt, ss_hot and ss_cold: the back stages settle to a gain of 1.93-1.96 at 20 MS/s,
+stages 4-6 keep their nominal weights, and what the stages' errors add beside quantization and
+the noise estimate (0.11-0.14 LSB rms) is 0.21-0.39 LSB rms against the 0.15 planned
+(doc/design-notes.md). The flow's power estimate for the logic, 2.53 mW, is far over the 0.3 mW
+planned: every one of its 1,148 registers is clocked each cycle.
 
 The calibration at tt (convert, stage 1 extracted) gave W1 = 60.11, W2 = 30.48 and W3 = 15.62 LSB
 with 16, 8 and 8 pairs kept and CALERR low, and the replayed force outputs equal the live ones in
@@ -131,14 +147,15 @@ collapse at 5 MS/s was a name clash in that bench, review item BF1).
 
 The whole converter is 1031 MOS instances, kit cells included (comparators 390, sub-DAC
 multiplexers 222, MDACs with their OTAs and CMFB 252). The long runs use gear integration at
-reltol 1e-3, xtrtol 7 and a 2 ns step limit. In the sign-off run above, with the eight long runs
-and the short benches sharing the eight cores (and other jobs on the machine at the lowest
-scheduling priority), convert took 11.96-12.90 s a 50 ns cycle (12.20 s at tt; about 870 Newton
-iterations and 216 timepoints a cycle), so each convert run of 274 cycles took 55-59 minutes,
-the sine run (338 cycles at 11.92 s) 67 minutes and power5 (36 cycles of 200 ns at 11.44 s)
-7 minutes. The whole clean-clone CI took 71.4 minutes, under the 120 allowed but over the 60
-aimed at, and s_per_cycle stays above the 8 s aimed at (the earlier run of c14416c, with the
-same decks: 13.90 s at tt and 82.7 minutes). Runs made to
+reltol 1e-3, xtrtol 7 and a 2 ns step limit. In the sign-off run above, with the eight long runs,
+the model bench, the flow and the short benches sharing the eight cores, convert took
+11.46-12.35 s a 50 ns cycle (11.63 s at tt; about 870 Newton iterations and 216 timepoints a
+cycle), so each convert run of 274 cycles took 52-56 minutes after the model's block runs that
+it makes first (about 5 minutes), the sine run (338 cycles at 12.83 s) 72 minutes, and the
+whole clean-clone CI took CI_WALL minutes, under the 120 allowed but over the 60 aimed at;
+s_per_cycle stays above the 8 s aimed at. The run of 74be72a (no model or flow bench, other jobs
+on the machine at the lowest priority) took 71.4 minutes at 12.20 s a cycle at tt, and that of
+c14416c 82.7 minutes at 13.90 s. Runs made to
 find the cost (doc/design-notes.md) showed that the matrix solver (KLU saved 7%) and the logic's
 co-simulation (2.4% of the iterations) are not where the time goes: it is about 750-870 Newton
 iterations a cycle on about 1,000 PSP transistors. Trapezoidal integration, run on the present
