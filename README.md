@@ -152,7 +152,7 @@ the model bench, the flow and the short benches sharing the eight cores, convert
 11.46-12.35 s a 50 ns cycle (11.63 s at tt; about 870 Newton iterations and 216 timepoints a
 cycle), so each convert run of 274 cycles took 52-56 minutes after the model's block runs that
 it makes first (about 5 minutes), the sine run (338 cycles at 12.83 s) 72 minutes, and the
-whole clean-clone CI took CI_WALL minutes, under the 120 allowed but over the 60 aimed at;
+whole clean-clone CI took 99.0 minutes (the flow, 21 minutes alone, started after the long runs), under the 120 allowed but over the 60 aimed at;
 s_per_cycle stays above the 8 s aimed at. The run of 74be72a (no model or flow bench, other jobs
 on the machine at the lowest priority) took 71.4 minutes at 12.20 s a cycle at tt, and that of
 c14416c 82.7 minutes at 13.90 s. Runs made to
