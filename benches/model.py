@@ -382,11 +382,7 @@ def main():
                 print(f"{name} = {value}")
         # full-code calibrated ramp at the fastest speed fitted, for the datasheet's transfer plot
         speed = max(speeds)
-        try:
-            weights = model.calibrate(sets[speed])
-        except ValueError:
-            weights = dict(model.L.NOMINAL18)        # CALERR: the logic keeps its nominal weights
-        vin, out = model.ramp_codes(sets[speed], weights)
+        vin, out = model.ramp_codes(sets[speed], model.calibrated_weights(sets[speed])[0])
         with open(folder / "ramp_codes.txt", "w") as f:
             f.write(f"# model bench, speed {speed}: input (V, differential) and D7..D0, calibrated\n")
             for v, code in zip(vin, out):

@@ -317,14 +317,18 @@ def weights_lsb(weights18):
     return tuple(weights18[k] / 2 ** S.WEIGHT_FRAC for k in (1, 2, 3))
 
 
+def calibrated_weights(converter):
+    """(weights, calerr): too few pairs and the logic raises CALERR and keeps its nominal weights."""
+    try:
+        return calibrate(converter), 0
+    except ValueError:
+        return dict(L.NOMINAL18), 1
+
+
 def report(converter, speed):
     """(name, value) figures of one speed: weights, calibrated and uncalibrated SNDR, INL."""
     rate = RATE_MS[speed]
-    # too few pairs: the logic raises CALERR and keeps its nominal weights
-    try:
-        calibrated, calerr = calibrate(converter), 0
-    except ValueError:
-        calibrated, calerr = dict(L.NOMINAL18), 1
+    calibrated, calerr = calibrated_weights(converter)
     w1, w2, w3 = weights_lsb(calibrated)
     cal = sndr(converter, calibrated, np.random.default_rng(NOISE_SEED))
     uncal = sndr(converter, L.NOMINAL18, np.random.default_rng(NOISE_SEED))
