@@ -19,9 +19,16 @@ build/deps.stamp:
 	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy matplotlib pytest
 	touch $@
 
-# main job: calibrate and convert at typical, print the ramp deviation and weights
-convert: deps rtl
-	signoff sim signoff/sarvessa.toml convert --corner tt
+# main job: calibrate and convert once at typical (no mismatch samples), print the ramp
+# deviation and weights; the bench's progress lines are shown while it runs
+CONVERT_OUT := build/convert
+CONVERT_LOG := $(CONVERT_OUT)/spec/convert/tt/command.log
+
+convert: deps rtl layout
+	rm -rf $(CONVERT_OUT)
+	signoff sim signoff/sarvessa.toml convert --corner tt --samples 0 --out $(CONVERT_OUT) & sim=$$!; \
+	tail -n +1 -F --pid=$$sim $(CONVERT_LOG) 2>/dev/null | grep --line-buffered '^progress'; \
+	wait $$sim
 
 sine: deps rtl
 	signoff sim signoff/sarvessa.toml sine --corner tt

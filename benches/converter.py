@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 import numpy as np  # noqa: E402
 
 import measure  # noqa: E402
+from measure.stage import read_wrdata  # noqa: E402
 import model as model_bench  # noqa: E402
 from sarvessa import replay, schedule  # noqa: E402
 
@@ -30,6 +31,7 @@ RAMP_SAMPLES = 64
 SINE_SAMPLES = 128
 SINE_BIN = 61
 POWER5_SAMPLES = 16
+PROGRESS_SECONDS = 120
 
 # Simulator settings. A tolerance study (the convert bench at tt with every tolerance and the step
 # limit halved) moved the ramp by 0.025 LSB and W2, W3 not at all under gear, but W1 by 0.125 LSB,
@@ -117,7 +119,7 @@ def initial_conditions(vdd):
 
     The operating point of fifteen undecided latches and the switched-capacitor nodes does not
     converge, so the run starts from these and warms up."""
-    nodes = {"xadc.vbn": 0.4, "xadc.vbp": vdd - 0.545, "xadc.vcmi": vdd / 4, "xadc.vcmo": vdd / 2,
+    nodes = {"xadc.vbn": 0.4, "xadc.vbp": vdd - 0.545, "xadc.vcmi": vdd / 4, "xadc.vcmo": VCM,
              "vrefp": VCM + VREF / 2, "vrefn": VCM - VREF / 2, "vinp": VCM, "vinn": VCM}
     for stage in range(1, 7):
         nodes |= {f"xadc.h{stage}": 0, f"xadc.xs{stage}.hn": vdd, f"xadc.l{stage}": 0, f"xadc.xs{stage}.ln": vdd}
@@ -135,7 +137,7 @@ def tolerances(scale):
 
 def saved_nets():
     """Reference and residue nets of the whole converter, as ngspice names them."""
-    nets = [f"xadc.{net}" for net in BIAS_NETS]
+    nets = [f"xadc.{net}" for net in BIAS_NETS] + ["vrefp", "vrefn"]
     for stage in range(1, 7):
         nets += [f"xadc.r{stage}p", f"xadc.r{stage}n"]
     return nets
@@ -244,14 +246,44 @@ rusage traniter tranpoints
     return path, list(range(first, first + count)), cycles
 
 
-def run_ngspice(deck, folder):
+def phase_name(cycle, mode):
+    """Part of the run a cycle belongs to: warm-up, capture (CAL high) or the measurement."""
+    if mode == "power5":
+        return "warm-up" if cycle < WARMUP_CYCLES else "power"
+    if cycle < WARMUP_CYCLES:
+        return "warm-up"
+    if cycle < WARMUP_CYCLES + schedule.CAL_HOLD + 2:
+        return "capture"
+    return "ramp" if mode == "convert" else "sine"
+
+
+def cycles_done(record):
+    """Clock posedges the logic has recorded so far (the record is flushed every edge)."""
+    try:
+        return sum(1 for line in record.read_text(errors="replace").splitlines() if line.startswith("P "))
+    except FileNotFoundError:
+        return 0
+
+
+def run_ngspice(deck, folder, mode, cycles):
+    """Run the deck, printing a progress line every PROGRESS_SECONDS (cycle, phase, time so far)."""
     log = folder / f"{deck.stem}.log"
+    record = folder / replay.RECORD
+    record.unlink(missing_ok=True)
     started = time.time()
     with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+        while True:
+            try:
+                process.wait(PROGRESS_SECONDS)
+                break
+            except subprocess.TimeoutExpired:
+                cycle = max(cycles_done(record) - 1, 0)
+                minutes = (time.time() - started) / 60
+                print(f"progress: cycle {cycle} of {cycles} ({phase_name(cycle, mode)}), {minutes:.1f} min", flush=True)
     seconds = time.time() - started
-    if done.returncode != 0:
-        sys.stderr.write(f"ngspice failed (exit {done.returncode}); see {log}\n")
+    if process.returncode != 0:
+        sys.stderr.write(f"ngspice failed (exit {process.returncode}); see {log}\n")
         sys.exit(1)
     return (seconds, *read_log(log))
 
@@ -333,21 +365,6 @@ def analyse(mode, folder, samples, vdd, supply, model_w1=None):
         print(f"power_mw = {abs(supply) * vdd * 1e3:.4f}")
 
 
-def read_nets(path):
-    """Columns of an ngspice wrdata file written with one scale and vector names."""
-    lines = path.read_text().splitlines() if path.is_file() else []
-    if len(lines) < 3:
-        raise ValueError(f"no net record in {path}")
-    names = [name.lower() for name in lines[0].split()]
-    try:
-        table = np.array([[float(word) for word in line.split()] for line in lines[1:]])
-    except ValueError as error:
-        raise ValueError(f"garbled net record {path}: {error}") from None
-    if table.ndim != 2 or table.shape[1] != len(names):
-        raise ValueError(f"net record {path}: {len(names)} names, rows of another width")
-    return {name.removeprefix("v(").removesuffix(")"): table[:, i] for i, name in enumerate(names)}
-
-
 def common_mode_figures(nets, vdd, first_cycle, last_cycle):
     """Reference errors and each stage's residue common mode against VCMO at the end of its amplify phase."""
     time = nets["time"]
@@ -355,7 +372,7 @@ def common_mode_figures(nets, vdd, first_cycle, last_cycle):
     cycles = np.arange(first_cycle, last_cycle)
     ends = {1: cycle_start(cycles + 1) - 1e-9, 0: cycle_start(cycles) + PERIOD / 2 - 1e-9}
     figures = {
-        "vcmo_err_mv": measure.worst_deviation(time, vcmo, vdd / 2, ends[1]) * 1e3,
+        "vcmo_err_mv": measure.worst_deviation(time, vcmo, (nets["vrefp"] + nets["vrefn"]) / 2, ends[1]) * 1e3,
         "vcmi_err_mv": measure.worst_deviation(time, nets["xadc.vcmi"], vdd / 4, ends[1]) * 1e3,
     }
     for stage in range(1, 7):
@@ -377,9 +394,11 @@ def main():
     # the tolerance study runs the same bench with every tolerance halved
     scale = float(os.environ.get("SARVESSA_TOLERANCE_SCALE", "1"))
 
-    # the model's W1 from its own short block runs at this corner, before the long run
+    # the model's W1 from its own short block runs at this corner, before the long run; only
+    # where beta1_agreement is judged, so not on a mismatch sample
     model_w1 = None
-    if args.mode == "convert":
+    if args.mode == "convert" and not os.environ.get("SIGNOFF_SEED"):
+        print("progress: the model's block runs", flush=True)
         try:
             model_w1 = model_bench.beta1(vdd, float(os.environ.get("SIGNOFF_TEMP", "27")), header,
                                          netlist, folder / "model")
@@ -388,7 +407,7 @@ def main():
             sys.exit(1)
 
     deck, samples, cycles = build_deck(args.mode, vdd, header, netlist, folder, scale)
-    seconds, supply, reversals, iterations, timepoints = run_ngspice(deck, folder)
+    seconds, supply, reversals, iterations, timepoints = run_ngspice(deck, folder, args.mode, cycles)
     print(f"cycles = {cycles}")
     print(f"cosim_time_reversals = {reversals}")
     print(f"newton_iterations = {iterations}")
@@ -400,7 +419,7 @@ def main():
 
     if args.mode == "convert":
         try:
-            nets = read_nets(folder / "nets.txt")
+            nets = read_wrdata(folder / "nets.txt")
             figures = common_mode_figures(nets, vdd, WARMUP_CYCLES, cycles - 1)
         except (ValueError, KeyError) as error:
             sys.stderr.write(f"common-mode record: {error}\n")
