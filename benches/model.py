@@ -128,8 +128,8 @@ XM{name}SP {name}_lsp P2E VCMI 0 sg13_lv_nmos {mos(2 * scale)}
 XM{name}SN {name}_lsn P2E VCMI 0 sg13_lv_nmos {mos(2 * scale)}
 XM{name}DP {name}_bp P1B {name}_rp VDD sg13_lv_pmos {mos(2 * wide)}
 XM{name}DN {name}_bn P1 {name}_rn 0 sg13_lv_nmos {mos(wide)}
-XK{name}H VDD 0 {name}_op {name}_on {name}_rp {name}_rn P2 P2B P2E P1 {name}_lh {name}_lhn comparator ratio=0.25
-XK{name}L VDD 0 {name}_on {name}_op {name}_rp {name}_rn P2 P2B P2E P1 {name}_ll {name}_lln comparator ratio=0.25
+XK{name}H VDD 0 {name}_op {name}_on {name}_rp {name}_rn P2 P2B P2E P1 {name}_lh {name}_lhn {name}_lhr {name}_lhrn comparator ratio=0.25
+XK{name}L VDD 0 {name}_on {name}_op {name}_rp {name}_rn P2 P2B P2E P1 {name}_ll {name}_lln {name}_llr {name}_llrn comparator ratio=0.25
 R{name}SP {name}_lsp VCMI 100Meg
 R{name}SN {name}_lsn VCMI 100Meg
 XW{name}B1 {name}_bp 0 cparasitic c=8f
@@ -150,7 +150,7 @@ V{name}RN {name}_rn0 0 0.4
 R{name}RN {name}_rn0 {name}_rn {SOURCE_OHMS}
 XC{name}R1 {refs} cap_cmim w=92u l=92u
 XC{name}R2 {refs} cap_cmim w=92u l=92u
-X{name} VDD 0 {name}_inp {name}_inn {name}_op {name}_on {refs} VCMI VCMO VBP VBN P1 P1E P1B P2 fen fval {name}_h {name}_l {cell}{params}
+X{name} VDD 0 {name}_inp {name}_inn {name}_op {name}_on {refs} VCMI VCMO VBP VBN P1 P1E P1B P2 P1R fen fval {name}_h {name}_l {cell}{params}
 {load(name, unit, scale)}XW{name}OP {name}_op 0 cparasitic c={wire * 1e15:g}f
 XW{name}ON {name}_on 0 cparasitic c={wire * 1e15:g}f
 """
@@ -159,14 +159,15 @@ XW{name}ON {name}_on 0 cparasitic c={wire * 1e15:g}f
 def stage_deck(speed, vdd, header, netlist, folder):
     """Stage 1, a k = 1/2 and a k = 1/4 stage converting LEVELS side by side on one clock."""
     _, _, stop = cycle_times(speed)
-    cms = {"s1": VCM_INPUT, "k2": vdd / 2, "k4": vdd / 2}
+    # stages 2-6 take their input at VCMO, the references' midpoint
+    cms = {"s1": VCM_INPUT, "k2": VCM_INPUT, "k4": VCM_INPUT}
     nodes = ["P2", "P2E"]
     for name in CHAINS:
         nodes += [f"{name}_op", f"{name}_on", f"{name}_h", f"{name}_l"]
-    ic = [f"v(VBN)=0.4 v(VBP)={vdd - 0.55:.4g} v(VCMI)={vdd / 4:.4g} v(VCMO)={vdd / 2:.4g}",
+    ic = [f"v(VBN)=0.4 v(VBP)={vdd - 0.55:.4g} v(VCMI)={vdd / 4:.4g} v(VCMO)={VCM_INPUT:.4g}",
           " ".join(f"v({name}_rp)=0.8 v({name}_rn)=0.4" for name in CHAINS),
           f"v(xbias.na)=0.45 v(xbias.nb)={vdd - 0.5:.4g} v(CLK)={vdd:.4g}",
-          "v(xs1.xmdac.CMFB)=0.36 v(xk2.xmdac.CMFB)=0.4 v(xk4.xmdac.CMFB)=0.4"]
+          "v(xs1.cmf)=0.36 v(xk2.cmf)=0.4 v(xk4.cmf)=0.4"]
     for name in CHAINS:
         ic.append(f"v({name}_h)=0 v(x{name}.hn)={vdd:.4g} v({name}_l)=0 v(x{name}.ln)={vdd:.4g} "
                   f"v({name}_lh)=0 v({name}_lhn)={vdd:.4g} v({name}_ll)=0 v({name}_lln)={vdd:.4g}")
@@ -178,12 +179,12 @@ def stage_deck(speed, vdd, header, netlist, folder):
 
 VDD VDD 0 {vdd}
 VSPEED SPEED 0 {vdd * speed}
-XBIAS VDD 0 SPEED VBP VBN VCMI VCMO bias
+XBIAS VDD 0 SPEED s1_rp s1_rn VBP VBN VCMI VCMO bias
 
 * clock through 50 ohm
 VCLK clk_s 0 {clock(speed, vdd)}
 RCLK clk_s CLK {SOURCE_OHMS}
-XCLK VDD 0 CLK P1 P1E P2 P2E P1B P2B clkgen
+XCLK VDD 0 CLK P1 P1E P2 P2E P1B P2B P1R P2R clkgen
 
 XWVCMI VCMI 0 cparasitic c=50f
 XWVCMO VCMO 0 cparasitic c=50f
@@ -380,6 +381,9 @@ def main():
         for speed in speeds:
             for name, value in model.report(sets[speed], speed):
                 print(f"{name} = {value}")
+        if 1 in speeds:
+            weights = model.calibrated_weights(sets[1])[0]
+            print(f"sndr_cal_20_sine_record_db = {model.record_sndr(sets[1], weights):.3f}")
         # full-code calibrated ramp at the fastest speed fitted, for the datasheet's transfer plot
         speed = max(speeds)
         vin, out = model.ramp_codes(sets[speed], model.calibrated_weights(sets[speed])[0])

@@ -58,7 +58,8 @@ def figures(found, names, where):
 @dataclass(frozen=True)
 class Stage:
     ratio: float = 2.0              # Cs/Cf
-    loop_gain: float = math.inf     # A0 beta with the output at zero
+    loop_gain: float = math.inf     # A0 beta with the output at zero, d = +1
+    code_loop: tuple = (1.0, 1.0, 1.0)  # loop gain of d = -1, 0, +1 against loop_gain
     compression: float = 0.0        # A0 beta falls as 1 / (1 + compression v^2), v in V
     cubic: float = 0.0              # sampling network: vin taken as vin (1 + cubic vin^2), vin in V
     vref: float = VREF              # reference step the sub-DAC applies, V
@@ -69,8 +70,9 @@ class Stage:
     high: float = 0.0               # trip error of the +Vref/4 comparator, V
     low: float = 0.0                # trip error of the -Vref/4 comparator, V
 
-    def loop(self, v):
-        return self.loop_gain / (1 + self.compression * v * v)
+    def loop(self, v, d=1):
+        factor = np.choose(np.asarray(d, int) + 1, self.code_loop)
+        return self.loop_gain * factor / (1 + self.compression * v * v)
 
     def static(self, vin, d):
         """Settled residue v = G(v) (vs - d Vref/2) + Vos, G = (Cs/Cf) / (1 + 1/(A0 beta)),
@@ -79,7 +81,7 @@ class Stage:
         target = vin * (1 + self.cubic * vin * vin) - np.asarray(d) * self.vref / 2
         v = self.ratio * target
         for _ in range(6):
-            v = self.ratio * target / (1 + 1 / self.loop(v)) + self.offset
+            v = self.ratio * target / (1 + 1 / self.loop(v, d)) + self.offset
         return v
 
     def settle(self, final, time=None):
@@ -178,10 +180,22 @@ def calibrate(converter, rng=None):
     return L.working(w1, w2, w3)
 
 
-def sine_codes(converter, weights18, rng=None, samples=SINE_SAMPLES, signal_bin=SINE_BIN):
+def sine_codes(converter, weights18, rng=None, samples=SINE_SAMPLES, signal_bin=SINE_BIN, phase=0.3):
     amplitude = VREF * 10 ** (SINE_DBFS / 20)
-    vin = amplitude * np.sin(2 * np.pi * signal_bin * np.arange(samples) / samples + 0.3)
+    vin = amplitude * np.sin(2 * np.pi * signal_bin * np.arange(samples) / samples + phase)
     return codes(*converter.convert(vin, rng=rng), weights18)
+
+
+# The transistor sine bench's own record: 128 samples in bin 61, its first sample taken one and
+# a half periods after the tone starts, noiseless like the transient
+RECORD_SAMPLES, RECORD_BIN = 128, 61
+RECORD_PHASE = 2 * np.pi * RECORD_BIN / RECORD_SAMPLES * 1.5
+
+
+def record_sndr(converter, weights18):
+    """SNDR of the model converting the transistor sine bench's record (no noise)."""
+    out = sine_codes(converter, weights18, None, RECORD_SAMPLES, RECORD_BIN, RECORD_PHASE)
+    return sndr_db(out, signal_bin=RECORD_BIN)
 
 
 def sndr(converter, weights18, rng=None):
@@ -210,11 +224,12 @@ def ramp_codes(converter, weights18, samples=RAMP_SAMPLES):
 # ---- parameters from block runs -------------------------------------------------------------
 
 def _stage_from(p, time, slew):
-    log_t0, compression, cubic, vref, offset, log_tau = p
+    log_t0, log_n, log_z, compression, cubic, vref, offset, log_tau = p
     # exponents held where a parameter has no effect left
     log_t0, log_tau = min(log_t0, 14.0), min(max(log_tau, -30.0), -10.0)
-    return Stage(loop_gain=math.exp(log_t0), compression=compression, cubic=cubic, vref=vref,
-                 offset=offset, tau=math.exp(log_tau), slew=slew, time=time)
+    code_loop = tuple(math.exp(min(max(x, -5.0), 5.0)) for x in (log_n, log_z, 0.0))
+    return Stage(loop_gain=math.exp(log_t0), code_loop=code_loop, compression=compression,
+                 cubic=cubic, vref=vref, offset=offset, tau=math.exp(log_tau), slew=slew, time=time)
 
 
 # weight of a reading inside the amplify phase against one at the sampling instant: the
@@ -256,12 +271,13 @@ def fit_stage(rows, slew):
         model = stage.settle(stage.static(vin, d), amplify)
         return weight * (model - residue) / 1e-4
 
-    start = [math.log(50.0), 0.0, 0.0, VREF, 0.0, math.log(time / 12)]
+    start = [math.log(50.0), 0.0, 0.0, 0.0, 0.0, VREF, 0.0, math.log(time / 12)]
     result = least_squares(misfit, start, x_scale="jac", max_nfev=2000)
     if not result.success:
         raise BenchError(f"stage fit did not converge: {result.message}")
     stage = _stage_from(result.x, time, slew)
-    if not (2 < stage.loop_gain < 1e5 and -4 < stage.compression < 50 and abs(stage.cubic) < 5
+    if not (2 < stage.loop_gain < 1e5 and all(0.1 < f < 10 for f in stage.code_loop)
+            and -4 < stage.compression < 50 and abs(stage.cubic) < 5
             and abs(stage.vref / VREF - 1) < 0.1 and abs(stage.offset) < 0.05):
         raise BenchError(f"stage fit outside a working stage: {stage}")
     worst = float(np.max(np.abs(result.fun[sampled]))) * 1e-4
@@ -353,6 +369,8 @@ def report(converter, speed):
         gain = float((stage.residue(0.05, 0) - stage.residue(-0.05, 0)) / 0.1)
         lines += [(f"gain_{name}_{rate}", f"{gain:.5f}"),
                   (f"loop_gain_{name}_{rate}_db", f"{20 * math.log10(stage.loop_gain):.2f}"),
+                  *((f"loop_gain_{name}_{code}_{rate}_db", f"{20 * math.log10(stage.loop_gain * f):.2f}")
+                    for code, f in zip("nzp", stage.code_loop)),
                   (f"vref_{name}_{rate}_v", f"{stage.vref:.5f}"),
                   (f"tau_{name}_{rate}_ns", f"{stage.tau * 1e9:.3f}"),
                   (f"slew_{name}_{rate}_v_per_us", f"{stage.slew * 1e-6:.1f}")]

@@ -261,3 +261,30 @@ def test_ramp_codes_cover_every_code_in_order():
     assert sorted(set(out.tolist())) == list(range(256))
     # an ideal converter puts its mid code at zero input
     assert abs(vin[np.searchsorted(out, 128)]) < 1.5 * M.LSB
+
+
+def test_fit_gives_each_code_its_own_loop_gain():
+    # d = 0 at half the loop gain of d = +1 and d = -1 at 0.8 of it, then the other way round
+    for factors in ((0.8, 0.5, 1.0), (1.0, 1.6, 1.0)):
+        truth = M.Stage(loop_gain=60.0, code_loop=factors, tau=2.5e-9, slew=SLEW)
+        fitted, worst = M.fit_stage(synthetic_rows(truth), SLEW)
+        assert worst < 20e-6
+        assert fitted.loop_gain == pytest.approx(60.0, rel=0.05)
+        assert fitted.code_loop[0] == pytest.approx(factors[0], rel=0.05)
+        assert fitted.code_loop[1] == pytest.approx(factors[1], rel=0.05)
+        assert fitted.static(0.05, 0) - fitted.static(0.05, 1) == pytest.approx(
+            truth.static(0.05, 0) - truth.static(0.05, 1), abs=2e-5)
+
+
+def test_record_sndr_is_the_transistor_records_ideal_quantization():
+    # an ideal converter puts out floor(vin / LSB) + 128 of the transistor sine's 128 samples
+    import measure
+    n = np.arange(M.RECORD_SAMPLES)
+    vin = M.VREF * 10 ** (M.SINE_DBFS / 20) * np.sin(2 * np.pi * M.RECORD_BIN * n / M.RECORD_SAMPLES
+                                                     + M.RECORD_PHASE)
+    expected = measure.sndr_db(np.floor(vin / M.LSB) + 128, signal_bin=M.RECORD_BIN)
+    assert M.record_sndr(M.Converter(), dict(L.NOMINAL18)) == pytest.approx(expected, abs=1e-9)
+    assert expected == pytest.approx(49.70, abs=0.01)
+    # a stage-1 gain error shows up in the same record
+    low = with_stage(1, M.Stage(loop_gain=20.0))
+    assert M.record_sndr(low, dict(L.NOMINAL18)) < expected - 3
