@@ -26,9 +26,9 @@ Vin vin 0 PWL(0 0 1u 0.405)
 Rip vip INP 50
 Rin vin INN 50
 
-XBIAS VDD 0 SPEED VBP VBN VCMI VCMO bias
-XCLK VDD 0 CLK P1 P1E P2 P2E P1B P2B clkgen
-XS1 VDD 0 INP INN R1P R1N VREFP VREFN VCMI VCMO VBP VBN P1 P1E P1B P2 FEN FEN H1 L1 stage1
+XBIAS VDD 0 SPEED VREFP VREFN VBP VBN VCMI VCMO bias
+XCLK VDD 0 CLK P1 P1E P2 P2E P1B P2B P1R P2R clkgen
+XS1 VDD 0 INP INN R1P R1N VREFP VREFN VCMI VCMO VBP VBN P1 P1E P1B P2 P1R FEN FEN H1 L1 stage1
 * stage 2's sampling network as it wires it: transmission gates, Cs = 2 x 0.2 pF per side
 * with the summing-node switch to VCMI, its sub-DAC step in P1, two comparators
 XT2P VDD 0 P2 P2B R1P B2P tgswitch
@@ -41,8 +41,8 @@ XM2SP S2P P2E VCMI 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.6
 XM2SN S2N P2E VCMI 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM2DP B2P P1B VREFP VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM2DN B2N P1 VREFN 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCMPH2 VDD 0 R1P R1N VREFP VREFN P2 P2B P2E P1 H2 H2N comparator ratio=0.25
-XCMPL2 VDD 0 R1N R1P VREFP VREFN P2 P2B P2E P1 L2 L2N comparator ratio=0.25
+XCMPH2 VDD 0 R1P R1N VREFP VREFN P2 P2B P2E P1 H2 H2N H2RH H2RL comparator ratio=0.25
+XCMPL2 VDD 0 R1N R1P VREFP VREFN P2 P2B P2E P1 L2 L2N L2RH L2RL comparator ratio=0.25
 * stage 2's own summing-node feedback is not modelled: S2P/S2N float in P1
 RS2P S2P VCMI 100Meg
 RS2N S2N VCMI 100Meg
@@ -52,7 +52,7 @@ Vi3p vi3p 0 PWL(0 0 1u 0.795)
 Vi3n vi3n 0 PWL(0 0 1u 0.405)
 Ri3p vi3p I3P 50
 Ri3n vi3n I3N 50
-XS3 VDD 0 I3P I3N R3P R3N VREFP VREFN VCMI VCMO VBP VBN P1 P1E P1B P2 FEN FEN H3 L3 stage cu=0.1p k=0.25
+XS3 VDD 0 I3P I3N R3P R3N VREFP VREFN VCMI VCMO VBP VBN P1 P1E P1B P2 P1R FEN FEN H3 L3 stage cu=0.1p k=0.25
 
 * wire loads as in the converter
 XWR1P R1P 0 cparasitic c=20f
@@ -67,18 +67,20 @@ XWVCMO VCMO 0 cparasitic c=50f
 .include $ROOT/cells/stage1.spice
 .include $ROOT/cells/stage.spice
 
-.save v(R1P) v(R1N) v(R3P) v(R3N) v(VCMO) v(VCMI) v(VDD)
+.save v(R1P) v(R1N) v(R3P) v(R3N) v(VCMO) v(VCMI) v(VDD) v(VREFP) v(VREFN)
 .control
 tran 100p 2u 0 0.2n
 let cm1 = (v(R1P)+v(R1N))/2 - v(VCMO)
 let cm3 = (v(R3P)+v(R3N))/2 - v(VCMO)
 * ends of amplify (CLK low)
+let vmid = (v(VREFP)+v(VREFN))/2
 meas tran cme find cm1 at=1999n
 meas tran cme_1u5 find cm1 at=1499n
 meas tran cme3 find cm3 at=1999n
 meas tran vod find v(R1P) at=1999n
 meas tran von find v(R1N) at=1999n
 meas tran vcmo_end find v(VCMO) at=1999n
+meas tran vmid_end find vmid at=1999n
 meas tran vcmi_end find v(VCMI) at=1999n
 meas tran vdd_end find v(VDD) at=1999n
 let cm_err_mv = 1000*abs(cme)
@@ -87,7 +89,7 @@ let cm_1u5_mv = 1000*cme_1u5
 let cm_k4_mv = 1000*cme3
 let cm_err_k4_mv = 1000*abs(cme3)
 let res_v = vod-von
-let vcmo_err_mv = 1000*(vcmo_end - vdd_end/2)
+let vcmo_err_mv = 1000*(vcmo_end - vmid_end)
 let vcmi_err_mv = 1000*(vcmi_end - vdd_end/4)
 echo "cm_err_mv = $&cm_err_mv"
 echo "cm_mv = $&cm_mv"

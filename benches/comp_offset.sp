@@ -33,7 +33,7 @@ VP1B p1b 0 PULSE(0 {supply} 24.35n 0.2n 0.2n 25.6n 50n)
 VP1E p1e 0 PULSE({supply} 0 24.1n 0.2n 0.2n 25.9n 50n)
 VLA latch 0 PULSE(0 {supply} 25.0n 0.2n 0.2n 24.4n 50n)
 
-XDUT vdd vss inp inn vrefp vrefn p1 p1b p1e latch outh outl comparator ratio=0.25
+XDUT vdd vss inp inn vrefp vrefn p1 p1b p1e latch outh outl rh rl comparator ratio=0.25
 XCLH outh 0 cparasitic c=10f
 XCLL outl 0 cparasitic c=10f
 

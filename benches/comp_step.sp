@@ -3,7 +3,7 @@ comp_step: comparator trip points after a full-scale step, every threshold
 * steps in the middle of A's latch phase to the level under test, which cycle B samples and
 * decides. A bisection on that level finds each trip point to 0.4 mV.
 * Stage 1: +-Vref/4 at 0.6 V common mode from 50 ohm. Stages 2-6 and the flash: +-Vref/4,
-* +-Vref/2 and 0 at VDD/2 (VCMO) from 50 ohm. Negative thresholds swap the inputs at the
+* +-Vref/2 and 0 at 0.6 V (VCMO, the references' midpoint) from 50 ohm. Negative thresholds swap the inputs at the
 * instance, as the parents do. Real clock generator with 0.6 pF on each phase line,
 * references 0.8/0.4 V through 50 ohm with 50 pF on chip.
 
@@ -23,7 +23,7 @@ XCRF vrefp vrefn cparasitic c=50p
 * (A's latch phase), rises at 50 ns (B samples) and falls at 75 ns (B decides)
 VCK ck_s 0 PULSE({supply} 0 24.9n 0.2n 0.2n 24.8n 50n)
 RCK ck_s clk 50
-XCLK vdd vss clk p1 p1e p2 p2e p1b p2b clkgen
+XCLK vdd vss clk p1 p1e p2 p2e p1b p2b p1r p2r clkgen
 XLP1 p1 0 cparasitic c=0.6p
 XLP2 p2 0 cparasitic c=0.6p
 XLP1B p1b 0 cparasitic c=0.6p
@@ -36,7 +36,7 @@ XLP2E p2e 0 cparasitic c=0.2p
 .nodeset v(p1)={supply} v(p1e)={supply} v(p1b)=0 v(p2)=0 v(p2e)=0 v(p2b)={supply}
 
 * differential sources: vend until 37.4 ns, then the level under test; 50 ohm a side
-.param cm1=0.6 cmb={supply/2} ts=37.4n te=37.6n
+.param cm1=0.6 cmb=0.6 ts=37.4n te=37.6n
 V1P s1p 0 PWL(0 {cm1+vend/2} {ts} {cm1+vend/2} {te} {cm1+l1/2})
 V1N s1n 0 PWL(0 {cm1-vend/2} {ts} {cm1-vend/2} {te} {cm1-l1/2})
 V2P s2p 0 PWL(0 {cm1+vend/2} {ts} {cm1+vend/2} {te} {cm1+l2/2})
@@ -67,13 +67,13 @@ R7P s7p i7p 50
 R7N s7n i7n 50
 
 * stage 1 pair, stage 2-6 pair, flash
-XC1 vdd vss i1p i1n vrefp vrefn p1 p1b p1e p2 o1 o1n comparator ratio=0.25
-XC2 vdd vss i2n i2p vrefp vrefn p1 p1b p1e p2 o2 o2n comparator ratio=0.25
-XC3 vdd vss i3p i3n vrefp vrefn p1 p1b p1e p2 o3 o3n comparator ratio=0.25
-XC4 vdd vss i4n i4p vrefp vrefn p1 p1b p1e p2 o4 o4n comparator ratio=0.25
-XC5 vdd vss i5p i5n vrefp vrefn p1 p1b p1e p2 o5 o5n comparator ratio=0.5
-XC6 vdd vss i6p i6n vrefp vrefn p1 p1b p1e p2 o6 o6n comparator ratio=0
-XC7 vdd vss i7n i7p vrefp vrefn p1 p1b p1e p2 o7 o7n comparator ratio=0.5
+XC1 vdd vss i1p i1n vrefp vrefn p1 p1b p1e p2 o1 o1n o1rh o1rl comparator ratio=0.25
+XC2 vdd vss i2n i2p vrefp vrefn p1 p1b p1e p2 o2 o2n o2rh o2rl comparator ratio=0.25
+XC3 vdd vss i3p i3n vrefp vrefn p1 p1b p1e p2 o3 o3n o3rh o3rl comparator ratio=0.25
+XC4 vdd vss i4n i4p vrefp vrefn p1 p1b p1e p2 o4 o4n o4rh o4rl comparator ratio=0.25
+XC5 vdd vss i5p i5n vrefp vrefn p1 p1b p1e p2 o5 o5n o5rh o5rl comparator ratio=0.5
+XC6 vdd vss i6p i6n vrefp vrefn p1 p1b p1e p2 o6 o6n o6rh o6rl comparator ratio=0
+XC7 vdd vss i7n i7p vrefp vrefn p1 p1b p1e p2 o7 o7n o7rh o7rl comparator ratio=0.5
 * 5 fF of wire and the multiplexer or logic input on each held output
 XW1 o1 0 cparasitic c=10f
 XW2 o2 0 cparasitic c=10f

@@ -1,13 +1,13 @@
-ota_back_loop: stage-2 (k=1/2) and stage 3-6 (k=1/4) amplify-phase loops and gain error
-* Loop gain by Middlebrook double injection at the OTA inputs (AC, static amplify phase);
-* gain error from two conversions of the mdac cell, 20 ns into amplify at 20 MS/s
-* (80 ns at 5 MS/s), against the ideal gain of 2.
+ota_back_loop: stage-2 (k=1/2) and stage 3-6 (k=1/4) amplify-phase loops
+* Each mdac cell held in amplify with d = +1 on the bias cell at {speed}, its loop broken between
+* the outputs and the feedback pins (Middlebrook double injection), with the summing nodes at
+* VCMI and 30 mV either side; load: the next stage's sampling network and two comparators.
 .param speed=1
 .param spd={speed}
-.param tu={4 - 3*spd}
 Vdd VDD 0 {vdd}
 Vspeed SPEED 0 {spd*vdd}
-XBIAS VDD 0 SPEED VBP VBN VCMI VCMO bias
+XBIAS VDD 0 SPEED VREFP VREFN VBP VBN VCMI VCMO bias
+
 * references through 50 ohm, on-chip decoupling as in the converter
 Vrp0 vrp0 0 0.8
 Rrp vrp0 VREFP 50
@@ -16,227 +16,202 @@ Rrn vrn0 VREFN 50
 XCREF1 VREFP VREFN cap_cmim w=92u l=92u
 XCREF2 VREFP VREFN cap_cmim w=92u l=92u
 
-* ---- amplify-phase loop of one stage (bench only), d = +1 ------------------------------
-* cu: this stage's unit; cn: next stage's unit; two 80 fF comparators per side load it.
-.subckt bloop VDD VBP VBN VCMI VCMO VREFP VREFN SP SN GP GN cu=0.2p k=0.5 cn=0.1p
-.param sw={max(cu/0.4p, 0.25)} cs={sqrt(cu/1.5e-3)} csn={sqrt(cn/1.5e-3)}
-XA VDD 0 GP GN OUTP OUTN CMFB VBP VBN ota k={k}
-XCM VDD 0 OUTP OUTN VCMO VBN 0 VDD CMFB cmfb k={k}
-* DC for the floating control node, which the switched-capacitor CMFB sets in a transient
-* and an AC analysis cannot: a slow loop through 1 Gohm (bench only, below 1 kHz)
-Ecm cmr 0 vol='v(VBN)+10*((v(OUTP)+v(OUTN))/2-v(VCMO))'
-Rcm cmr CMFB 1G
-* capacitors as in mdac
-XCAP SP BPP cap_cmim w={cs} l={cs}
-XCBP SP BBP cap_cmim w={cs} l={cs}
-XCFP SP FP cap_cmim w={cs} l={cs}
-XCAN SN BPN cap_cmim w={cs} l={cs}
-XCBN SN BBN cap_cmim w={cs} l={cs}
-XCFN SN FN cap_cmim w={cs} l={cs}
-* switches as in mdac in the amplify phase (P1, P1E low; P2, SAP, SB0 high): d = +1
-XMSP SP 0 VCMI 0 sg13_lv_nmos w={4u*sw} l=0.13u as={4u*sw*0.34u} ad={4u*sw*0.34u} ps={2*4u*sw+0.68u} pd={2*4u*sw+0.68u}
-XMSN SN 0 VCMI 0 sg13_lv_nmos w={4u*sw} l=0.13u as={4u*sw*0.34u} ad={4u*sw*0.34u} ps={2*4u*sw+0.68u} pd={2*4u*sw+0.68u}
-XMFP FP VDD VCMO VCMO sg13_lv_pmos w={8u*sw} l=0.13u as={8u*sw*0.34u} ad={8u*sw*0.34u} ps={2*8u*sw+0.68u} pd={2*8u*sw+0.68u}
-XMFN FN VDD VCMO VCMO sg13_lv_pmos w={8u*sw} l=0.13u as={8u*sw*0.34u} ad={8u*sw*0.34u} ps={2*8u*sw+0.68u} pd={2*8u*sw+0.68u}
-XMGP1 FP VDD OUTP 0 sg13_lv_nmos w={6u*sw} l=0.13u as={6u*sw*0.34u} ad={6u*sw*0.34u} ps={2*6u*sw+0.68u} pd={2*6u*sw+0.68u}
-XMGP2 FP 0 OUTP FP sg13_lv_pmos w={12u*sw} l=0.13u as={12u*sw*0.34u} ad={12u*sw*0.34u} ps={2*12u*sw+0.68u} pd={2*12u*sw+0.68u}
-XMGN1 FN VDD OUTN 0 sg13_lv_nmos w={6u*sw} l=0.13u as={6u*sw*0.34u} ad={6u*sw*0.34u} ps={2*6u*sw+0.68u} pd={2*6u*sw+0.68u}
-XMGN2 FN 0 OUTN FN sg13_lv_pmos w={12u*sw} l=0.13u as={12u*sw*0.34u} ad={12u*sw*0.34u} ps={2*12u*sw+0.68u} pd={2*12u*sw+0.68u}
-XMOS OUTP VDD OUTN VDD sg13_lv_pmos w={4u*sw} l=0.13u as={4u*sw*0.34u} ad={4u*sw*0.34u} ps={2*4u*sw+0.68u} pd={2*4u*sw+0.68u}
-XMBP1 BBP 0 BPP 0 sg13_lv_nmos w={6u*sw} l=0.13u as={6u*sw*0.34u} ad={6u*sw*0.34u} ps={2*6u*sw+0.68u} pd={2*6u*sw+0.68u}
-XMBP2 BBP VDD BPP BBP sg13_lv_pmos w={12u*sw} l=0.13u as={12u*sw*0.34u} ad={12u*sw*0.34u} ps={2*12u*sw+0.68u} pd={2*12u*sw+0.68u}
-XMBN1 BBN 0 BPN 0 sg13_lv_nmos w={6u*sw} l=0.13u as={6u*sw*0.34u} ad={6u*sw*0.34u} ps={2*6u*sw+0.68u} pd={2*6u*sw+0.68u}
-XMBN2 BBN VDD BPN BBN sg13_lv_pmos w={12u*sw} l=0.13u as={12u*sw*0.34u} ad={12u*sw*0.34u} ps={2*12u*sw+0.68u} pd={2*12u*sw+0.68u}
-XMAP BPP 0 VREFP VDD sg13_lv_pmos w={8u*sw} l=0.13u as={8u*sw*0.34u} ad={8u*sw*0.34u} ps={2*8u*sw+0.68u} pd={2*8u*sw+0.68u}
-XMA0 BPP 0 VREFN 0 sg13_lv_nmos w={4u*sw} l=0.13u as={4u*sw*0.34u} ad={4u*sw*0.34u} ps={2*4u*sw+0.68u} pd={2*4u*sw+0.68u}
-XMAN BPN VDD VREFN 0 sg13_lv_nmos w={4u*sw} l=0.13u as={4u*sw*0.34u} ad={4u*sw*0.34u} ps={2*4u*sw+0.68u} pd={2*4u*sw+0.68u}
-XMBNP BBP VDD VREFN 0 sg13_lv_nmos w={4u*sw} l=0.13u as={4u*sw*0.34u} ad={4u*sw*0.34u} ps={2*4u*sw+0.68u} pd={2*4u*sw+0.68u}
-XMBNN BBN VDD VREFP VDD sg13_lv_pmos w={8u*sw} l=0.13u as={8u*sw*0.34u} ad={8u*sw*0.34u} ps={2*8u*sw+0.68u} pd={2*8u*sw+0.68u}
-XMB0 BBN VDD VREFN 0 sg13_lv_nmos w={4u*sw} l=0.13u as={4u*sw*0.34u} ad={4u*sw*0.34u} ps={2*4u*sw+0.68u} pd={2*4u*sw+0.68u}
-* wire loads as in mdac and stage
-XWSP SP 0 cparasitic c={3f+5f*sw}
-XWSN SN 0 cparasitic c={3f+5f*sw}
-XWOP OUTP 0 cparasitic c=10f
-XWON OUTN 0 cparasitic c=10f
-XWFP FP 0 cparasitic c={5f+15f*sw}
-XWFN FN 0 cparasitic c={5f+15f*sw}
-XWBBP BBP 0 cparasitic c={5f+15f*sw}
-XWBBN BBN 0 cparasitic c={5f+15f*sw}
-XWBP BPP 0 cparasitic c=8f
-XWBN BPN 0 cparasitic c=8f
-* input switch off in amplify, on a 50 ohm source at 0.6 V
-Vin0 vin0 0 0.6
-Rinp vin0 INP 50
-Rinn vin0 INN 50
-XSWP VDD 0 0 VDD INP BPP tgswitch
-XSWN VDD 0 0 VDD INN BPN tgswitch
-* next stage sampling: transmission gates on, 2 cn per side to its summing node at VCMI,
-* two comparators tracking (their P1 and P1E high)
-XT2P VDD 0 VDD 0 OUTP LP tgswitch
-XT2N VDD 0 VDD 0 OUTN LN tgswitch
-XLCP LSP LP cap_cmim w={csn*1.414} l={csn*1.414}
-XLCN LSN LN cap_cmim w={csn*1.414} l={csn*1.414}
+* next stage as it samples (switches on, 2 cn per side to its summing node at VCMI) and its
+* two comparators tracking: the amplify-phase load of one stage
+.subckt sampled VDD VREFP VREFN VCMI OUTP OUTN cn=0.1p
+.param csn={sqrt(cn/1.5e-3)}
+XT2P VDD 0 VDD 0 OUTP LP tgswitch s={cn/0.2p}
+XT2N VDD 0 VDD 0 OUTN LN tgswitch s={cn/0.2p}
+XLCAP LSP LP cap_cmim w={csn} l={csn}
+XLCBP LSP LP cap_cmim w={csn} l={csn}
+XLCAN LSN LN cap_cmim w={csn} l={csn}
+XLCBN LSN LN cap_cmim w={csn} l={csn}
 XLTP LSP VDD VCMI 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XLTN LSN VDD VCMI 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XCMPH VDD 0 OUTP OUTN VREFP VREFN VDD 0 VDD 0 CH CHN comparator ratio=0.25
-XCMPL VDD 0 OUTN OUTP VREFP VREFN VDD 0 VDD 0 CL CLN comparator ratio=0.25
-* OTA inputs held at VCMI through 1 Gohm (corner ~kHz)
-Rbp GN VCMI 1G
-Rbn GP VCMI 1G
-.ends bloop
+XCMPH VDD 0 OUTP OUTN VREFP VREFN VDD 0 VDD 0 CH CHN CHR CHRN comparator ratio=0.25
+XCMPL VDD 0 OUTN OUTP VREFP VREFN VDD 0 VDD 0 CL CLN CLR CLRN comparator ratio=0.25
+XWOP OUTP 0 cparasitic c=10f
+XWON OUTN 0 cparasitic c=10f
+XWLP LP 0 cparasitic c=8f
+XWLN LN 0 cparasitic c=8f
+.ends sampled
 
-* loop break per side: SP (feedback side) | NP (injection) | GN (amplifier input, INN)
+* ---- amplify-phase loops ----------------------------------------------------------------
+* static amplify phase, d = +1: Csa to the references (SAP), Csb shorted (SB0)
+Vp2 AP2 0 {vdd}
+Vlo ALO 0 0
+* input switches off, on a 50 ohm source at 0.6 V
+Vin0 vin0 0 0.6
+Rinp vin0 AINP 50
+Rinn vin0 AINN 50
+XSW2P VDD 0 ALO AP2 AINP B2P tgswitch s=1
+XSW2N VDD 0 ALO AP2 AINN B2N tgswitch s=1
+XSW3P VDD 0 ALO AP2 AINP B3P tgswitch s=0.5
+XSW3N VDD 0 ALO AP2 AINN B3N tgswitch s=0.5
+XL2 VDD 0 B2P B2N O2P O2N VREFP VREFN VCMI VCMO VBP VBN ALO ALO AP2
++ AP2 ALO ALO ALO ALO AP2 F2P F2N ALO CM2 CM2 LG2 LG2 mdac cu=0.2p k=0.5
+XL3 VDD 0 B3P B3N O3P O3N VREFP VREFN VCMI VCMO VBP VBN ALO ALO AP2
++ AP2 ALO ALO ALO ALO AP2 F3P F3N ALO CM3 CM3 LG3 LG3 mdac cu=0.1p k=0.25
+XLD2 VDD VREFP VREFN VCMI O2P O2N sampled cn=0.1p
+XLD3 VDD VREFP VREFN VCMI O3P O3N sampled cn=0.1p
+XWB2P B2P 0 cparasitic c=8f
+XWB2N B2N 0 cparasitic c=8f
+XWB3P B3P 0 cparasitic c=8f
+XWB3N B3N 0 cparasitic c=8f
+
+* DC for the floating control nodes, which the switched-capacitor CMFB sets in a transient and
+* an AC analysis cannot: a slow loop through 1 Gohm each (bench only, below 1 kHz)
+Ecm2 cmr2 0 vol='v(VBN)+10*((v(O2P)+v(O2N))/2-v(VCMO))'
+Rcm2 cmr2 CM2 1G
+Ecm3 cmr3 0 vol='v(VBN)+10*((v(O3P)+v(O3N))/2-v(VCMO))'
+Rcm3 cmr3 CM3 1G
+* DC for the summing nodes, which the sampling phase's charge sets and an operating point
+* cannot: VCMI + dvs plus or minus half the feedback pins' difference through 1 Gohm (bench
+* only, below 1 kHz); dvs spans the window every code's summing-node common mode must stay in
+.param dvs=0
+Es2p c2p 0 vol='v(VCMI)+dvs+(v(F2P)-v(F2N))/2'
+Rs2p c2p xl2.sp 1G
+Es2n c2n 0 vol='v(VCMI)+dvs-(v(F2P)-v(F2N))/2'
+Rs2n c2n xl2.sn 1G
+Es3p c3p 0 vol='v(VCMI)+dvs+(v(F3P)-v(F3N))/2'
+Rs3p c3p xl3.sp 1G
+Es3n c3n 0 vol='v(VCMI)+dvs-(v(F3P)-v(F3N))/2'
+Rs3n c3n xl3.sn 1G
+
+* loop breaks between the outputs and the feedback pins
 .param vi=1 ii=0
-Vtu tuv 0 {tu}
-Rtu tuv 0 1k
-XL2 VDD VBP VBN VCMI VCMO VREFP VREFN SP2 SN2 GP2 GN2 bloop cu=0.2p k=0.5 cn=0.1p
-Vvp2 NP2 SP2 dc 0 ac {vi/2}
-Vap2 NP2 GN2 0
-Iip2 0 NP2 dc 0 ac {ii/2}
-Vvn2 NN2 SN2 dc 0 ac {-vi/2}
-Van2 NN2 GP2 0
-Iin2 0 NN2 dc 0 ac {-ii/2}
-XL3 VDD VBP VBN VCMI VCMO VREFP VREFN SP3 SN3 GP3 GN3 bloop cu=0.1p k=0.25 cn=0.1p
-Vvp3 NP3 SP3 dc 0 ac {vi/2}
-Vap3 NP3 GN3 0
-Iip3 0 NP3 dc 0 ac {ii/2}
-Vvn3 NN3 SN3 dc 0 ac {-vi/2}
-Van3 NN3 GP3 0
-Iin3 0 NN3 dc 0 ac {-ii/2}
+Vvp2 N2P O2P dc 0 ac {vi/2}
+Vap2 N2P F2P 0
+Iip2 0 N2P dc 0 ac {ii/2}
+Vvn2 N2N O2N dc 0 ac {-vi/2}
+Van2 N2N F2N 0
+Iin2 0 N2N dc 0 ac {-ii/2}
+Vvp3 N3P O3P dc 0 ac {vi/2}
+Vap3 N3P F3P 0
+Iip3 0 N3P dc 0 ac {ii/2}
+Vvn3 N3N O3N dc 0 ac {-vi/2}
+Van3 N3N F3N 0
+Iin3 0 N3N dc 0 ac {-ii/2}
 
-* ---- gain error: mdac of stage 2 and of stage 3, two conversions each -----------------
-* P1 0..24.5, P2 25..49.5 (x tu); P1E 0.3 ns before P1; SAP/SB0 1 ns into P2; 100 ohm.
-Vc1 c1 0 PULSE({vdd} 0 {24.5n*tu-0.2n} 0.2n 0.2n {25.5n*tu-0.2n} {50n*tu})
-Vc1e c1e 0 PULSE({vdd} 0 {24.5n*tu-0.5n} 0.2n 0.2n {25.5n*tu+0.1n} {50n*tu})
-Vc2 c2 0 PULSE(0 {vdd} {25n*tu} 0.2n 0.2n {24.5n*tu-0.4n} {50n*tu})
-Vcs cs 0 PULSE(0 {vdd} {25n*tu+1n} 0.2n 0.2n {24.5n*tu-1.4n} {50n*tu})
-Vc2e c2e 0 PULSE(0 {vdd} {25n*tu} 0.2n 0.2n {24.5n*tu-0.7n} {50n*tu})
-Vc1b c1b 0 PULSE(0 {vdd} {24.5n*tu-0.2n} 0.2n 0.2n {25.5n*tu-0.2n} {50n*tu})
-Vc2b c2b 0 PULSE({vdd} 0 {25n*tu} 0.2n 0.2n {24.5n*tu-0.4n} {50n*tu})
-Rp1 c1 P1 100
-* the next stages' latch phase skips the first P1, so their latches start in reset and the
-* operating point has no undecided latch
-Vc1l c1l 0 PULSE(0 {vdd} {50n*tu-0.2n} 0.2n 0.2n {24.5n*tu-0.2n} {50n*tu})
-Rp1l c1l P1L 100
-Rp1e c1e P1E 100
-Rp2 c2 P2 100
-Rp2e c2e P2E 100
-Rsap cs SAP 100
-Rsb0 cs SB0 100
-Rp1b c1b P1B 100
-Rp2b c2b P2B 100
-XWP1 P1 0 cparasitic c=20f
-XWP2 P2 0 cparasitic c=20f
-XWP2E P2E 0 cparasitic c=10f
-Vlo LO 0 0
-* input A = +0.18 V for three conversions, then B = +0.14 V differential (d = +1)
-Vip vip 0 PWL(0 0.69 {150n*tu-0.3n} 0.69 {150n*tu-0.1n} 0.67)
-Vin vin 0 PWL(0 0.51 {150n*tu-0.3n} 0.51 {150n*tu-0.1n} 0.53)
-Rip vip INP 50
-Rin vin INN 50
-.subckt gstage VDD VBP VBN VCMI VCMO VREFP VREFN P1 P1E P2 P2E P1B P2B P1L SAP SB0 LO INP INN OUTP OUTN
-+ cu=0.2p k=0.5 cn=0.1p
-.param csn={sqrt(cn/1.5e-3)}
-* input switches as the parent stage wires them
-XSWP VDD 0 P1 P1B INP BPP tgswitch
-XSWN VDD 0 P1 P1B INN BPN tgswitch
-XD VDD 0 BPP BPN OUTP OUTN VREFP VREFN VCMI VCMO VBP VBN P1 P1E P2 SAP LO LO LO LO SB0 mdac cu={cu} k={k}
-* next stage: samples in P2 on 2 cn, applies +1 in P1; two comparators as its parent wires them
-XT2P VDD 0 P2 P2B OUTP LP tgswitch
-XT2N VDD 0 P2 P2B OUTN LN tgswitch
-XLDP LP P1B VREFP VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XLDN LN P1 VREFN 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XLCP LP LSP cap_cmim w={csn*1.414} l={csn*1.414}
-XLCN LN LSN cap_cmim w={csn*1.414} l={csn*1.414}
-XLTP LSP P2E VCMI 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XLTN LSN P2E VCMI 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-RLTP LSP VCMI 100Meg
-RLTN LSN VCMI 100Meg
-XCMPH VDD 0 OUTP OUTN VREFP VREFN P2 P2B P2E P1L CH CHN comparator ratio=0.25
-XCMPL VDD 0 OUTN OUTP VREFP VREFN P2 P2B P2E P1L CL CLN comparator ratio=0.25
-.ends gstage
-XG2 VDD VBP VBN VCMI VCMO VREFP VREFN P1 P1E P2 P2E P1B P2B P1L SAP SB0 LO INP INN O2P O2N gstage cu=0.2p k=0.5 cn=0.1p
-XG3 VDD VBP VBN VCMI VCMO VREFP VREFN P1 P1E P2 P2E P1B P2B P1L SAP SB0 LO INP INN O3P O3N gstage cu=0.1p k=0.25 cn=0.1p
-* The control nodes start at VBN, where the refresh aims them (read from the operating
-* point below): a fixed 0.4 V is 85 mV off at 5 MS/s, and the switched-capacitor loop
-* needs many cycles to remove that.
-.param cmfb2=0.4 cmfb3=0.4
-.ic v(xg2.xd.CMFB)={cmfb2} v(xg3.xd.CMFB)={cmfb3}
-.nodeset v(xg2.CH)=0 v(xg2.CHN)={vdd} v(xg2.CL)=0 v(xg2.CLN)={vdd} v(xg3.CH)=0 v(xg3.CHN)={vdd} v(xg3.CL)=0 v(xg3.CLN)={vdd}
-* The gain stages' comparator plates float until their first sample; 1 Tohm from every node
-* gives the operating point a path (below 1 Hz with the smallest capacitance here).
+.nodeset v(xld2.ch)=0 v(xld2.chn)={vdd} v(xld2.cl)=0 v(xld2.cln)={vdd} v(xld3.ch)=0 v(xld3.chn)={vdd} v(xld3.cl)=0 v(xld3.cln)={vdd}
+* floating comparator plates and switched-capacitor nodes: 1 Tohm from every node gives the
+* operating point a path (below 1 Hz with the smallest capacitance here)
 .options rshunt=1e12
-.nodeset v(xl2.CH)=0 v(xl2.CHN)={vdd} v(xl2.CL)=0 v(xl2.CLN)={vdd} v(xl3.CH)=0 v(xl3.CHN)={vdd} v(xl3.CL)=0 v(xl3.CLN)={vdd}
-.save v(VBN) v(O2P) v(O2N) v(O3P) v(O3N) v(SP2) v(SN2) v(GP2) v(GN2) v(SP3) v(SN3) v(GP3) v(GN3) v(tuv)
+.save v(VBN) v(VCMI) v(VCMO) v(CM2) v(CM3) v(xl2.sp) v(xl3.sp)
+.save v(O2P) v(O2N) v(F2P) v(F2N) v(O3P) v(O3N) v(F3P) v(F3N)
 .save vvp2#branch vvn2#branch vap2#branch van2#branch vvp3#branch vvn3#branch vap3#branch van3#branch
 
 .control
-* loop gains: voltage injection, then current injection; T = (Tv Ti - 1)/(Tv + Ti + 2)
-ac dec 20 1e5 1e10
-alterparam vi=0
-alterparam ii=1
+* loop gains T = (Tv Ti - 1)/(Tv + Ti + 2) at three summing-node levels; the DC phase is a
+* multiple of 180 deg, the phase at 100 kHz picks which
+op
+print v(O2P) v(O2N) v(O3P) v(O3N) v(CM2) v(CM3) v(xl2.sp) v(xl3.sp) v(VCMI) v(VCMO)
+* summing nodes at VCMI - 30 mV
+alterparam dvs = -0.03
+alterparam vi = 1
+alterparam ii = 0
 reset
 ac dec 20 1e5 1e10
-let tv2 = -(ac1.v(SP2)-ac1.v(SN2))/(ac1.v(GN2)-ac1.v(GP2))
-let tv3 = -(ac1.v(SP3)-ac1.v(SN3))/(ac1.v(GN3)-ac1.v(GP3))
+let tv2 = -(v(O2P)-v(O2N))/(v(F2P)-v(F2N))
+let tv3 = -(v(O3P)-v(O3N))/(v(F3P)-v(F3N))
+alterparam vi = 0
+alterparam ii = 1
+reset
+ac dec 20 1e5 1e10
 let ti2 = (vvp2#branch - vvn2#branch)/(vap2#branch - van2#branch)
 let ti3 = (vvp3#branch - vvn3#branch)/(vap3#branch - van3#branch)
-let t2 = (tv2*ti2 - 1)/(tv2 + ti2 + 2)
-let t3 = (tv3*ti3 - 1)/(tv3 + ti3 + 2)
+let t2 = (ac1.tv2*ti2 - 1)/(ac1.tv2 + ti2 + 2)
+let t3 = (ac1.tv3*ti3 - 1)/(ac1.tv3 + ti3 + 2)
 let t2db = db(t2)
 let t3db = db(t3)
 let t2ph = 180/pi*cph(t2)
 let t3ph = 180/pi*cph(t3)
-meas ac ph02 find t2ph at=1e5
+meas ac dc2 find t2db at=1e5
+meas ac dc3 find t3db at=1e5
 meas ac ugf2 when t2db=0
-meas ac phu2 find t2ph when t2db=0
-meas ac ph03 find t3ph at=1e5
 meas ac ugf3 when t3db=0
+meas ac ph02 find t2ph at=1e5
+meas ac ph03 find t3ph at=1e5
+meas ac phu2 find t2ph when t2db=0
 meas ac phu3 find t3ph when t3db=0
-* the DC phase is a multiple of 180 deg; the phase at 100 kHz only picks which
 let pm2 = 180 - (180*floor(ph02/180 + 0.5) - phu2)
 let pm3 = 180 - (180*floor(ph03/180 + 0.5) - phu3)
-let ugf2_mhz = ugf2/1e6
-let ugf3_mhz = ugf3/1e6
-echo "pm2_deg = $&pm2"
-echo "pm3_deg = $&pm3"
+* summing nodes at VCMI
+alterparam dvs = 0
+alterparam vi = 1
+alterparam ii = 0
+reset
+ac dec 20 1e5 1e10
+let tv2 = -(v(O2P)-v(O2N))/(v(F2P)-v(F2N))
+let tv3 = -(v(O3P)-v(O3N))/(v(F3P)-v(F3N))
+alterparam vi = 0
+alterparam ii = 1
+reset
+ac dec 20 1e5 1e10
+let ti2 = (vvp2#branch - vvn2#branch)/(vap2#branch - van2#branch)
+let ti3 = (vvp3#branch - vvn3#branch)/(vap3#branch - van3#branch)
+let t2 = (ac3.tv2*ti2 - 1)/(ac3.tv2 + ti2 + 2)
+let t3 = (ac3.tv3*ti3 - 1)/(ac3.tv3 + ti3 + 2)
+let t2db = db(t2)
+let t3db = db(t3)
+let t2ph = 180/pi*cph(t2)
+let t3ph = 180/pi*cph(t3)
+meas ac dc2 find t2db at=1e5
+meas ac dc3 find t3db at=1e5
+meas ac ugf2 when t2db=0
+meas ac ugf3 when t3db=0
+meas ac ph02 find t2ph at=1e5
+meas ac ph03 find t3ph at=1e5
+meas ac phu2 find t2ph when t2db=0
+meas ac phu3 find t3ph when t3db=0
+let pm2 = 180 - (180*floor(ph02/180 + 0.5) - phu2)
+let pm3 = 180 - (180*floor(ph03/180 + 0.5) - phu3)
+* summing nodes at VCMI + 30 mV
+alterparam dvs = 0.03
+alterparam vi = 1
+alterparam ii = 0
+reset
+ac dec 20 1e5 1e10
+let tv2 = -(v(O2P)-v(O2N))/(v(F2P)-v(F2N))
+let tv3 = -(v(O3P)-v(O3N))/(v(F3P)-v(F3N))
+alterparam vi = 0
+alterparam ii = 1
+reset
+ac dec 20 1e5 1e10
+let ti2 = (vvp2#branch - vvn2#branch)/(vap2#branch - van2#branch)
+let ti3 = (vvp3#branch - vvn3#branch)/(vap3#branch - van3#branch)
+let t2 = (ac5.tv2*ti2 - 1)/(ac5.tv2 + ti2 + 2)
+let t3 = (ac5.tv3*ti3 - 1)/(ac5.tv3 + ti3 + 2)
+let t2db = db(t2)
+let t3db = db(t3)
+let t2ph = 180/pi*cph(t2)
+let t3ph = 180/pi*cph(t3)
+meas ac dc2 find t2db at=1e5
+meas ac dc3 find t3db at=1e5
+meas ac ugf2 when t2db=0
+meas ac ugf3 when t3db=0
+meas ac ph02 find t2ph at=1e5
+meas ac ph03 find t3ph at=1e5
+meas ac phu2 find t2ph when t2db=0
+meas ac phu3 find t3ph when t3db=0
+let pm2 = 180 - (180*floor(ph02/180 + 0.5) - phu2)
+let pm3 = 180 - (180*floor(ph03/180 + 0.5) - phu3)
+let pm2_deg = min(ac2.pm2, min(ac4.pm2, ac6.pm2))
+let pm3_deg = min(ac2.pm3, min(ac4.pm3, ac6.pm3))
+let ugf2_mhz = ac4.ugf2/1e6
+let ugf3_mhz = ac4.ugf3/1e6
+let loop2_dc_db = min(ac2.dc2, min(ac4.dc2, ac6.dc2))
+let loop3_dc_db = min(ac2.dc3, min(ac4.dc3, ac6.dc3))
+let loop2_dc_spread_db = max(ac2.dc2, max(ac4.dc2, ac6.dc2)) - loop2_dc_db
+let loop3_dc_spread_db = max(ac2.dc3, max(ac4.dc3, ac6.dc3)) - loop3_dc_db
+echo "pm2_deg = $&pm2_deg"
+echo "pm3_deg = $&pm3_deg"
 echo "ugf2_mhz = $&ugf2_mhz"
 echo "ugf3_mhz = $&ugf3_mhz"
-* gain error: conversion 3 (input A) and 6 (input B), 20 ns (x tu) into amplify
-alterparam ii=0
-reset
-op
-let tuv = v(tuv)
-let tstep = 20e-12*tuv
-let tstop = 300e-9*tuv
-let ta = 145e-9*tuv
-let tb = 295e-9*tuv
-set tav = "$&ta"
-set tbv = "$&tb"
-set tstepv = "$&tstep"
-set tstopv = "$&tstop"
-let vbn0 = v(VBN)
-alterparam cmfb2 = $&vbn0
-alterparam cmfb3 = $&vbn0
-reset
-tran $tstepv $tstopv 0 $tstepv
-meas tran a2 find v(O2P) at=$tav
-meas tran a2n find v(O2N) at=$tav
-meas tran b2 find v(O2P) at=$tbv
-meas tran b2n find v(O2N) at=$tbv
-meas tran a3 find v(O3P) at=$tav
-meas tran a3n find v(O3N) at=$tav
-meas tran b3 find v(O3P) at=$tbv
-meas tran b3n find v(O3N) at=$tbv
-let g2 = ((a2-a2n)-(b2-b2n))/0.04
-let g3 = ((a3-a3n)-(b3-b3n))/0.04
-let gain_err2_pct = 100*abs(g2/2-1)
-let gain_err3_pct = 100*abs(g3/2-1)
-echo "gain_err2_pct = $&gain_err2_pct"
-echo "gain_err3_pct = $&gain_err3_pct"
-let out_cm2_v = (a2+a2n)/2
-let out_cm3_v = (a3+a3n)/2
-echo "out_cm2_v = $&out_cm2_v"
-echo "out_cm3_v = $&out_cm3_v"
+echo "loop2_dc_db = $&loop2_dc_db"
+echo "loop3_dc_db = $&loop3_dc_db"
+echo "loop2_dc_spread_db = $&loop2_dc_spread_db"
+echo "loop3_dc_spread_db = $&loop3_dc_spread_db"
+
 .endc
 .end

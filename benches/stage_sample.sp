@@ -29,7 +29,7 @@ XCRF vrefp vrefn cparasitic c=25.4p
 * clock: rising edges at 5 + 50 n ns open P1; 0.6 pF of switch load on each phase line
 VCK ck_s 0 PULSE(0 {supply} 4.9n 0.2n 0.2n 24.8n 50n)
 RCK ck_s clk 50
-XCLK vdd vss clk p1 p1e p2 p2e p1b p2b clkgen
+XCLK vdd vss clk p1 p1e p2 p2e p1b p2b p1r p2r clkgen
 XLP1 p1 0 cparasitic c=0.6p
 XLP2 p2 0 cparasitic c=0.6p
 XLP1B p1b 0 cparasitic c=0.6p
@@ -38,7 +38,7 @@ XLP1E p1e 0 cparasitic c=0.2p
 XLP2E p2e 0 cparasitic c=0.2p
 
 VSPD speed 0 {supply}
-XBIAS vdd vss speed vbp vbn vcmi vcmo bias
+XBIAS vdd vss speed vrefp vrefn vbp vbn vcmi vcmo bias
 
 * input: +vin in even cycles, -vin in odd ones, changed in the middle of P2
 VINP inp_s 0 PWL(0 {0.6+vin/2} 39.9n {0.6+vin/2} 40.1n {0.6-vin/2} 89.9n {0.6-vin/2} 90.1n {0.6+vin/2} 139.9n {0.6+vin/2} 140.1n {0.6-vin/2} 189.9n {0.6-vin/2} 190.1n {0.6+vin/2}
@@ -50,8 +50,8 @@ VINN inn_s 0 PWL(0 {0.6-vin/2} 39.9n {0.6-vin/2} 40.1n {0.6+vin/2} 89.9n {0.6+vi
 RINP inp_s vinp 50
 RINN inn_s vinn 50
 
-XS1 vdd vss vinp vinn r1p r1n vrefp vrefn vcmi vcmo vbp vbn p1 p1e p1b p2 vss vss h1 l1 stage1
-XS2 vdd vss r1p r1n r2p r2n vrefp vrefn vcmi vcmo vbp vbn p2 p2e p2b p1 vss vss h2 l2 stage cu=0.2p k=0.5
+XS1 vdd vss vinp vinn r1p r1n vrefp vrefn vcmi vcmo vbp vbn p1 p1e p1b p2 p1r vss vss h1 l1 stage1
+XS2 vdd vss r1p r1n r2p r2n vrefp vrefn vcmi vcmo vbp vbn p2 p2e p2b p1 p2r vss vss h2 l2 stage cu=0.2p k=0.5
 XWR1P r1p 0 cparasitic c=20f
 XWR1N r1n 0 cparasitic c=20f
 * stage-3 sampling load on stage 2: 2 x 0.1 pF plus two comparators
@@ -79,12 +79,12 @@ XWR2N r2n 0 cparasitic c=0.4p
 * VBN, which the refresh aims them at (the switched-capacitor loop removes about a third
 * of its error a cycle, too slowly to forget a wrong start within the run).
 .param cmfbic=0.4
-.ic v(xs1.xmdac.cmfb)={cmfbic} v(xs2.xmdac.cmfb)={cmfbic}
+.ic v(xs1.cmf)={cmfbic} v(xs2.cmf)={cmfbic}
 .ic v(xs1.xmdac.sp)={supply/4} v(xs1.xmdac.sn)={supply/4}
 .ic v(xs1.xcmph.xp)=0.4 v(xs1.xcmph.xn)=0.4 v(xs1.xcmpl.xp)=0.4 v(xs1.xcmpl.xn)=0.4
 .ic v(xs1.xcmph.bp)=0.6 v(xs1.xcmph.bn)=0.6 v(xs1.xcmpl.bp)=0.6 v(xs1.xcmpl.bn)=0.6
 .save v(vdd) v(p2e) v(r1p) v(r1n) v(xs2.bpp) v(xs2.bpn) v(xs2.xmdac.bbp) v(xs2.xmdac.bbn) v(h1) v(l1) v(vbn) v(vcmo)
-.save v(xs1.xmdac.cmfb) v(xs2.xmdac.cmfb)
+.save v(xs1.cmf) v(xs2.cmf)
 .tran 20p 610n 0 20p
 .control
 * first pass: the operating point alone (one step), for the corner's VBN
@@ -133,10 +133,10 @@ let worst_mv = max(abs(err_pos_mv), abs(err_neg_mv))
 let tpos2 = tpos - 100n
 meas tran vbn1 find v(vbn) at=tpos2
 meas tran vbn2 find v(vbn) at=tpos
-meas tran cma1 find v(xs1.xmdac.cmfb) at=tpos2
-meas tran cma2 find v(xs1.xmdac.cmfb) at=tpos
-meas tran cmb1 find v(xs2.xmdac.cmfb) at=tpos2
-meas tran cmb2 find v(xs2.xmdac.cmfb) at=tpos
+meas tran cma1 find v(xs1.cmf) at=tpos2
+meas tran cma2 find v(xs1.cmf) at=tpos
+meas tran cmb1 find v(xs2.cmf) at=tpos2
+meas tran cmb2 find v(xs2.cmf) at=tpos
 let vbn_v = vbn2
 let vbn_drift_mv = 1000*(vbn2-vbn1)
 let cmfb1_drift_mv = 1000*(cma2-cma1)

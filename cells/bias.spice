@@ -1,5 +1,5 @@
 * Constant-gm bias, speed switch and common-mode references
-.subckt bias VDD VSS SPEED VBP VBN VCMI VCMO
+.subckt bias VDD VSS SPEED VREFP VREFN VBP VBN VCMI VCMO
 
 * beta-multiplier core, K = 4, about 2.5 uA a branch
 XMP1 NA NB VDD VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -26,15 +26,23 @@ XMBP VBP VBP VDD VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68
 XCBN VBN VSS cap_cmim w=20u l=20u
 XCBP VBP VDD cap_cmim w=20u l=20u
 
-* common-mode references: VDD/2 and VDD/4 from four 3 kohm rppd (0.12 mW at 1.2 V)
-* The MDACs draw about a microampere from each reference through its switched capacitors,
-* and the chain's 3 kohm keeps that shift under 10 mV; a 25 kohm chain moved them 45-70 mV.
+* VCMI = VDD/4 from four 3 kohm rppd (0.12 mW at 1.2 V); the MDACs draw about a
+* microampere through their switched capacitors, and the chain's 2.25 kohm keeps that shift
+* under 10 mV (a 25 kohm chain moved it 45-70 mV)
 XR1 VDD T3 VSS rppd w=1u l=11.5u
-XR2 T3 VCMO VSS rppd w=1u l=11.5u
-XR3 VCMO VCMI VSS rppd w=1u l=11.5u
+XR2 T3 T2 VSS rppd w=1u l=11.5u
+XR3 T2 VCMI VSS rppd w=1u l=11.5u
 XR4 VCMI VSS VSS rppd w=1u l=11.5u
-XCMO VCMO VSS cap_cmim w=50u l=50u
 XCMI VCMI VSS cap_cmim w=50u l=50u
+
+* VCMO at the references' midpoint, where the sub-DAC holds the plates' common mode. 20 kohm
+* a side: the 10 uA lowers the on-chip Vref by 0.25% through the 50 ohm sources, and the
+* MDACs' load moves VCMO by about a millivolt. Decoupled to both references rather than to
+* VSS, so it follows their midpoint at once and sheds each phase's charge into them
+XR5 VREFP VCMO VSS rppd w=1u l=77u
+XR6 VCMO VREFN VSS rppd w=1u l=77u
+XCMO1 VREFP VCMO cap_cmim w=70u l=70u
+XCMO2 VCMO VREFN cap_cmim w=70u l=70u
 
 * wire loads
 XCP1 NA VSS cparasitic c=3f

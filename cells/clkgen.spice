@@ -1,5 +1,5 @@
 * Non-overlapping two-phase clock from kit standard cells
-.subckt clkgen VDD VSS CLK P1 P1E P2 P2E P1B P2B
+.subckt clkgen VDD VSS CLK P1 P1E P2 P2E P1B P2B P1R P2R
 
 XI0 CLKB CLK VDD VSS sg13g2_inv_1
 
@@ -27,6 +27,11 @@ XO2 P2 XB2 VDD VSS sg13g2_buf_16
 XO2B P2B XB2 VDD VSS sg13g2_inv_16
 XE2 E2B N2 XB2 VDD VSS sg13g2_nand2_1
 XO2E P2E E2B VDD VSS sg13g2_inv_8
+
+* amplifier resets: the logic of N1 and N2 in their own gates. P1R falls two gates after CLK,
+* ahead of P1E (four), and rises only once P2 itself has fallen
+XR1 P1R CLKB P2 VDD VSS sg13g2_nor2_1
+XR2 P2R CLK P1 VDD VSS sg13g2_nor2_1
 
 * wire loads
 XCP1 N1 VSS cparasitic c=2f

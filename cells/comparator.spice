@@ -1,5 +1,5 @@
 * Capacitor-ratio comparator, dynamic latch and static hold
-.subckt comparator VDD VSS INP INN VREFP VREFN P1 P1B P1E LATCH OUTH OUTL ratio=0.25
+.subckt comparator VDD VSS INP INN VREFP VREFN P1 P1B P1E LATCH OUTH OUTL RH RL ratio=0.25
 * square cap_cmim side in um for a value in fF (1.5 fF/um^2 plus 40 aF/um edge)
 .param cin=80 crn=50
 * the latch's kick reaches the top plates through the reference difference
@@ -69,6 +69,15 @@ XMHP OUTH OUTL VDD VDD sg13_lv_pmos w=0.15u l=0.26u as=0.05p ad=0.05p ps=0.98u p
 XMHN OUTH OUTL VSS VSS sg13_lv_nmos w=0.15u l=0.26u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 XMLP OUTL OUTH VDD VDD sg13_lv_pmos w=0.15u l=0.26u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 XMLN OUTL OUTH VSS VSS sg13_lv_nmos w=0.15u l=0.26u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+
+* decision ready: RH once the latch has decided high, RL once low, both low in reset.
+* Each pull-up is sourced from the opposite latch node, so it conducts only once AP and AN have
+* parted by a threshold. Both nodes first droop together to about 0.52 V, where a plain inverter
+* (trip 0.52-0.57 V even when skewed 3:1) would show two decisions.
+XMRHN RH AN VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+XMRHP RH AN AP VDD sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMRLN RL AP VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+XMRLP RL AP AN VDD sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * wire loads
 XCP1 XP VSS cparasitic c=2f

@@ -1,11 +1,12 @@
 * Stages 2-6 MDAC: 1.5-bit, non-flip-around, Cs = 2 cu, Cf = cu per side
 .subckt mdac VDD VSS BPP BPN OUTP OUTN VREFP VREFN VCMI VCMO VBP VBN P1 P1E P2
-+ SAP SAN SA0 SBP SBN SB0 cu=0.1p k=0.25
++ SAP SAN SA0 SBP SBN SB0 FBP FBN RST CMD CMG LGD LGG cu=0.1p k=0.25
 * switch widths follow cu (sw = 1 at 0.4 pF); unit cap side from 1.5 fF/um^2
 .param sw={max(cu/0.4p, 0.25)} cs={sqrt(cu/1.5e-3)}
+.param wi={max(1.5u*sw, 0.5u)}
 * amplifier and common-mode loop (p summing node drives INN: OUTP rises with BPP)
-XA VDD VSS SN SP OUTP OUTN CMFB VBP VBN ota k={k}
-XCM VDD VSS OUTP OUTN VCMO VBN P1 P2 CMFB cmfb k={k}
+XA VDD VSS SN SP OUTP OUTN CMG VBP VBN RST LGD LGG ota k={k}
+XCM VDD VSS OUTP OUTN VCMO VBN P1 P2 CMD cmfb k={k}
 * capacitors: unit cu each; top plate on the summing node
 XCAP SP BPP cap_cmim w={cs} l={cs}
 XCBP SP BBP cap_cmim w={cs} l={cs}
@@ -22,10 +23,10 @@ XMFP FP P2 VCMO VCMO sg13_lv_pmos w={8u*sw} l=0.13u as={8u*sw*0.34u} ad={8u*sw*0
 XMFN FN P2 VCMO VCMO sg13_lv_pmos w={8u*sw} l=0.13u as={8u*sw*0.34u} ad={8u*sw*0.34u} ps={2*8u*sw+0.68u} pd={2*8u*sw+0.68u}
 * P2: Cf into feedback (transmission gates inside the loop; pMOS well tied to FP/FN:
 * no body effect at mid-rail)
-XMGP1 FP P2 OUTP VSS sg13_lv_nmos w={6u*sw} l=0.13u as={6u*sw*0.34u} ad={6u*sw*0.34u} ps={2*6u*sw+0.68u} pd={2*6u*sw+0.68u}
-XMGP2 FP P1 OUTP FP sg13_lv_pmos w={12u*sw} l=0.13u as={12u*sw*0.34u} ad={12u*sw*0.34u} ps={2*12u*sw+0.68u} pd={2*12u*sw+0.68u}
-XMGN1 FN P2 OUTN VSS sg13_lv_nmos w={6u*sw} l=0.13u as={6u*sw*0.34u} ad={6u*sw*0.34u} ps={2*6u*sw+0.68u} pd={2*6u*sw+0.68u}
-XMGN2 FN P1 OUTN FN sg13_lv_pmos w={12u*sw} l=0.13u as={12u*sw*0.34u} ad={12u*sw*0.34u} ps={2*12u*sw+0.68u} pd={2*12u*sw+0.68u}
+XMGP1 FP P2 FBP VSS sg13_lv_nmos w={6u*sw} l=0.13u as={6u*sw*0.34u} ad={6u*sw*0.34u} ps={2*6u*sw+0.68u} pd={2*6u*sw+0.68u}
+XMGP2 FP P1 FBP FP sg13_lv_pmos w={12u*sw} l=0.13u as={12u*sw*0.34u} ad={12u*sw*0.34u} ps={2*12u*sw+0.68u} pd={2*12u*sw+0.68u}
+XMGN1 FN P2 FBN VSS sg13_lv_nmos w={6u*sw} l=0.13u as={6u*sw*0.34u} ad={6u*sw*0.34u} ps={2*6u*sw+0.68u} pd={2*6u*sw+0.68u}
+XMGN2 FN P1 FBN FN sg13_lv_pmos w={12u*sw} l=0.13u as={12u*sw*0.34u} ad={12u*sw*0.34u} ps={2*12u*sw+0.68u} pd={2*12u*sw+0.68u}
 * OTA outputs shorted while P2 is low; their CM stays at VCMO through the CMFB sense caps,
 * so amplify starts from zero and VCMO carries no OTA current (pMOS: outputs near 0.65 V)
 XMOS OUTP P2 OUTN VDD sg13_lv_pmos w={4u*sw} l=0.13u as={4u*sw*0.34u} ad={4u*sw*0.34u} ps={2*4u*sw+0.68u} pd={2*4u*sw+0.68u}
@@ -35,27 +36,34 @@ XMBP1 BBP P1 BPP VSS sg13_lv_nmos w={6u*sw} l=0.13u as={6u*sw*0.34u} ad={6u*sw*0
 XMBP2 BBP P2 BPP BBP sg13_lv_pmos w={12u*sw} l=0.13u as={12u*sw*0.34u} ad={12u*sw*0.34u} ps={2*12u*sw+0.68u} pd={2*12u*sw+0.68u}
 XMBN1 BBN P1 BPN VSS sg13_lv_nmos w={6u*sw} l=0.13u as={6u*sw*0.34u} ad={6u*sw*0.34u} ps={2*6u*sw+0.68u} pd={2*6u*sw+0.68u}
 XMBN2 BBN P2 BPN BBN sg13_lv_pmos w={12u*sw} l=0.13u as={12u*sw*0.34u} ad={12u*sw*0.34u} ps={2*12u*sw+0.68u} pd={2*12u*sw+0.68u}
-* sub-DAC. The n plate of Csa and the p plate of Csb sit at VREFN for every d, so they
-* follow P2. A 0 puts both plates of a half at VREFN (difference 0; a p-n short would sit
-* near 0.6 V, where an nMOS at 1.14 V, ss, -40 C does not conduct).
-* SAN and SBP are unused in the 1.5-bit coding (ports kept).
-* Csa: +Vref (SAP, pMOS passes 0.8 V) or 0 (SA0)
-XMAP BPP SAPB VREFP VDD sg13_lv_pmos w={8u*sw} l=0.13u as={8u*sw*0.34u} ad={8u*sw*0.34u} ps={2*8u*sw+0.68u} pd={2*8u*sw+0.68u}
-XMA0 BPP SA0 VREFN VSS sg13_lv_nmos w={4u*sw} l=0.13u as={4u*sw*0.34u} ad={4u*sw*0.34u} ps={2*4u*sw+0.68u} pd={2*4u*sw+0.68u}
-XMAN BPN P2 VREFN VSS sg13_lv_nmos w={4u*sw} l=0.13u as={4u*sw*0.34u} ad={4u*sw*0.34u} ps={2*4u*sw+0.68u} pd={2*4u*sw+0.68u}
-* Csb: -Vref (SBN) or 0 (SB0)
-XMBNP BBP P2 VREFN VSS sg13_lv_nmos w={4u*sw} l=0.13u as={4u*sw*0.34u} ad={4u*sw*0.34u} ps={2*4u*sw+0.68u} pd={2*4u*sw+0.68u}
-XMBNN BBN SBNB VREFP VDD sg13_lv_pmos w={8u*sw} l=0.13u as={8u*sw*0.34u} ad={8u*sw*0.34u} ps={2*8u*sw+0.68u} pd={2*8u*sw+0.68u}
-XMB0 BBN SB0 VREFN VSS sg13_lv_nmos w={4u*sw} l=0.13u as={4u*sw*0.34u} ad={4u*sw*0.34u} ps={2*4u*sw+0.68u} pd={2*4u*sw+0.68u}
-* local inverters for the pMOS gates
+* sub-DAC: each pair is either at the references or shorted p to n, so the four plates keep
+* the sampled common mode for every code. A short sits near 0.6 V, where an nMOS alone does not
+* conduct at 1.14 V, ss, -40 C: transmission gates with the pMOS well on a plate, 0.54-1.15 kohm
+* at sw=1 over 0.55-0.65 V there into two plates in series; the reference switches are 0.43 kohm.
+* SAN and SBP are unused (ports kept).
+* Csa: p to VREFP, n to VREFN (SAP), or shorted (SA0)
+XMAP BPP SAPB VREFP VDD sg13_lv_pmos w={16u*sw} l=0.13u as={16u*sw*0.34u} ad={16u*sw*0.34u} ps={2*16u*sw+0.68u} pd={2*16u*sw+0.68u}
+XMAN BPN SAP VREFN VSS sg13_lv_nmos w={8u*sw} l=0.13u as={8u*sw*0.34u} ad={8u*sw*0.34u} ps={2*8u*sw+0.68u} pd={2*8u*sw+0.68u}
+XMA0 BPP SA0 BPN VSS sg13_lv_nmos w={12u*sw} l=0.13u as={12u*sw*0.34u} ad={12u*sw*0.34u} ps={2*12u*sw+0.68u} pd={2*12u*sw+0.68u}
+XMA0P BPP SA0B BPN BPN sg13_lv_pmos w={24u*sw} l=0.13u as={24u*sw*0.34u} ad={24u*sw*0.34u} ps={2*24u*sw+0.68u} pd={2*24u*sw+0.68u}
+* Csb: p to VREFN, n to VREFP (SBN), or shorted (SB0)
+XMBNP BBP SBN VREFN VSS sg13_lv_nmos w={8u*sw} l=0.13u as={8u*sw*0.34u} ad={8u*sw*0.34u} ps={2*8u*sw+0.68u} pd={2*8u*sw+0.68u}
+XMBNN BBN SBNB VREFP VDD sg13_lv_pmos w={16u*sw} l=0.13u as={16u*sw*0.34u} ad={16u*sw*0.34u} ps={2*16u*sw+0.68u} pd={2*16u*sw+0.68u}
+XMB0 BBP SB0 BBN VSS sg13_lv_nmos w={12u*sw} l=0.13u as={12u*sw*0.34u} ad={12u*sw*0.34u} ps={2*12u*sw+0.68u} pd={2*12u*sw+0.68u}
+XMB0P BBP SB0B BBN BBP sg13_lv_pmos w={24u*sw} l=0.13u as={24u*sw*0.34u} ad={24u*sw*0.34u} ps={2*24u*sw+0.68u} pd={2*24u*sw+0.68u}
+* local inverters for the pMOS gates; those of the shorts drive 24u*sw
 XMI1N SAPB SAP VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMI1P SAPB SAP VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMI2N SBNB SBN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMI2P SBNB SBN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMI3N SA0B SA0 VSS VSS sg13_lv_nmos w={wi} l=0.13u as={wi*0.34u} ad={wi*0.34u} ps={2*wi+0.68u} pd={2*wi+0.68u}
+XMI3P SA0B SA0 VDD VDD sg13_lv_pmos w={2*wi} l=0.13u as={2*wi*0.34u} ad={2*wi*0.34u} ps={4*wi+0.68u} pd={4*wi+0.68u}
+XMI4N SB0B SB0 VSS VSS sg13_lv_nmos w={wi} l=0.13u as={wi*0.34u} ad={wi*0.34u} ps={2*wi+0.68u} pd={2*wi+0.68u}
+XMI4P SB0B SB0 VDD VDD sg13_lv_pmos w={2*wi} l=0.13u as={2*wi*0.34u} ad={2*wi*0.34u} ps={4*wi+0.68u} pd={4*wi+0.68u}
 * wire loads (FP/FN and BBP/BBN: wire plus cap bottom plate)
 XWSP SP VSS cparasitic c={3f+5f*sw}
 * the CMFB control net's wire load (kept here: the cmfb cell is also drawn inside mdac1)
-XWCM CMFB VSS cparasitic c=3f
+XWCM CMG VSS cparasitic c=3f
 XWSN SN VSS cparasitic c={3f+5f*sw}
 XWOP OUTP VSS cparasitic c=10f
 XWON OUTN VSS cparasitic c=10f
@@ -65,4 +73,9 @@ XWBBP BBP VSS cparasitic c={5f+15f*sw}
 XWBBN BBN VSS cparasitic c={5f+15f*sw}
 XWSA SAPB VSS cparasitic c=2f
 XWSB SBNB VSS cparasitic c=2f
+XWSA0 SA0B VSS cparasitic c=2f
+XWSB0 SB0B VSS cparasitic c=2f
+* n-wells of the short gates, one on each side
+XWWA BPN VSS cparasitic c={9f*sw}
+XWWB BBP VSS cparasitic c={9f*sw}
 .ends mdac
