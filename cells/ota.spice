@@ -1,8 +1,9 @@
 * Two-stage Miller OTA: pMOS input pair, fully differential, Rc+Cc; k scales the cell
-.subckt ota VDD VSS INP INN OUTP OUTN CMFB VBP VBN RST LGD LGG k=1
+.subckt ota VDD VSS INP INN OUTP OUTN CMFB VBP VBN RST LGD LGG k=1 s2=1
 * stage 1 scales with k, stage 2 with sqrt(k) (the next-stage load does not scale with k);
-* stage 1's second stage is 1.5x wider again, for settling through its extracted wiring at ss_hot
-.param k2={sqrt(k)*(k > 0.9 ? 1.5 : 1)} kr={sqrt(k)}
+* s2 widens the second stage again (1.5 in stage 1, for settling through its extracted wiring
+* at ss_hot) and leaves Rc as it is
+.param k2={sqrt(k)*s2} kr={sqrt(k)}
 .param w0={40u*k} w1={40u*k} w3={8u*k} w5={22u*k2} w5c={5u*k2} w7={70u*k2}
 .param n3={max(1, floor(4*k+0.5))} n5={max(1, floor(10*k2+0.5))}
 .param rcm={300k/k} rc={10u/kr} cc={13u*pow(k,0.375)}

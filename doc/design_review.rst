@@ -7,7 +7,9 @@ their real neighbours). The changes those cases brought to the plan (a 3 kohm re
 25.4 pF of reference decoupling, the comparator's P1B port, switch wells on their plates, the
 stage-1 MDAC's FBP/FBN pins) were read against the specification by a reviewer who had no part in
 them, after they were built (RV1, RV2). BF1 is a fault of a bench found while chasing a circuit
-result. Each row gives the failing case, its severity, the fix or the reason for none,
+result. The amplifier change after the corners (one common mode for every code, loop gain,
+common-mode loops) was reviewed before it was built (AR1-AR5); the first OTA candidate was read
+by a reviewer who had no part in it (AR6-AR11), and LG1-LG6 are the cases that led to the change. Each row gives the failing case, its severity, the fix or the reason for none,
 and the run that covers it with what that run gave. A result marked open is also in signoff/pending.
 
 .. list-table::
@@ -188,3 +190,105 @@ and the run that covers it with what that run gave. A result marked open is also
      - comparator outputs renamed CH, CHN, CL, CLN in the bench; no circuit change (the stage cell names its nets apart)
      - ota_back_loop, every corner, both speeds
      - schematic: pm2/pm3 at least 60.6/57.4 deg; gain errors 0.32-0.73% at 5 MS/s and 0.35-1.30% at 20 MS/s (ss_hot k = 1/4 above the plan's 1%); output common mode 0.54-0.58 V at 5 MS/s
+   * - AR1
+     - a 45 dB loop-gain floor leaves 0.56% static gain error; with only d = 0 neutral the codes differ by 0.16-0.23%
+     - high
+     - every code common-mode neutral (the unused pair's plates shorted through a gate with its pMOS well on a plate); loop gain at least 50 dB at every code
+     - back_codes (per-code gain, spread), ota1_loop and ota_back_loop (loop gain at VCMI and +-30 mV)
+     - codes agree: spread 0.003-0.19% (back_codes, four corners, schematic); loop gain still 38-41 dB (ota1_loop, ota_back_loop, tt, schematic), so the gain row is open: the OTA redesign is not built (doc/design-notes.md)
+   * - AR2
+     - the zero code is neutral only at a 0.6 V sampled common mode; stages 2-6 sampled at VDD/2
+     - high
+     - VCMO from the references' midpoint (2 x 20 kohm rppd between VREFP and VREFN, split decoupling)
+     - back_codes and mdac1_settle print the summing-node common mode per code; mdac1_settle, cmfb and bias_start print VCMO against the midpoint
+     - summing-node common mode within 8.2 mV of VCMI for every code (back_codes, four corners, schematic); the sub-DAC designer's stage-1 runs read 7.4-13.2 mV 5 ns into amplify against 57-126 mV before
+   * - AR3
+     - the multiplexer applied the previous decision's pattern first (2.6 mV of residue per unit of the previous decision)
+     - high
+     - comparator ready outputs; the multiplexer enables its drivers only once both comparators have decided, forced decisions included
+     - back_codes and mdac1_settle print the residue after each previous decision (memory_lsb); submux bench
+     - memory at most 0.0021 LSB input-referred at every corner (back_codes, schematic); submux table met at four corners
+   * - AR4
+     - no row checked the common-mode loops; the 300 kohm first-stage loop rang with a 60-80 ns period
+     - high
+     - loop-break pins CMD/CMG and LGD/LGG on mdac and mdac1; AC breaks and a 65 mV summing-node step in ota1_loop as project rows
+     - ota1_loop: cmfb_loop_phase_margin, cm1_loop_phase_margin, cm_step
+     - open: output CMFB loop 34.8-50.8 deg, first-stage loop 14.9-40.4 deg, step error 6.1-15.1 mV (ota1_loop, four corners, schematic); the replacement first-stage sense is not built
+   * - AR5
+     - a 1.5x stage-1 second stage makes that OTA about 0.75 mW
+     - low
+     - the OTA's power line restated; analog at most 3.0 mW at 20 MS/s
+     - sine prints power_mw
+     - see the README results (sine, tt)
+   * - AR6
+     - first OTA candidate: the replica sense made M5's current scale with k while M7 scaled with sqrt(k), so the CMFB devices sank the rest and the output common mode sat 53-148 mV high at k < 1
+     - high
+     - second candidate sets M5's current by ratio at every k
+     - candidate benches (scratch)
+     - second candidate: CMFB control within -28 to +36 mV of VBN; not built
+   * - AR7
+     - first candidate: at ss_hot, k = 1/4, M7 out of saturation at +-0.2 V a side (VSD 0.197 V against VDSsat 0.218 V), the top load in triode
+     - high
+     - follows from AR6; second candidate
+     - candidate benches (scratch)
+     - second candidate: M5K 0.14 V against 0.18 V VDSsat on the low side at ss_hot; not built
+   * - AR8
+     - first candidate over-neutralised: 22 fF against the pair's 10-16 fF effective Cgd; up to 7 dB of its loop gain was positive feedback
+     - medium
+     - 8 fF, under-neutralised at every corner, cap corner and 2% mismatch
+     - candidate benches (scratch)
+     - second candidate: effective feedback factor stays under-neutralised in every case tried; not built
+   * - AR9
+     - the first candidate's first-stage loop break left the top load devices closed
+     - medium
+     - break at one node carrying every load gate (LGD/LGG pins)
+     - ota1_loop cm1 break
+     - built for the present OTA (its resistor midpoint against the load gates)
+   * - AR10
+     - first candidate: six OTAs 2.73 mW, analog about 3.43 mW at 20 MS/s, tt
+     - high
+     - second candidate 0.77 mW at k = 1
+     - candidate benches (scratch)
+     - second candidate about 2.74 mW analog (estimate); not built
+   * - AR11
+     - device count: +54 MOS for the first candidate, +90 for the second, beside +182 for the built sub-DAC, ready and reset changes (1213 MOS)
+     - high
+     - none yet: the simulation cost is measured and reported (README)
+     - convert prints s_per_cycle
+     - see the README's simulation cost
+   * - LG1
+     - stage gain depended on the code (3.1-3.9% low for d = 0, 1.4-2.2% for d = +-1 at ss_hot), which no weight corrects
+     - high
+     - AR1, AR2; the model fits a loop gain for each code
+     - back_codes, mdac1_settle (per-code gain); model prints loop_gain_*_n/z/p
+     - per-code loop gains of stage 1 within 0.5 dB (model, tt and ss_hot, schematic); model_sndr_20 48.87 dB at tt and 48.64 dB at ss_hot (schematic)
+   * - LG2
+     - 0.5-0.7% of the previous residue reached the next conversion through the unreset first stage
+     - high
+     - first-stage outputs shorted in P1 (P1R), released before P1E
+     - back_codes and mdac1_settle memory figures
+     - see AR3
+   * - LG3
+     - ota_back_loop converted d = +1 only, each input after itself, on a copy of the mdac's devices: it read 0.73% where the model's sequence gave 1.45%
+     - medium
+     - ota_back_loop simulates the real mdac cell (FBP/FBN pins); back_codes converts every code after every decision with unequal levels
+     - back_codes (project rows back_stage_gain_k2/k4)
+     - open: 1.03-1.83% at the four corners (schematic) against 0.5%, from the 38-41 dB loop gain
+   * - LG4
+     - the model read a compression at ss_cold that moved its SNDR to 45.0 dB
+     - medium
+     - none specific: rerun after the common-mode changes
+     - model at ss_cold
+     - see the README results
+   * - LG5
+     - signoff/mdac1.toml listed the environment cells without layout, so the row was judged on the schematic
+     - medium
+     - only the drawn mdac1 listed; mdac1_settle includes its environment from cells/
+     - mdac1 configuration
+     - the settling row is judged on the extracted cell
+   * - LG6
+     - make convert on a fresh clone stopped for want of the layout and would start the mismatch samples
+     - medium
+     - convert depends on the layout, runs one calibrated conversion at tt (--samples 0) and prints progress lines
+     - tests/test_makefile.py (make -n convert on a clean tree)
+     - test passes

@@ -11,26 +11,27 @@ OUT = os.environ.get("MDAC1_GDS", "build/layout/mdac1.gds")
 
 # ---- sizes (um) --------------------------------------------------------------------------------
 # name: (type, drain, gate, source, well, w, l, drawn fingers); drawn in units of 2 fingers
-# (UNIT_NG: of 1)
+# or of UNIT_NG
 MOS = {
     # ota k=1
     "M0": ("p", "tail", "VBP", "VDD", "VDD", 40, 0.5, 8),    # tail, 100 uA
     "M1": ("p", "d1", "SN", "tail", "tail", 40, 0.5, 8),     # input pair, bulk on the tail
     "M2": ("p", "d2", "SP", "tail", "tail", 40, 0.5, 8),
-    "M3": ("n", "d1", "cm1", "VSS", "", 8, 1, 4),            # first-stage loads
-    "M4": ("n", "d2", "cm1", "VSS", "", 8, 1, 4),
-    "M5": ("n", "OUTP", "d1", "VSS", "", 22, 1, 10),         # second-stage drivers
-    "M6": ("n", "OUTN", "d2", "VSS", "", 22, 1, 10),
-    "M5C": ("n", "OUTP", "CMFB", "VSS", "", 5, 0.5, 2),      # CM control
-    "M6C": ("n", "OUTN", "CMFB", "VSS", "", 5, 0.5, 2),
-    "M7": ("p", "OUTP", "VBP", "VDD", "VDD", 70, 0.5, 8),    # output sources
-    "M8": ("p", "OUTN", "VBP", "VDD", "VDD", 70, 0.5, 8),
+    "M3": ("n", "d1", "LGG", "VSS", "", 8, 1, 4),            # first-stage loads
+    "M4": ("n", "d2", "LGG", "VSS", "", 8, 1, 4),
+    "M5": ("n", "OUTP", "d1", "VSS", "", 33, 1, 15),         # second-stage drivers
+    "M6": ("n", "OUTN", "d2", "VSS", "", 33, 1, 15),
+    "M5C": ("n", "OUTP", "CMG", "VSS", "", 7.5, 0.5, 2),     # CM control
+    "M6C": ("n", "OUTN", "CMG", "VSS", "", 7.5, 0.5, 2),
+    "M7": ("p", "OUTP", "VBP", "VDD", "VDD", 105, 0.5, 8),   # output sources
+    "M8": ("p", "OUTN", "VBP", "VDD", "VDD", 105, 0.5, 8),
+    "MRS": ("n", "d1", "RST", "d2", "", 4, 0.13, 2),         # first-stage reset, one finger a side
     # cmfb k=1
     "MTP1": ("n", "OUTP", "P2", "tp", "", 0.3, 0.13, 1),
     "MTP2": ("p", "OUTP", "P1", "tp", "tp", 1, 0.13, 1),     # well on tp
     "MTN1": ("n", "OUTN", "P2", "tn", "", 0.3, 0.13, 1),
     "MTN2": ("p", "OUTN", "P1", "tn", "tn", 1, 0.13, 1),
-    "MB": ("n", "CMFB", "P2", "rb", "", 0.3, 0.13, 1),
+    "MB": ("n", "CMD", "P2", "rb", "", 0.3, 0.13, 1),
     "MRP": ("p", "tp", "P2", "VCMO", "VCMO", 2, 0.13, 1),    # well on VCMO
     "MRN": ("p", "tn", "P2", "VCMO", "VCMO", 2, 0.13, 1),
     "MRB": ("n", "rb", "P1", "VBN", "", 0.5, 0.13, 1),
@@ -48,31 +49,42 @@ MOS = {
     "MBP2": ("p", "BBP", "P2", "BPP", "BBP", 12, 0.13, 2),
     "MBN1": ("n", "BBN", "P1", "BPN", "", 6, 0.13, 2),
     "MBN2": ("p", "BBN", "P2", "BPN", "BBN", 12, 0.13, 2),
-    "MAP": ("p", "BPP", "SAPB", "VREFP", "VDD", 8, 0.13, 2),
-    "MA0": ("n", "BPP", "SA0", "VREFN", "", 4, 0.13, 2),
-    "MAN": ("n", "BPN", "P2", "VREFN", "", 4, 0.13, 2),
-    "MBNP": ("n", "BBP", "P2", "VREFN", "", 4, 0.13, 2),
-    "MBNN": ("p", "BBN", "SBNB", "VREFP", "VDD", 8, 0.13, 2),
-    "MB0": ("n", "BBN", "SB0", "VREFN", "", 4, 0.13, 2),
-    "MI1N": ("n", "SAPB", "SAP", "VSS", "", 0.5, 0.13, 1),
-    "MI1P": ("p", "SAPB", "SAP", "VDD", "VDD", 1, 0.13, 1),
-    "MI2N": ("n", "SBNB", "SBN", "VSS", "", 0.5, 0.13, 1),
-    "MI2P": ("p", "SBNB", "SBN", "VDD", "VDD", 1, 0.13, 1),
+    # sub-DAC: reference switches, and the p-n shorts with their pMOS in a well on one plate
+    "MAP": ("p", "BPP", "SAPB", "VREFP", "VDD", 16, 0.13, 4),
+    "MAN": ("n", "BPN", "SAP", "VREFN", "", 8, 0.13, 2),
+    "MBNP": ("n", "BBP", "SBN", "VREFN", "", 8, 0.13, 2),
+    "MBNN": ("p", "BBN", "SBNB", "VREFP", "VDD", 16, 0.13, 4),
+    "MA0": ("n", "BPP", "SA0", "BPN", "", 12, 0.13, 4),
+    "MA0P": ("p", "BPP", "SA0B", "BPN", "BPN", 24, 0.13, 8),
+    "MB0": ("n", "BBP", "SB0", "BBN", "", 12, 0.13, 4),
+    "MB0P": ("p", "BBP", "SB0B", "BBN", "BBP", 24, 0.13, 8),
+    "MI1N": ("n", "SAPB", "SAP", "VSS", "", 1, 0.13, 1),
+    "MI1P": ("p", "SAPB", "SAP", "VDD", "VDD", 2, 0.13, 1),
+    "MI2N": ("n", "SBNB", "SBN", "VSS", "", 1, 0.13, 1),
+    "MI2P": ("p", "SBNB", "SBN", "VDD", "VDD", 2, 0.13, 1),
+    "MI3N": ("n", "SA0B", "SA0", "VSS", "", 1.5, 0.13, 1),
+    "MI3P": ("p", "SA0B", "SA0", "VDD", "VDD", 3, 0.13, 1),
+    "MI4N": ("n", "SB0B", "SB0", "VSS", "", 1.5, 0.13, 1),
+    "MI4P": ("p", "SB0B", "SB0", "VDD", "VDD", 3, 0.13, 1),
 }
-UNIT_NG = {"MOS": 1}
+UNIT_NG = {"MOS": 1, "MRS": 1, "M5": 3, "M6": 3}
+# units drawn this wide, drain and source stubs at the two ends and the gate stub between them.
+# MRS's drain and source stubs both run up to the d1/d2 tracks; side by side they added 10 fF
+# between d1 and d2.
+SPREAD = {"MRS": 2.6}
 # capacitors: (top plate, bottom plate, side um, units); the array units are 0.2 pF
 CU = 11.5                                     # 2 x 11.5 um squares: 0.40 pF, as one 16.3 um square
 CAPS = {
     "CAP": ("SP", "BPP", CU, 2), "CBP": ("SP", "BBP", CU, 2), "CFP": ("SP", "FP", CU, 2),
     "CAN": ("SN", "BPN", CU, 2), "CBN": ("SN", "BBN", CU, 2), "CFN": ("SN", "FN", CU, 2),
     "CC1": ("c1", "OUTP", 13, 1), "CC2": ("c2", "OUTN", 13, 1),        # Miller, 0.26 pF
-    "CSP": ("OUTP", "CMFB", 6.3, 1), "CSN": ("OUTN", "CMFB", 6.3, 1),  # CMFB sense, 60 fF
+    "CSP": ("OUTP", "CMD", 6.3, 1), "CSN": ("OUTN", "CMD", 6.3, 1),    # CMFB sense, 60 fF
     "CRP": ("tp", "rb", 5.5, 1), "CRN": ("tn", "rb", 5.5, 1),          # CMFB refresh, 45 fF
 }
 # resistors: (kind, a, b, w, l)
 RES = {
-    "R1": ("rhigh", "d1", "cm1", 0.5, 110.29),   # 300 kohm CM sense
-    "R2": ("rhigh", "d2", "cm1", 0.5, 110.29),
+    "R1": ("rhigh", "d1", "LGD", 0.5, 110.29),   # 300 kohm CM sense
+    "R2": ("rhigh", "d2", "LGD", 0.5, 110.29),
     "RC1": ("rppd", "d1", "c1", 1, 10),          # ~2.6 kohm zero
     "RC2": ("rppd", "d2", "c2", 1, 10),
 }
@@ -81,22 +93,28 @@ ARRAY = {"CAP": [(1, 1), (3, 2)], "CBP": [(2, 1), (2, 2)], "CFP": [(3, 1), (1, 2
          "CAN": [(6, 1), (4, 2)], "CBN": [(5, 1), (5, 2)], "CFN": [(4, 1), (6, 2)]}
 
 # rows: the left half as wells (net, items), the centre, and the right half mirrored from the
-# left (p and n devices exchanged). Items: a device's units (or a slice of them), a pair's
-# units by pattern with a dummy at each end, a tap. Wells of different nets are 2 um apart.
-MIRROR = {"MBP2": "MBN2", "MFP": "MFN", "MGP2": "MGN2", "MI1P": "MI2P", "MAP": "MBNN",
-          "MRP": "MRN", "MTP2": "MTN2", "M7": "M8", "MBP1": "MBN1", "MBNP": "MAN", "MA0": "MB0",
-          "MI1N": "MI2N", "MRB": "MB", "MGP1": "MGN1", "MTP1": "MTN1", "M5C": "M6C", "M5": "M6",
-          "MSP": "MSN", "M0": "M0", "MOS": "MOS", "BBP": "BBN", "FP": "FN", "VCMO": "VCMO",
-          "VDD": "VDD", "tp": "tn", "": ""}
+# left (p and n devices exchanged, each mirrored well on its device's own well net). Items: a
+# device's units (or a slice of them), a pair's units by pattern with a dummy at each end, a
+# tap. Every pMOS group is a well of its own, 2 um from the next.
+MIRROR = {"MBP2": "MBN2", "MB0P": "MA0P", "MFP": "MFN", "MGP2": "MGN2", "MI1P": "MI2P",
+          "MI4P": "MI3P", "MAP": "MBNN", "MRP": "MRN", "MTP2": "MTN2", "M7": "M8", "MBP1": "MBN1",
+          "MBNP": "MAN", "MB0": "MA0", "MI1N": "MI2N", "MI4N": "MI3N", "MRB": "MB", "MGP1": "MGN1",
+          "MTP1": "MTN1", "MRS": "MRS", "M5C": "M6C", "M5": "M6", "MSP": "MSN", "M0": "M0",
+          "MOS": "MOS"}
+# The sub-DAC shorts are mirror images: Csb's (MB0, MB0P in a BBP well) in the p half and Csa's
+# (MA0, MA0P in a BPN well) in the n half, so each half carries one of the two plate wells.
 PLEFT = [("BBP", [("tap",), ("dev", "MBP2")]),
+         ("BBP", [("tap",), ("dev", "MB0P")]),
          ("VCMO", [("tap",), ("dev", "MFP"), ("dev", "MRP")]),
          ("tp", [("tap",), ("dev", "MTP2")]),
          ("FP", [("tap",), ("dev", "MGP2")]),
-         ("VDD", [("tap",), ("dev", "MI1P"), ("dev", "MAP"), ("dev", "M7"), ("tap",), ("dev", "M0", 0, 2), ("dev", "MOS", 0, 1), ("tap",)])]
+         ("VDD", [("tap",), ("dev", "MI1P"), ("dev", "MI4P"), ("dev", "MAP"), ("dev", "M7"), ("tap",),
+                  ("dev", "M0", 0, 2), ("dev", "MOS", 0, 1), ("tap",)])]
 PCENTRE = ("tail", [("tap",), ("pair", "M1", "M2", "ABBABAAB"), ("tap",)])
-NLEFT = [("", [("tap",), ("dev", "MBP1"), ("dev", "MBNP"), ("dev", "MA0"), ("dev", "MI1N"),
-               ("dev", "MRB"), ("dev", "MGP1"), ("dev", "MTP1"), ("tap",), ("dev", "M5C"),
-               ("dev", "M5"), ("tap",), ("dev", "MSP")])]
+# MRS sits next to the loads, where the d1 and d2 tracks meet anyway, a tap away from MSP
+NLEFT = [("", [("tap",), ("dev", "MBP1"), ("dev", "MBNP"), ("dev", "MB0"), ("dev", "MI1N"),
+               ("dev", "MI4N"), ("dev", "MRB"), ("dev", "MGP1"), ("dev", "MTP1"), ("tap",),
+               ("dev", "M5C"), ("dev", "M5"), ("tap",), ("dev", "MSP"), ("tap",), ("dev", "MRS", 0, 1)])]
 NCENTRE = ("", [("pair", "M3", "M4", "ABBA")])
 
 
@@ -108,7 +126,11 @@ def mirrored(left, centre):
         if len(it) > 2:                       # a slice of a device shared by both halves
             return ("dev", MIRROR[it[1]], n - it[3], n - it[2], "swap")
         return ("dev", MIRROR[it[1]])
-    right = [(MIRROR[net], [item(it) for it in reversed(items)]) for net, items in reversed(left)]
+    right = []
+    for net, items in reversed(left):
+        devices = [it[1] for it in items if it[0] == "dev"]
+        assert all(MOS[d][4] == net for d in devices), (net, devices)
+        right.append((MOS[MIRROR[devices[0]]][4], [item(it) for it in reversed(items)]))
     return left + [centre] + right
 
 
@@ -117,21 +139,26 @@ BUS = {"SP": 0.5, "SN": 1.3}                  # height above the pair's gate bar
 # channel tracks from the row outwards. Each p net sits beside its n net, and each such pair
 # between two AC grounds (NET~k: a shield track of NET, joined at the left end), so both halves
 # see the same load; the summing nodes and the outputs between shields, clocks at the far side.
-# cm1 (the loads' gate) lies next to the nMOS row, shielded: its capacitance slows the first
-# stage's common-mode loop, and coupled to CMFB it closes a positive common-mode loop.
-PTRACKS = ["VDD", "P1", "P2", "SAP", "SBN", "SAPB", "SBNB", "VREFP", "BPP", "BPN", "BBP", "BBN", "VCMO",
-           "tp", "tn", "VCMO~1", "FP", "FN", "VDD~1", "FBP", "OUTP", "OUTN", "FBN",
-           "VDD~2", "tail", "VBP", "d1", "d2", "VDD~3"]
-NTRACKS = ["cm1", "VSS", "P2", "P1", "P1E", "SAN", "SBP", "SA0", "SB0", "SAP", "SBN", "SAPB",
-           "SBNB", "VREFN", "BPP", "BPN", "BBP", "BBN", "VBN", "tp", "tn", "VSS~1", "FP", "FN",
-           "VSS~2", "FBP", "OUTP", "OUTN", "FBN", "VSS~3", "c1", "c2", "rb", "CMFB", "VSS~4", "d1", "d2", "VCMI",
-           "VSS~6", "SP", "SN", "VSS~5"]
+# LGG and LGD (the loads' gate and the sense resistors' midpoint, one node in stage1) lie next
+# to the nMOS row, shielded: their capacitance slows the first stage's common-mode loop, and
+# coupled to CMD/CMG they close a positive common-mode loop. RST stays there too, far from SP/SN.
+PTRACKS = ["VDD", "P1", "P2", "SAP", "SBN", "SAPB", "SBNB", "SB0", "SA0", "SB0B", "SA0B", "VREFP",
+           "BPP", "BPN", "BBP", "BBN", "VCMO", "tp", "tn", "VCMO~1", "FP", "FN", "VDD~1", "FBP",
+           "OUTP", "OUTN", "FBN", "VDD~2", "tail", "VBP", "d1", "d2", "VDD~3"]
+NTRACKS = ["LGG", "LGD", "VSS", "RST", "P2", "P1", "P1E", "SAN", "SBP", "SB0", "SA0", "SAP", "SBN",
+           "SB0B", "SA0B", "SAPB", "SBNB", "VREFN", "BPP", "BPN", "BBP", "BBN", "VBN", "tp", "tn",
+           "VSS~1", "FP", "FN", "VSS~2", "FBP", "OUTP", "OUTN", "FBN", "VSS~3", "c1", "c2", "rb",
+           "CMD", "CMG", "VSS~4", "d1", "d2", "VCMI", "VSS~6", "SP", "SN", "VSS~5"]
 PAIRS = [("FBP", "FBN"), ("BPP", "BPN"), ("BBP", "BBN"), ("tp", "tn"), ("FP", "FN"), ("OUTP", "OUTN"),
-         ("d1", "d2"), ("c1", "c2"), ("SP", "SN"), ("SAP", "SBN"), ("SAPB", "SBNB")]
+         ("d1", "d2"), ("c1", "c2"), ("SP", "SN"), ("SAP", "SBN"), ("SAPB", "SBNB"), ("SB0", "SA0"),
+         ("SB0B", "SA0B")]
 WIDE = {"VDD": 1.0, "VSS": 1.0}               # supply tracks; others 0.3
-SPACE = {"d1": 0.6, "d2": 0.6}                # extra space each side: the first-stage outputs' load
-PORTS = "VDD VSS BPP BPN OUTP OUTN VREFP VREFN VCMI VCMO VBP VBN P1 P1E P2 SAP SAN SA0 SBP SBN SB0 FBP FBN"
-PROBES = ["SP", "SN", "CMFB"]                 # inner nets the benches read
+# extra space each side: the first-stage outputs' load, and little coupling across the CMD/CMG
+# loop break (2 fF, against 10 fF as neighbours)
+SPACE = {"d1": 0.6, "d2": 0.6, "CMD": 0.6, "CMG": 0.6}
+PORTS = ("VDD VSS BPP BPN OUTP OUTN VREFP VREFN VCMI VCMO VBP VBN P1 P1E P2 SAP SAN SA0 SBP SBN SB0 "
+         "FBP FBN RST CMD CMG LGD LGG")
+PROBES = ["SP", "SN"]                         # inner nets the benches read
 
 # ---- layout and layers -------------------------------------------------------------------------
 ly = pya.Layout()
@@ -172,11 +199,12 @@ pterm, nterm, spines, bus = {}, {}, [], {}
 
 
 # ---- transistors -------------------------------------------------------------------------------
-def unit(x0, y0, sy, kind, w, l, ng, d, g, s):
+def unit(x0, y0, sy, kind, w, l, ng, d, g, s, name=None, swapped=False):
     """One PCell of ng fingers at x0; sy=+1 (pMOS, row above) or -1 (nMOS, mirrored below).
     Source bar below the active area, drain bar across it, gate bar beyond it, all Metal2;
     Metal3 stubs of drain, source and gate at 0.12, 0.58, 1.04 um from the unit's left edge (the
-    source stub between the other two: no drain-gate coupling along the stubs). Returns its width."""
+    source stub between the other two: no drain-gate coupling along the stubs), or as SPREAD
+    says (a swapped copy with its ends exchanged, so it mirrors the original). Returns its width."""
     t = pya.Trans(0, sy < 0, um(x0), um(y0))
     cell = pcell("nmos" if kind == "n" else "pmos", {"w": f"{w:g}u", "l": f"{l:g}u", "ng": ng}, t)
     wf = w / ng
@@ -184,7 +212,7 @@ def unit(x0, y0, sy, kind, w, l, ng, d, g, s):
                      if abs(b.height() - wf) < 0.01})
     gates = sorted({(round(b.left, 3), round(b.right, 3)) for b in shapes(cell, POLY)})
     aw = max(b.right for b in shapes(cell, lay(1)))
-    fw = max(aw, 1.2)
+    fw = max(aw, SPREAD.get(name, 1.2))
     R = lambda layer, a, b, c, e: rect(layer, x0 + a, y0 + sy * b, x0 + c, y0 + sy * e)
     for i, (a, b) in enumerate(strips):
         c = (a + b) / 2
@@ -208,7 +236,11 @@ def unit(x0, y0, sy, kind, w, l, ng, d, g, s):
     R(VIA[1], c - 0.095, wf + 0.305, c + 0.095, wf + 0.495)
     R(MET[2], 0, wf + 0.25, fw, wf + 0.55)
     terms = pterm if sy > 0 else nterm
-    for net, xs, ys in ((d, 0.12, wf / 2), (s, 0.58, -0.45), (g, 1.04, wf + 0.4)):
+    stubs = ((d, 0.12, wf / 2), (s, 0.58, -0.45), (g, 1.04, wf + 0.4))
+    if name in SPREAD:
+        ends = (fw - 0.12, 0.12) if swapped else (0.12, fw - 0.12)
+        stubs = ((d, ends[0], wf / 2), (s, ends[1], -0.45), (g, fw / 2, wf + 0.4))
+    for net, xs, ys in stubs:
         if net in BUS and net == g and sy > 0:
             bus.setdefault(net, []).append((x0 + xs, y0 + ys))
         else:
@@ -229,15 +261,16 @@ def tap(x0, y0, sy, net):
 def units_of(name):
     kind, d, g, s, well, w, l, nf = MOS[name]
     ng = UNIT_NG.get(name, min(nf, 2))
-    return [(kind, w * ng / nf, l, ng, d, g, s)] * (nf // ng)
+    return [(kind, w * ng / nf, l, ng, d, g, s, name, False)] * (nf // ng)
 
 
 def row(groups, y0, sy, x0):
     """Place a row from x0; returns the wells as (net, x1, x2), its end and its height."""
     x, wells, hmax = x0, [], 0.0
+    apart = lambda a, b: sy > 0 or groups[a][0] != groups[b][0]
     for gi, (net, items) in enumerate(groups):
-        if gi and net != groups[gi - 1][0]:
-            x += 2.0                          # wells of different nets
+        if gi and apart(gi - 1, gi):
+            x += 2.0                          # separate wells
         start = x - 0.35
         for item in items:
             if item[0] == "tap":
@@ -247,17 +280,17 @@ def row(groups, y0, sy, x0):
                 us = units_of(item[1])
                 us = us[item[2]:item[3]] if len(item) > 2 else us
                 if len(item) > 4:             # mirrored copy: drain and source exchanged
-                    us = [(k, w, l, ng, s, g, d) for k, w, l, ng, d, g, s in us]
+                    us = [(k, w, l, ng, s, g, d, n, True) for k, w, l, ng, d, g, s, n, _ in us]
             else:                             # pair with a dummy at each end, all on its source net
                 a, b = units_of(item[1]), units_of(item[2])
                 dn = MOS[item[1]][3]
-                dummy = a[0][:4] + (dn, dn, dn)
+                dummy = a[0][:4] + (dn, dn, dn, None, False)
                 ia, ib = iter(a), iter(b)
                 us = [dummy] + [next(ia) if c == "A" else next(ib) for c in item[3]] + [dummy]
             for u in us:
                 x += unit(x, y0, sy, *u) + 0.7       # pSD 0.31 apart
                 hmax = max(hmax, u[1] / u[3])
-        if gi + 1 == len(groups) or groups[gi + 1][0] != net:
+        if gi + 1 == len(groups) or apart(gi, gi + 1):
             wells.append((net, start, x - 0.7 + 0.35))
     return wells, x - 0.7, hmax + 0.6
 
@@ -386,7 +419,7 @@ def stack(net, xt, yt):
     spine(net, xt, yt)
 
 
-# R1/R2: two series segments each (one U), heads at the axis so that cm1 and d1/d2 stay short;
+# R1/R2: two series segments each (one U), heads at the axis so that LGD and d1/d2 stay short;
 # R2 is R1 turned about the axis. The outer head of each U is taken 1.3 um towards the axis.
 kind, _, _, w, l = RES["R1"]
 half = {"w": f"{w:g}u", "l": f"{l / 2:g}u", "b": 0, "NumberOfSegments": 2, "SegmentConnection": "Serial"}
@@ -396,7 +429,7 @@ for rot, sgn, dnet in ((1, -1, "d1"), (3, +1, "d2")):
     xh = ox - sgn * 0.28                      # heads 0.28 um past the bodies
     rect(MET[1], xh, yr + 0.12, xh - sgn * 1.5, yr + 0.38)
     stack(dnet, xh - sgn * 1.3, yr + 0.25)
-    stack("cm1", xh, yr + 2.25)
+    stack(RES["R1"][2], xh, yr + 2.25)
 for name, sgn in (("RC1", -1), ("RC2", +1)):   # Rc straight, mirrored
     kind, a, b, w, l = RES[name]
     y, x0 = yr - 4.0, XM + sgn * 22.0 - (l + 1.4) / 2
@@ -467,6 +500,8 @@ def link(net, xl):
 both = [n for n in PTRACKS if n in NTRACKS and ("p", n) in track_x and ("n", n) in track_x]
 mate = {a: b for a, b in PAIRS} | {b: a for a, b in PAIRS}
 free = lambda v: all(abs(v - u) > 0.85 for u, _, _ in used)
+# links other than d1/d2's own stay outside the span of the first-stage outputs' stubs
+quiet = max(abs(x - XM) for ch in "pn" for net in ("d1", "d2") for x in track_x[(ch, net)]) + 1.0
 for net in both:                               # nets on both channels: a Metal5 link, mirrored for pairs
     if net in mate and mate[net] in both and net not in dict(PAIRS):
         continue                               # the n net is placed with its p net
@@ -474,16 +509,28 @@ for net in both:                               # nets on both channels: a Metal5
     mid = sum(xs) / len(xs)
     cand = sorted((round(XM + k * 0.45, 3) for k in range(-300, 300)), key=lambda v: abs(v - mid))
     if net in mate and mate[net] in both:
-        xl = next(v for v in cand if free(v) and free(2 * XM - v) and abs(v - XM) > 0.5)
+        away = 0.5 if net == "d1" else quiet
+        xl = next(v for v in cand if free(v) and free(2 * XM - v) and abs(v - XM) > away)
         link(net, xl)
         link(mate[net], round(2 * XM - xl, 3))
-    else:                                      # clocks and supplies: clear of the summing-node spines
-        link(net, next(v for v in cand if free(v) and abs(v - XM) > 12.0))
+    else:                                      # clocks
+        link(net, next(v for v in cand if free(v) and abs(v - XM) > quiet))
 
+# A pair's two tracks span mirrored lengths, also where one half alone reaches the other half
+# (the sub-DAC shorts), so both nets carry the same wire.
+for a, b in PAIRS:
+    for ch in ("p", "n"):
+        if (ch, a) in track_x and (ch, b) in track_x:
+            xa, xb = track_x[(ch, a)], track_x[(ch, b)]
+            lo, hi = min(min(xa), 2 * XM - max(xb)), max(max(xa), 2 * XM - min(xb))
+            xa += [lo, hi]
+            xb += [2 * XM - hi, 2 * XM - lo]
+
+west = min(-1.0, min(min(xs) for xs in track_x.values()) - 1.0)
 for ch, ty in (("p", ptrack_y), ("n", ntrack_y)):   # shield tracks, joined left of the rows
     right = max(max(xs) for (c, n), xs in track_x.items() if c == ch)
     for k, net in enumerate(sorted({n.split("~")[0] for n in ty if "~" in n})):
-        xj = -1.0 - 0.6 * k
+        xj = west - 0.6 * k
         shields = [n for n in ty if n.split("~")[0] == net and "~" in n]
         for name in shields:
             track_x[(ch, name)] = [xj, right]
@@ -500,8 +547,8 @@ for (ch, net), xs in track_x.items():
     rect(MET[4], min(xs) - 0.3, yt - h, max(xs) + 0.3, yt + h)
     labels.setdefault(net, (min(xs) - 0.15, yt, h))
 for net in ("SAN", "SBP"):                     # ports the 1.5-bit coding leaves unused
-    labels[net] = (-3.0, ntrack_y[net], 0.15)
-    rect(MET[4], -3.3, ntrack_y[net] - 0.15, -1.3, ntrack_y[net] + 0.15)
+    labels[net] = (west - 2.0, ntrack_y[net], 0.15)
+    rect(MET[4], west - 2.3, ntrack_y[net] - 0.15, west - 0.3, ntrack_y[net] + 0.15)
 for net in PORTS.split() + PROBES:
     x, y, h = labels[net]
     top.shapes(lay(50, 25)).insert(pya.Text(net, um(x), um(y)))

@@ -965,3 +965,121 @@ k = 1/4 stage's effective loop gain from 33.5 to 31.0 dB (gain 1.944) and the fi
 comparator deck ended). Fix: none yet; neither is planted, and a fault aimed at the model row
 needs a slip that makes an uncalibrated error (stages 4-6 gain or sub-DAC level) grow by several
 percent, on a design whose row passes.
+
+## Loop gain for every code
+
+The corners run showed a stage gain that depends on the code: the OTA's 49-51 dB gives an amplify
+loop gain of 37-39 dB, and the old sub-DAC moved the summing-node common mode by -65 mV (d = +-1)
+and -135 mV (d = 0), which squeezed the pMOS pair. This section records what was built against
+that and what was tried and not built yet.
+
+### Built
+
+- **Common-mode neutral codes.** Each Cs pair is either at the references (p plate VREFP or
+  VREFN, n plate the other) or has its p and n plates shorted by a transmission gate whose pMOS
+  well sits on a plate. d = 0 puts Csa at +Vref and Csb at -Vref, so the four plates average the
+  references' midpoint for every code. VCMO is now taken from that midpoint (a 2 x 20 kohm rppd
+  divider between VREFP and VREFN in the bias cell), so stages 2-6, which sample at VCMO, see no
+  step either.
+- **No previous decision.** The comparator exports two decision-ready outputs from its strongarm
+  nodes, and the multiplexer enables its drivers only once both comparators have decided, so the
+  plates hold in the first part of amplify instead of taking the previous code's pattern. Forced
+  decisions wait for the same readiness, so forced and normal conversions have the same timing.
+- **First-stage reset.** A 4 um nMOS (scaled by k) shorts the OTA's first-stage outputs while
+  P1R is high. P1R = NOR(CLKB, P2) from the clock generator falls two gate delays after CLK,
+  ahead of P1E (four), so the switch's charge lands while the summing nodes are still held.
+- **Stage-1 second stage 1.5x wider** (M5-M8 with M5C/M6C, Rc kept). ota1_loop at tt
+  (schematic) went from 63.2/58.5 deg to 67.7/63.6 deg (speed 1/0) and mdac1_settle at ss_hot
+  (schematic) read 0.097%.
+- **Loop breaks for the common-mode loops.** mdac and mdac1 bring the CMFB control node out as
+  CMD (the CMFB's output) and CMG (the amplifier's input), and the first stage's common-mode node
+  as LGD (the sense resistors' midpoint) and LGG (the load gates); stage and stage1 tie each pair.
+  ota1_loop breaks each in turn, and ota_back_loop now simulates the real mdac cell through its
+  new FBP/FBN pins instead of a copy of its devices.
+
+### The old OTA's common-mode loops fail their new rows
+
+**Symptom.** ota1_loop with the new breaks (tt, schematic, speed 1): output CMFB loop 43.3 deg at
+20.2 MHz, first-stage common-mode loop 19.1 deg at 19.8 MHz, and the output common mode still
+6.8 mV off 20 ns after a 64 mV summing-node step (1 mV allowed). **Cause.** The 300 kohm rhigh
+pair into the 8 um load gates puts a pole near 13 MHz beside the first stage's own common-mode pole,
+with 29 dB of loop gain; the two loops ring together (the 60-80 ns swing seen at ss_hot).
+**Fix.** Not built yet: the replacement below is the candidate. The rows stand in
+signoff/pending.
+
+### OTA redesign, attempts not built yet
+
+Two iterations were simulated on scratch copies of the cells (schematic, bias cell, real loads,
+Middlebrook breaks), and the first was read by a reviewer (AR6-AR11 in the review table).
+
+1. **Self-cascoded first-stage loads, replica common-mode sense, neutralisation.** The replica
+   (M9/M10, single fingers of M5/M6 on d1/d2, a pMOS mirror into a load replica that drives the
+   load gates) loads the first stage with nothing resistive. OTA gain 57-63 dB, but the loop
+   gain stayed at 47.7-49.5 dB at ss_hot (k = 1) and 42-49 dB at k < 1, with 44-51 deg at k < 1.
+   The review showed why it looked better than it was: the 22 fF neutralisation was about twice
+   the pair's effective Cgd (positive feedback, up to 7 dB of the loop gain), the replica
+   starved M5 at k < 1 so the CMFB devices carried the rest and the output common mode sat
+   53-148 mV high, the first-stage break left the top load devices closed, and power (2.73 mW in
+   six OTAs) and device count (+54 MOS) were over budget.
+2. **Ratios fixed, cascoded second stage, 8 fF neutralisation.** M5's current set by ratio at
+   every k (replica ratio 15 k2 / (5 k n5)), M7 back at l = 0.5 um, a cascode on M5/M6 (l = 0.3
+   um) with a three-device bias, the top load device at l = 1 um, the second stage 1.25x at k = 1.
+   Schematic figures over the four corners, both speeds and k = 1, 1/2, 1/4: OTA 66-76 dB, loop
+   gain 53.2-62.5 dB at VCMI and +-30 mV (0.7-1.6 dB apart), phase margin 61.7-79.0 deg, output
+   CMFB loop 81-99 deg; stage-1 residue within 0.11% at 20 ns at every corner; OTA 0.77 mW at
+   k = 1, about 2.74 mW analog in all (an estimate). Open before it can be built: 26 MOS a cell
+   (90 more in the converter, against a simulation cost that must not grow), a second operating
+   point in the AC bench at ss_cold, speed 1, k = 1 (tail VSD 0.02 V), the CMFB devices left with
+   1-6 uA at k = 1/4, speed 0, the summing-node step still 1.5-5.7 mV off at 20 ns at tt and
+   ss_hot, a disturbed first conversion after start-up at ss_cold, and a review of the cascode.
+
+Device sizes of the second iteration at k = 1 (w/l in um, fingers), for the next step:
+
+| device | size | role |
+|---|---|---|
+| M0, M1/M2 | 40/0.5, 8 | tail, pair |
+| XCN1/XCN2 | cap_cmim 2.31 um square (8 fF) | neutralisation, just under the pair's 10 fF effective Cgd |
+| M3C/M4C over M3/M4 | 64/1, 8 over 4/1, 2 | self-cascoded loads, gates on lg |
+| M9/M10, M9K | 1.1/1, 2.2/0.3 | half-finger sense of M5 at M5's VDS |
+| M12/M13, M11C/M11 | 2.5/0.5, 11.4/1 over 0.71/1 | mirror, load replica at rho = 0.18 |
+| M5/M6, M5K/M6K | 41.8/1 and 41.8/0.3, 19 | second stage 1.25x, cascode |
+| M5C/M6C, M7/M8 | 6.25/0.5, 2; 87.5/0.5, 10 | CMFB devices, output sources (17.5 x 1.25 the reference) |
+| MPB, MNB, MNB2 | 1/0.5, 0.36/0.3, 0.3/2.5 | cascode bias, M5K's VGS plus about 0.25 V |
+| Rc, Cc | rppd 1 x 13.4 (3.5 kohm), 15.6 um square (0.37 pF) | compensation |
+
+### Sub-DAC coding, ready outputs, resets and VCMO
+
+Figures here are schematic runs at the four locked corners, from scratch decks of stage 1 and a
+k = 1/4 stage on the bias cell, the clock generator and references through 50 ohm, unless the
+note names a project bench.
+
+**A plain inverter would read two decisions.** Symptom: the first ready inverters on AP/AN had
+their trip at 0.52-0.57 V at every corner even when skewed 3:1, and in a transient both strongarm
+nodes droop together to 0.52-0.55 V (ss_cold, ff_cold) before they part, so both ready outputs
+could rise at once. Cause: the trip of a short-channel inverter does not go below about Vtn plus
+a little. Fix: each ready pull-up is sourced from the opposite latch node, so it conducts only
+once AP and AN are a threshold apart. The two outputs now overlap by at most 5 mV.
+
+**Stronger reset gates cut the non-overlap gap.** Symptom: with sg13g2_nor2_2 for P1R and P2R the
+gap fell to 0.28 ns at ff_cold, under the 0.3 ns the plan allows. Cause: their inputs load CLKB and
+CLK, which sit in the path of every phase. Fix: sg13g2_nor2_1; the gaps and early phases are as
+before (0.328 ns at ff_cold), and P1R falls 0.10-0.17 ns ahead of P1E.
+
+**Plates took 3 ns to reach 1%.** Symptom: with the multiplexer and stage 1's switches into Cs
+and the summing nodes held, the plates on the references reached 1% of their step 2.9-3.1 ns
+after the last comparator was ready at ss_cold. Cause: the reference switches (4u nMOS, 8u pMOS)
+gave a time constant of about 0.5 ns with the plate's own junctions and wells. Fix: twice the
+width (8u and 16u at stage 1, scaled with cu in mdac): 1.64-1.85 ns at ss_cold, 0.90-1.02 ns at
+ff_cold. In a converting stage the last millivolts then follow the amplifier's own settling.
+
+**VCMO rippled by 10-16 mV.** Symptom: VCMO decoupled to VSS (3.75 pF) sat 8-11 mV off the
+references' midpoint when P2 rose at tt and ff_cold, with peaks of -25 and +19 mV. Cause: each
+phase's Cf plates and CMFB caps take their charge from VCMO, and 3.75 pF holds it poorly. Fix: two
+7.35 pF caps from VCMO to VREFP and VREFN, which also make it follow the midpoint at power-up:
+within -2.9 and +1.3 mV at tt.
+
+**A bench start from .ic did not hold.** Symptom: in the scratch deck VREFN started at 1.08 V and
+VCMO near 0 V although both had .ic values, and the first conversions were a start-up. Cause:
+the kit's cap_cmim has an internal node behind 55 mohm, which uic starts at 0 V, so the first
+step redistributes the charge of every decoupled node. Fix in the scratch decks: twelve warm-up
+cycles. The project's benches that start from .ic behave the same way.
