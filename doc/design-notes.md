@@ -1083,3 +1083,29 @@ VCMO near 0 V although both had .ic values, and the first conversions were a sta
 the kit's cap_cmim has an internal node behind 55 mohm, which uic starts at 0 V, so the first
 step redistributes the charge of every decoupled node. Fix in the scratch decks: twelve warm-up
 cycles. The project's benches that start from .ic behave the same way.
+
+### Stage-1 layout and benches after the change
+
+**The reset switch coupled the first-stage outputs.** Symptom: with the d1 and d2 stubs of the
+reset switch side by side, extraction put 17.8 fF between d1 and d2. Cause: the stubs of one
+finger run in parallel over its whole height. Fix: one finger each side of the axis beside the
+loads, the d1 and d2 stubs at opposite ends with RST between them: 5.5 fF, and RST couples
+0.76 fF to each output and 0.004 fF to SN.
+
+**A conditional parameter stopped LVS.** Symptom: signoff's LVS of mdac1 could not size the
+second-stage devices once ota.spice set k2 with a `? :` expression. Cause: the LVS reads device
+sizes as plain arithmetic. Fix: a cell parameter s2 (1 by default, 1.5 from mdac1) multiplies
+the second stage.
+
+**The stage sequence read one conversion short.** Symptom: stage_codes.py found 26 conversions
+from the first kept one, then, with the index moved, inputs that did not follow the sequence.
+Cause: the deck set each level one cycle early, so the lead-in level was overwritten before it
+was sampled. Fix: each level is set 10 ns into the amplify phase before its own sampling phase;
+stage_codes.py checks every kept input against the sequence, which is how both slips showed.
+
+**ss_cold settling got worse.** Symptom: mdac1_settle at ss_cold, stage 1 extracted, case A (a
+39 mV residue) reads 0.351% (0.207% on the schematic), where the layout before this change read
+0.051%; tt, ss_hot and ff_cold read 0.033, 0.221 and 0.017%. Cause: not isolated. The change
+moved the start of the sub-DAC step (the multiplexer now waits for both comparators, and the
+plates take about 3.6 ns to 1% at ss_cold in a converting stage) and widened the second stage.
+Fix: none yet; the row stands in signoff/pending.
