@@ -20,7 +20,7 @@ with the logic co-simulated in Icarus through d_cosim.
                  |                                                  |         |
 VINP/VINN --+--[bootstrap x2]--[mdac1]--+--[stage 2]--...--[stage 6]--[flash]   [bias]  [clkgen]
    50 ohm   |                           |    tgswitch, mdac k=1/2,        3 comp  VBP VBN  P1 P1E P2 P2E
-            +--[comparator +-Vref/4]-+  |    comparators, submux                  VCMI VCMO
+            +--[comparator +-Vref/4]-+  |    comparators, submux                  VCMI VCMO P1R P2R
                                      |  |
                                   [submux] <- FEN1/FVAL1        H/L of stages 1-6, flash thermometer
                                                                        |
@@ -35,6 +35,16 @@ Stage k amplifies its input by two and subtracts d·Vref (d = -1, 0, +1 from two
 X = Σ d_k·W_k + F + 126, with W_k the calibrated weights of stages 1-3 and nominal weights
 after. D7..D0 carry X rounded down to whole LSB from a quarter-LSB word, and DF1, DF0 are the
 two quarter-LSB bits below D0.
+
+In the amplify phase each of a stage's two Cs pairs either sits on the references (p plate on
+VREFP or VREFN, n plate on the other) or has its two plates shorted, so every code leaves the
+plates at the references' midpoint or at the sampled common mode: d = +1 puts Csa on the
+references and shorts Csb, d = -1 the reverse, and d = 0 puts both on the references with
+opposite signs. VCMO, at which stages 2-6 sample, is taken from the references' midpoint, so the
+summing nodes stay within about 12 mV of VCMI for every code. The sub-DAC multiplexer applies a
+code only once both of the stage's comparators have decided (forced codes wait the same way),
+and each OTA's first-stage outputs are shorted while P1R (or P2R) is high, released ahead of the
+sampling edge, so no conversion carries the previous one's residue or decision.
 
 ## Pins
 
@@ -188,7 +198,8 @@ run. doc/mdac1_layout.png shows it.
 Two commands do all set-up on a fresh machine:
 
 ```
-make convert   # calibrate and convert at typical: ramp deviation and weights
+make convert   # build the layout, calibrate and convert once at typical (progress lines
+               # every 2 minutes): ramp deviation and weights
 make check     # the tests (pytest), the layout, then signoff run on every configuration in signoff/
 ```
 
