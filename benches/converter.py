@@ -121,6 +121,11 @@ def initial_conditions(vdd):
     converge, so the run starts from these and warms up."""
     nodes = {"xadc.vbn": 0.4, "xadc.vbp": vdd - 0.545, "xadc.vcmi": vdd / 4, "xadc.vcmo": VCM,
              "vrefp": VCM + VREF / 2, "vrefn": VCM - VREF / 2, "vinp": VCM, "vinn": VCM}
+    # The kit's cap_cmim puts its capacitance behind an inner node (55 mohm in series), which uic
+    # would start at 0 V: the decoupling caps start charged to their outer nodes' levels instead.
+    nodes |= {"xadc.xcref1.1": VCM + VREF / 2, "xadc.xcref2.1": VCM + VREF / 2,
+              "xadc.xbias.xcmo1.1": VCM + VREF / 2, "xadc.xbias.xcmo2.1": VCM,
+              "xadc.xbias.xcmi.1": vdd / 4, "xadc.xbias.xcbn.1": 0.4, "xadc.xbias.xcbp.1": vdd - 0.545}
     for stage in range(1, 7):
         nodes |= {f"xadc.h{stage}": 0, f"xadc.xs{stage}.hn": vdd, f"xadc.l{stage}": 0, f"xadc.xs{stage}.ln": vdd}
     nodes |= {"xadc.fl2": 0, "xadc.xfl.fl2n": vdd, "xadc.fl1": 0, "xadc.xfl.fl1n": vdd, "xadc.fl0": vdd, "xadc.xfl.fl0n": 0}
