@@ -1109,3 +1109,12 @@ stage_codes.py checks every kept input against the sequence, which is how both s
 moved the start of the sub-DAC step (the multiplexer now waits for both comparators, and the
 plates take about 3.6 ns to 1% at ss_cold in a converting stage) and widened the second stage.
 Fix: none yet; the row stands in signoff/pending.
+
+**The whole converter stopped 3.7 ns into ss_cold.** Symptom: the convert run at ss_cold (stage
+1 extracted) stopped with "timestep too small" 3.7 ns after its uic start; tt, ss_hot and
+ff_cold started. Cause: the kit's cap_cmim holds its charge on an inner node behind 55 mohm,
+which uic starts at 0 V whatever the outer node's .ic says, so every decoupling cap started
+discharged; with VCMO's new caps to VREFP and VREFN the first step pulled the references and
+VCMO together hard enough to stall the solver at -40 C. Fix: the convert deck sets the inner
+nodes of the reference, VCMO, VCMI and bias decoupling caps to their outer levels; the same run
+then passed its first 60 ns.
