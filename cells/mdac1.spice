@@ -2,7 +2,7 @@
 .subckt mdac1 VDD VSS BPP BPN OUTP OUTN VREFP VREFN VCMI VCMO VBP VBN P1 P1E P2
 + SAP SAN SA0 SBP SBN SB0 FBP FBN RST CMD CMG LGD LGG
 * amplifier and common-mode loop (p summing node drives INN: OUTP rises with BPP)
-XA VDD VSS SN SP OUTP OUTN CMG VBP VBN RST LGD LGG ota k=1 s2=1.5
+XA VDD VSS SN SP OUTP OUTN CMG VBP VBN RST LGD LGG ota k=1 s2=1.5 sc=1.36
 XCM VDD VSS OUTP OUTN VCMO VBN P1 P2 CMD cmfb k=1
 * capacitors: two 11.5 um squares each (0.20 pF units: a common-centroid 3 x 2 array per
 * half in the layout), 0.40 pF; top plate on the summing node

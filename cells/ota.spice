@@ -1,10 +1,12 @@
 * Two-stage Miller OTA: pMOS input pair, fully differential, Rc+Cc; k scales the cell
-.subckt ota VDD VSS INP INN OUTP OUTN CMFB VBP VBN RST LGD LGG k=1 s2=1
+.subckt ota VDD VSS INP INN OUTP OUTN CMFB VBP VBN RST LGD LGG k=1 s2=1 sc=1
 * stage 1 scales with k, stage 2 with sqrt(k) (the next-stage load does not scale with k);
 * s2 widens the second stage again (1.5 in stage 1, for settling through its extracted wiring
-* at ss_hot) and leaves Rc as it is
+* at ss_hot) and leaves Rc as it is; sc scales the CMFB devices M5C/M6C the same way. Stage 1
+* gives them 1.36 rather than 1.5: at VCMO = 0.6 V the full 1.5 left its output common mode
+* 30 mV low at ff_cold, and 1.36 centres it between ss_cold and ff_cold
 .param k2={sqrt(k)*s2} kr={sqrt(k)}
-.param w0={40u*k} w1={40u*k} w3={8u*k} w5={22u*k2} w5c={5u*k2} w7={70u*k2}
+.param w0={40u*k} w1={40u*k} w3={8u*k} w5={22u*k2} w5c={5u*sqrt(k)*sc} w7={70u*k2}
 .param n3={max(1, floor(4*k+0.5))} n5={max(1, floor(10*k2+0.5))}
 .param rcm={300k/k} rc={10u/kr} cc={13u*pow(k,0.375)}
 * junctions: about half of the 0.34 um strips on each side of the fingers

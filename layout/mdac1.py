@@ -21,8 +21,8 @@ MOS = {
     "M4": ("n", "d2", "LGG", "VSS", "", 8, 1, 4),
     "M5": ("n", "OUTP", "d1", "VSS", "", 33, 1, 15),         # second-stage drivers
     "M6": ("n", "OUTN", "d2", "VSS", "", 33, 1, 15),
-    "M5C": ("n", "OUTP", "CMG", "VSS", "", 7.5, 0.5, 2),     # CM control
-    "M6C": ("n", "OUTN", "CMG", "VSS", "", 7.5, 0.5, 2),
+    "M5C": ("n", "OUTP", "CMG", "VSS", "", 6.8, 0.5, 2),     # CM control
+    "M6C": ("n", "OUTN", "CMG", "VSS", "", 6.8, 0.5, 2),
     "M7": ("p", "OUTP", "VBP", "VDD", "VDD", 105, 0.5, 8),   # output sources
     "M8": ("p", "OUTN", "VBP", "VDD", "VDD", 105, 0.5, 8),
     "MRS": ("n", "d1", "RST", "d2", "", 4, 0.13, 2),         # first-stage reset, one finger a side

@@ -88,90 +88,68 @@ The output latency is six clock cycles from the sampling phase to D7..D0.
 
 ## Results
 
-Every figure below comes from the clean-clone sign-off run (`bash .ci/run` with an empty HOME,
-which runs `make check`) of commit 89701d2. Later commits changed documents, the datasheet
-generator, and the model bench's extra ramp file for the transfer plot (no printed figure). The
-transistor figures equal those of the earlier sign-off runs of 74be72a and c14416c, whose
-circuits and benches are the same. The corners are the locked ones:
-tt (1.2 V, 27 C), ss_hot (1.14 V, 85 C), ss_cold (1.14 V, -40 C) and ff_cold (1.26 V, -40 C).
-Stage 1's MDAC is the extracted layout in every run that contains it (convert, sine, power5,
-ota1_loop, mdac1_settle, stage_sample, cmfb); signoff's own tables call these runs "schematic"
-because the other cells are; the other cells are schematics with estimated wire loads.
-signoff/pending lists what is open. That run ended SIGNOFF OPEN for both configurations, sarvessa
-and mdac1.
+The sub-DAC coding, the comparators' ready outputs, the resets, VCMO and the stage-1 OTA changed
+after the last sign-off run, so the figures below come from the runs made on this design with
+`signoff sim` (one bench at a time, the netlist named in each row); a row that was not run on it
+says so. The corners are the locked ones: tt (1.2 V, 27 C), ss_hot (1.14 V, 85 C), ss_cold
+(1.14 V, -40 C) and ff_cold (1.26 V, -40 C). signoff/pending lists what is open.
 
 | row | limit | result | bench, netlist | status |
 |---|---|---|---|---|
-| ramp_linearity | ≤ 1.5 LSB | 0.935 (tt), 1.109 (ss_hot), 0.917 (ss_cold), 0.861 (ff_cold) | convert, stage 1 extracted | met |
-| ramp_linearity_mismatch | ≤ 1.5 LSB, 3 seeds | 0.862, 0.971, 1.006 | convert at tt with mismatch, stage 1 extracted | met |
-| sine_sndr | ≥ 44 dB | 48.59 dB (noiseless transient) | sine, tt, stage 1 extracted | met |
-| power_20 | ≤ 5 mW | 2.444 mW (logic not included; the flow estimates 2.53 mW for the logic, typical Liberty, default activity) | sine, tt, stage 1 extracted; flow | met |
-| ota1_phase_margin | ≥ 55° | speed 0 / 1: 56.5 / 61.4 (tt), 57.2 / 62.3 (ss_hot), 56.1 / 60.2 (ss_cold), 55.7 / 60.6 (ff_cold) | ota1_loop on the mdac1 cell, extracted | met |
-| residue_settling | ≤ 0.25% | 0.105 (tt), **0.292 (ss_hot)**, 0.051 (ss_cold), 0.099 (ff_cold) | mdac1_settle, stage 1 extracted | open at ss_hot |
-| comparator_offset | σ ≤ 15 mV | 10.0 mV over 30 seeds | comp_offset, tt, schematic | met |
-| comparator_step_trip (project row) | ≤ 10 mV | 4.88 (tt), 4.88 (ss_hot), 4.49 (ss_cold), 5.27 (ff_cold) | comp_step, schematic | met |
-| stage_sample_error (project row) | ≤ 1 mV | 0.060 (tt), 0.083 (ss_hot), 0.434 (ss_cold), 0.066 (ff_cold) | stage_sample, stage 1 extracted | met |
-| ota2_phase_margin | ≥ 55° | worst 60.6 (ss_cold, speed 0); 61.5 / 65.4 at tt, speed 0 / 1 | ota_back_loop, schematic | met |
-| ota3_phase_margin | ≥ 55° | worst 57.4 (ff_cold, speed 0); 58.5 / 61.0 at tt, speed 0 / 1 | ota_back_loop, schematic | met |
-| cmfb_settling | ≤ 30 mV | 2.6 (tt), 6.9 (ss_hot), 16.8 (ss_cold), 5.7 (ff_cold) | cmfb, stage 1 extracted | met |
-| bias_startup | ≤ 2 us | 0.77 (tt), 0.85 (ss_hot), 0.92 (ss_cold), 0.71 (ff_cold) from the supply ramp | bias_start, schematic | met |
-| logic_bench | 0 | 0 mismatches over 26 checks | logic, Icarus | met |
-| logic_reset | 0 | 0 unknown outputs | logic_reset, Icarus | met |
-| power_5 (stretch) | ≤ 2.5 mW | 0.845 mW | power5, tt, stage 1 extracted | met |
-| bootstrap_sfdr (stretch) | ≥ 60 dB | 77.7 dB | bootstrap, tt, schematic | met |
-| beta1_agreement | ≤ 1% | 0.312 (tt), 0.428 (ss_hot), 0.485 (ss_cold), 0.786 (ff_cold); W1 model / transistors 59.92 / 60.11 at tt | convert, the model from its own block runs in the same run, stage 1 extracted | met |
-| model_sndr_20 | ≥ 47 dB | **46.875 (tt), 44.512 (ss_hot), 44.890 (ss_cold)**, 47.209 (ff_cold) | model, stage 1 extracted, noise an estimate from .noise | open |
-| model_sndr_5 | ≥ 47 dB | 47.075 (tt), **46.702 (ss_hot), 46.981 (ss_cold)**, 47.482 (ff_cold) | model, stage 1 extracted | open |
-| model_sndr_uncal_20 / _5 (stretch) | printed | 45.36 / 46.75 (tt), 43.67 / 46.08 (ss_hot), 46.83 / 47.29 (ss_cold), 46.26 / 47.25 (ff_cold) | model | printed |
-| flow_slack_slow, flow_slack_fast | ≥ 0 ns | 0.360 (slow), 0.094 (fast), both hold; setup 5.08 / 4.78 | flow, routed logic, 5% derate | met |
-| flow_route_violations | 0 | 0 | flow | met |
+| ramp_linearity | ≤ 1.5 LSB | 0.547 (tt); the other corners not run on this design | convert, schematic | met at tt |
+| beta1_agreement | ≤ 1% | 0.01% at tt (W1 model 61.149, transistors 61.155) | convert, schematic | met at tt |
+| ota1_phase_margin | ≥ 55° | speed 0 / 1: 63.6 / 67.7 (tt), 63.9 / 67.8 (ss_hot), 63.6 / 66.8 (ss_cold), 62.8 / 67.0 (ff_cold), the worst of the summing nodes at VCMI and ±30 mV; 58.9 / 62.2 at ff_cold with stage 1 extracted | ota1_loop, schematic; extracted at ff_cold | met |
+| residue_settling | ≤ 0.25% | 0.033 (tt), 0.221 (ss_hot), **0.351 (ss_cold)**, 0.017 (ff_cold) | mdac1_settle, stage 1 extracted | open at ss_cold |
+| comparator_offset | σ ≤ 15 mV | 10.13 mV over 30 seeds | comp_offset, tt, schematic | met |
+| comparator_step_trip (project row) | ≤ 10 mV | 4.88 (tt), 4.49 (ss_cold) | comp_step, schematic | met where run |
+| ota2_phase_margin | ≥ 55° | worst 59.8 (ff_cold, speed 0) | ota_back_loop on the mdac cell, schematic | met |
+| ota3_phase_margin | ≥ 55° | worst 56.6 (ff_cold, speed 0) | ota_back_loop on the mdac cell, schematic | met |
+| cmfb_settling | ≤ 30 mV | 6.3 (tt), 10.7 (ss_hot), 7.9 (ss_cold), 20.3 (ff_cold) | cmfb, stage 1 extracted | met |
+| stage_sample_error (project row) | ≤ 1 mV | 0.115 (tt), 0.215 (ss_hot), 0.290 (ss_cold), 0.365 (ff_cold), with stage 1's CMFB devices at 1.5x (now 1.36x) | stage_sample, stage 1 extracted | met |
+| bias_startup | ≤ 2 us | 0.77 (tt) | bias_start, schematic | met at tt |
+| model_sndr_20 | ≥ 47 dB | 48.865 (tt), 48.643 (ss_hot), 48.233 (ss_cold), 48.682 (ff_cold) | model, schematic, noise an estimate from .noise | met |
+| model_sndr_5 | ≥ 47 dB | 48.279 (tt), 48.735 (ss_hot), 47.844 (ss_cold), 48.070 (ff_cold) | model, schematic | met |
+| model_sndr_uncal_20 / _5 (stretch) | printed | 45.34 / 46.46 (tt), 44.89 / 45.66 (ss_hot), 46.36 / 47.14 (ss_cold), 46.00 / 46.98 (ff_cold) | model, schematic | printed |
+| back_stage_gain_k2 (project row) | ≤ 0.5% | 1.21 (tt), 1.46 (ss_hot), 1.26 (ss_cold), 1.06 (ff_cold) | back_codes, schematic | open |
+| back_stage_gain_k4 (project row) | ≤ 0.5% | 1.11 (tt), 1.83 (ss_hot), 1.43 (ss_cold), 1.03 (ff_cold) | back_codes, schematic | open |
+| cmfb_loop_phase_margin (project row) | ≥ 55° | speed 1: 43.3 (tt), 50.8 (ss_hot), 36.9 (ss_cold), 34.8 (ff_cold); speed 0 72-90 | ota1_loop, schematic | open |
+| cm1_loop_phase_margin (project row) | ≥ 55° | 14.9-40.4 over the corners and speeds | ota1_loop, schematic | open |
+| cm_step (project row) | ≤ 1 mV | 6.8 (tt), 11.4 (ss_hot), 15.1 (ss_cold), 6.4 (ff_cold) after a 62-64 mV step | ota1_loop, schematic | open |
 
-The model (sarvessa/model.py, bench `model`) takes every stage's parameters from its own short
-block runs at the corner: stage 1 extracted, a k = 1/2 and a k = 1/4 stage with their real
-switches, comparators, sub-DAC multiplexers and next-stage loads on the bias cell, the
-comparator step deck, and a `.noise` run for the noise estimate. Its calibration is the logic's
-own arithmetic on the pairs it converts through the capture schedule. It misses 47 dB at
-20 MS/s at tt, ss_hot and ss_cold: the back stages settle to a gain of 1.93-1.96 at 20 MS/s,
-stages 4-6 keep their nominal weights, and what the stages' errors add beside quantization and
-the noise estimate (0.11-0.14 LSB rms) is 0.21-0.39 LSB rms against the 0.15 planned
-(doc/design-notes.md). The flow's power estimate for the logic, 2.53 mW, is far over the 0.3 mW
-planned: every one of its 1,148 registers is clocked each cycle.
+Not run to the end on this design before the sign-off run: ramp_linearity at ss_hot, ss_cold
+and ff_cold and with mismatch, sine_sndr, power_20, power_5, bootstrap_sfdr, the logic benches and
+the flow (the logic did not change).
 
-The calibration at tt (convert, stage 1 extracted) gave W1 = 60.11, W2 = 30.48 and W3 = 15.62 LSB
-with 16, 8 and 8 pairs kept and CALERR low, and the replayed force outputs equal the live ones in
-every run. W1 is 58.47 at ss_hot, 60.42 at ss_cold and 61.01 at ff_cold, and 60.00, 59.91 and 60.70
-with mismatch. The logic's co-simulation reported "time reversal" 176 times at ff_cold and once in
-the first mismatch sample (the analog step backed up behind a time the logic had reached); the
-replayed force outputs equal the live ones in those runs too. The input-referred offset
-is -1.4 to -1.5 mV at the corners and 2.3, -4.2 and -3.2 mV with mismatch, and no ramp sample
-clipped. The convert bench also reads the common-mode references: VCMO stays within 7.1 mV of VDD/2
-at tt, 9.4 at ss_cold, 11.0 at ss_hot and 3.7 at ff_cold over the capture and the ramp, against
-116-192 mV with the former 25 kohm divider.
-
-At 20 MS/s the k = 1/4 stage's gain error is 1.30% at ss_hot (ota_back_loop, schematic) against
-the plan's 1% for the uncalibrated stages 4-6; the ramp row is met there regardless. At 5 MS/s
-the back stages' gain errors are 0.32-0.73% at the four corners (doc/design-notes.md; an earlier
-collapse at 5 MS/s was a name clash in that bench, review item BF1).
+What the change bought: every code now has the same stage gain and there is no memory. In
+back_codes the three codes agree within 0.003-0.19% and the residue moves by at most 0.0021 LSB
+(input-referred) with the previous decision, and the summing nodes sit within 8.2 mV of VCMI for
+every code; mdac1_settle reads 0.02-0.10% between codes and 0.001 LSB of memory for stage 1. The
+stages' output common modes in the whole converter at tt sit 4.7-10.8 mV from VCMO (19-40 mV
+before). The model, whose fit now gives each code its own loop gain (stage 1 within 0.5 dB of
+each other at tt and ss_hot), meets 47 dB at both speeds and every corner, and on the transistor
+sine's own 128-sample record it reads 49.39 dB at tt. What remains is the loop gain itself: 38-41
+dB, so each back stage is 1.0-1.8% low at 20 MS/s against the 0.5% row, and the 300 kohm
+first-stage common-mode sense leaves both common-mode loops under 55°. The OTA that removes both
+(53-62 dB loop gain, common-mode loops at 81-99°) has been simulated in two iterations and
+reviewed, and is not built yet (doc/design-notes.md, "Loop gain for every code").
 
 ## Simulation cost
 
-The whole converter is 1031 MOS instances, kit cells included (comparators 390, sub-DAC
-multiplexers 222, MDACs with their OTAs and CMFB 252). The long runs use gear integration at
-reltol 1e-3, xtrtol 7 and a 2 ns step limit. In the sign-off run above, with the eight long runs,
-the model bench, the flow and the short benches sharing the eight cores, convert took
-11.46-12.35 s a 50 ns cycle (11.63 s at tt; about 870 Newton iterations and 216 timepoints a
-cycle), so each convert run of 274 cycles took 52-56 minutes after the model's block runs that
-it makes first (about 5 minutes), the sine run (338 cycles at 12.83 s) 72 minutes, and the
-whole clean-clone CI took 99.0 minutes (the flow, 21 minutes alone, started after the long runs), under the 120 allowed but over the 60 aimed at;
-s_per_cycle stays above the 8 s aimed at. The run of 74be72a (no model or flow bench, other jobs
-on the machine at the lowest priority) took 71.4 minutes at 12.20 s a cycle at tt, and that of
-c14416c 82.7 minutes at 13.90 s. Runs made to
-find the cost (doc/design-notes.md) showed that the matrix solver (KLU saved 7%) and the logic's
-co-simulation (2.4% of the iterations) are not where the time goes: it is about 750-870 Newton
-iterations a cycle on about 1,000 PSP transistors. Trapezoidal integration, run on the present
-netlists, took about 25% less time a cycle and gave at tt the figures of the halved gear run, but
-stopped with "timestep too small" at ss_cold, 3.98 us into the run; damped (xmu 0.45) it ran
-through tt, ss_hot and ss_cold but stopped at ff_cold, 9.50 us into the run, so gear stays.
+The whole converter is 1213 MOS instances, kit cells included (comparators 450, sub-DAC
+multiplexers 294, MDACs with their OTAs and CMFB 294), 182 more than before the common-mode
+change: each comparator's two ready outputs, the multiplexers' readiness gate, the MDACs' plate
+shorts and the resets. The long runs use gear integration at reltol 1e-3, xtrtol 7 and a 2 ns
+step limit. A convert run at tt on this design (stage 1 schematic, with three to six other
+simulations on the eight cores) took 11.52 s a 50 ns cycle, about 975 Newton iterations and 243
+timepoints a cycle, against 11.63 s and about 870 iterations in the last sign-off run (1031 MOS,
+eight long runs sharing the cores). That sign-off run of the earlier design took 99.0 minutes of
+CI; the sign-off run of this design was not completed here (a first clean-clone run was stopped
+at 20 minutes once its ss_cold convert run had failed to start, which the convert bench now
+mends), so its CI time is not measured yet and may come near the 120 minutes allowed. Runs made
+to find the cost (doc/design-notes.md) showed that the matrix solver (KLU saved 7%) and the
+logic's co-simulation (2.4% of the iterations) are not where the time goes: it is the Newton
+iterations on about 1,200 PSP transistors. Trapezoidal integration stopped with "timestep too
+small" at ss_cold and ff_cold on the earlier netlists, so gear stays.
 
 The settings were checked by a tolerance study under gear (`make tolerance`: convert at tt with
 every tolerance and the step limit halved): the ramp moved by 0.025 LSB and W2, W3 not at all,

@@ -1118,3 +1118,11 @@ discharged; with VCMO's new caps to VREFP and VREFN the first step pulled the re
 VCMO together hard enough to stall the solver at -40 C. Fix: the convert deck sets the inner
 nodes of the reference, VCMO, VCMI and bias decoupling caps to their outer levels; the same run
 then passed its first 60 ns.
+
+**Stage 1's output common mode sat 30 mV low at ff_cold.** Symptom: cmfb (stage 1 extracted)
+read -30.01 mV at ff_cold against the 30 mV row (tt +1.1, ss_hot +2.7, ss_cold -17.7 mV). Cause:
+VCMO is now the references' midpoint, 0.6 V, where it was VDD/2 (0.63 V at ff_cold), and the
+switched-capacitor CMFB leaves the output common mode off by however far M5C's gate must sit from
+VBN to carry M7's surplus; with the outputs 30 mV lower, M7 carries more and M5C must pull harder.
+Fix: stage 1's CMFB devices scale by 1.36 rather than the second stage's 1.5 (6.8 um): +6.3 (tt),
++10.7 (ss_hot), -7.9 (ss_cold) and -20.3 mV (ff_cold), extracted.
