@@ -99,7 +99,7 @@ says so. The corners are the locked ones: tt (1.2 V, 27 C), ss_hot (1.14 V, 85 C
 | ramp_linearity | ≤ 1.5 LSB | 0.547 (tt); the other corners not run on this design | convert, schematic | met at tt |
 | beta1_agreement | ≤ 1% | 0.01% at tt (W1 model 61.149, transistors 61.155) | convert, schematic | met at tt |
 | ota1_phase_margin | ≥ 55° | speed 0 / 1: 63.6 / 67.7 (tt), 63.9 / 67.8 (ss_hot), 63.6 / 66.8 (ss_cold), 62.8 / 67.0 (ff_cold), the worst of the summing nodes at VCMI and ±30 mV; 58.9 / 62.2 at ff_cold with stage 1 extracted | ota1_loop, schematic; extracted at ff_cold | met |
-| residue_settling | ≤ 0.25% | 0.033 (tt), 0.221 (ss_hot), **0.351 (ss_cold)**, 0.017 (ff_cold) | mdac1_settle, stage 1 extracted | open at ss_cold |
+| residue_settling | ≤ 0.25% | 0.036 (tt), 0.221 (ss_hot), 0.224 (ss_cold), 0.024 (ff_cold) | mdac1_settle, stage 1 extracted | met |
 | comparator_offset | σ ≤ 15 mV | 10.13 mV over 30 seeds | comp_offset, tt, schematic | met |
 | comparator_step_trip (project row) | ≤ 10 mV | 4.88 (tt), 4.49 (ss_cold) | comp_step, schematic | met where run |
 | ota2_phase_margin | ≥ 55° | worst 59.8 (ff_cold, speed 0) | ota_back_loop on the mdac cell, schematic | met |

@@ -1108,7 +1108,9 @@ stage_codes.py checks every kept input against the sequence, which is how both s
 0.051%; tt, ss_hot and ff_cold read 0.033, 0.221 and 0.017%. Cause: not isolated. The change
 moved the start of the sub-DAC step (the multiplexer now waits for both comparators, and the
 plates take about 3.6 ns to 1% at ss_cold in a converting stage) and widened the second stage.
-Fix: none yet; the row stands in signoff/pending.
+Fix: centring stage 1's output common mode (the next note) took ss_cold to 0.224%
+(extracted, with tt 0.036, ss_hot 0.221 and ff_cold 0.024%), so the common-mode offset of the
+summing node in amplify was most of it; the margin at ss_hot and ss_cold is thin.
 
 **The whole converter stopped 3.7 ns into ss_cold.** Symptom: the convert run at ss_cold (stage
 1 extracted) stopped with "timestep too small" 3.7 ns after its uic start; tt, ss_hot and
@@ -1125,4 +1127,5 @@ VCMO is now the references' midpoint, 0.6 V, where it was VDD/2 (0.63 V at ff_co
 switched-capacitor CMFB leaves the output common mode off by however far M5C's gate must sit from
 VBN to carry M7's surplus; with the outputs 30 mV lower, M7 carries more and M5C must pull harder.
 Fix: stage 1's CMFB devices scale by 1.36 rather than the second stage's 1.5 (6.8 um): +6.3 (tt),
-+10.7 (ss_hot), -7.9 (ss_cold) and -20.3 mV (ff_cold), extracted.
++10.7 (ss_hot), -7.9 (ss_cold) and -20.3 mV (ff_cold), extracted. The stage-1 residue at ss_cold
+moved with it, from 0.351% to 0.224%.
