@@ -19,7 +19,7 @@ XCREF2 VREFP VREFN cap_cmim w=92u l=92u
 Vclk clks 0 PULSE({vdd} 0 24.9n 0.2n 0.2n 24.8n 50n)
 Rclk clks CLK 50
 XCLK VDD 0 CLK P1 P1E P2 P2E P1B P2B P1R P2R clkgen
-* Input levels, set 10 ns into an amplify phase: eight conversions at the lead-in level
+* Input levels, set 10 ns into an amplify phase: eight conversions at the opening level
 * (0.03 V), then every level of each code once after each of the three decisions (unequal
 * levels, d = +1: 0.145, 0.24, 0.34 V; d = 0: -0.06, 0.01, 0.06 V; d = -1: -0.15, -0.25,
 * -0.335 V).
@@ -80,7 +80,7 @@ XN3 VDD VREFP VREFN VCMI P1 P1B P2 P2B P2E G3P G3N next cn=0.1p
 .include $ROOT/cells/stage.spice
 
 * The operating point with undecided latches and switched-capacitor nodes does not converge,
-* so the run starts from these levels and converts eight lead-in levels first
+* so the run starts from these levels and converts the opening level eight times first
 .ic v(VBN)=0.4 v(VBP)={vdd-0.55} v(VCMI)={vdd/4} v(VCMO)=0.6 v(VREFP)=0.8 v(VREFN)=0.4
 .ic v(xbias.na)=0.45 v(xbias.nb)={vdd-0.5} v(INP)=0.615 v(INN)=0.585 v(CLK)={vdd}
 .ic v(H2)=0 v(xg2.hn)={vdd} v(L2)=0 v(xg2.ln)={vdd} v(H3)=0 v(xg3.hn)={vdd} v(L3)=0 v(xg3.ln)={vdd}

@@ -6,7 +6,7 @@ mdac1_settle: stage-1 residue settling at 20 MS/s against a stretched amplify ph
 * A = +0.18 V, B = +0.14 V (d = +1, small residues); C = +0.39 V (d = +1) and
 * D = -0.39 V (d = -1) leave a residue of about 0.38 V, so the OTA slews.
 * Decisions come from stage 1's own comparators (FEN low). From 1400 ns the stage converts the
-* level sequence listed in measure/stage.py at 20 MS/s: a lead-in level, then every level of each code
+* level sequence listed in measure/stage.py at 20 MS/s: an opening level, then every level of each code
 * once after each of the three decisions, read where stage 2 samples (P2E falling).
 
 Vdd VDD 0 {vdd}

@@ -2,7 +2,7 @@
 
 Arguments: FILE:TAG:STAGE:FIRST [...], each a wrdata record in $SIGNOFF_DIR of one stage converting
 the benches' level sequence (vectors vin, vout, h, l, vsum, vcmi and the phases p1e and hold),
-whose conversion FIRST (counted from 0) is the sequence's first after its lead-in level."""
+whose conversion FIRST (counted from 0) is the sequence's first after its opening level."""
 
 import os
 import sys
@@ -17,7 +17,7 @@ from measure import stage  # noqa: E402
 LSB = 0.8 / 256
 NAMES = {1: "p", 0: "z", -1: "n"}
 
-# the sequence proper, after its lead-in level
+# the sequence proper, after its opening level
 EXPECTED = np.array(stage.SEQUENCE[1:])
 CONVERSIONS = len(EXPECTED)
 

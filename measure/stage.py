@@ -6,7 +6,7 @@ from ._checks import as_record
 
 CODES = (-1, 0, 1)
 
-# The benches' level sequence (V at the stage input): a lead-in level, then every level of each
+# The benches' level sequence (V at the stage input): an opening level, then every level of each
 # code once after each of the three decisions, levels unequal (d = +1: 0.145, 0.24, 0.34;
 # d = 0: -0.06, 0.01, 0.06; d = -1: -0.15, -0.25, -0.335)
 SEQUENCE = (0.03, 0.01, -0.25, -0.06, 0.06, 0.24, -0.15, 0.34, 0.34, 0.01, -0.335, 0.24, -0.25,

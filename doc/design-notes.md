@@ -1099,7 +1099,7 @@ the second stage.
 
 **The stage sequence read one conversion short.** Symptom: stage_codes.py found 26 conversions
 from the first kept one, then, with the index moved, inputs that did not follow the sequence.
-Cause: the deck set each level one cycle early, so the lead-in level was overwritten before it
+Cause: the deck set each level one cycle early, so the opening level was overwritten before it
 was sampled. Fix: each level is set 10 ns into the amplify phase before its own sampling phase;
 stage_codes.py checks every kept input against the sequence, which is how both slips showed.
 
