@@ -195,7 +195,7 @@ and the run that covers it with what that run gave. A result marked open is also
      - high
      - every code common-mode neutral (the unused pair's plates shorted through a gate with its pMOS well on a plate); loop gain at least 50 dB at every code
      - back_codes (per-code gain, spread), ota1_loop and ota_back_loop (loop gain at VCMI and +-30 mV)
-     - codes agree: spread 0.003-0.19% (back_codes, four corners, schematic); loop gain still 38-41 dB (ota1_loop, ota_back_loop, tt, schematic), so the gain row is open: the OTA redesign is not built (doc/design-notes.md)
+     - codes agree: spread 0.003-0.19% (back_codes, four corners, schematic); loop gain still 36.5-42 dB with the summing nodes at VCMI and +-30 mV (ota1_loop, ota_back_loop, four corners, both speeds, schematic), so the gain row is open: the OTA redesign is not built (doc/design-notes.md)
    * - AR2
      - the zero code is neutral only at a 0.6 V sampled common mode; stages 2-6 sampled at VDD/2
      - high
@@ -273,7 +273,7 @@ and the run that covers it with what that run gave. A result marked open is also
      - medium
      - ota_back_loop simulates the real mdac cell (FBP/FBN pins); back_codes converts every code after every decision with unequal levels
      - back_codes (project rows back_stage_gain_k2/k4)
-     - open: 1.03-1.83% at the four corners (schematic) against 0.5%, from the 38-41 dB loop gain
+     - open: 1.03-1.83% at the four corners (schematic) against 0.5%, from the 36.5-42 dB loop gain
    * - LG4
      - the model read a compression at ss_cold that moved its SNDR to 45.0 dB
      - medium

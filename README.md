@@ -127,7 +127,7 @@ every code; mdac1_settle reads 0.02-0.10% between codes and 0.001 LSB of memory 
 stages' output common modes in the whole converter at tt sit 4.7-10.8 mV from VCMO (19-40 mV
 before). The model, whose fit now gives each code its own loop gain (stage 1 within 0.5 dB of
 each other at tt and ss_hot), meets 47 dB at both speeds and every corner, and on the transistor
-sine's own 128-sample record it reads 49.39 dB at tt. What remains is the loop gain itself: 38-41
+sine's own 128-sample record it reads 49.39 dB at tt. What remains is the loop gain itself: 36.5-42
 dB, so each back stage is 1.0-1.8% low at 20 MS/s against the 0.5% row, and the 300 kohm
 first-stage common-mode sense leaves both common-mode loops under 55°. The OTA that removes both
 (53-62 dB loop gain, common-mode loops at 81-99°) has been simulated in two iterations and
