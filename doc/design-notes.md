@@ -1129,3 +1129,11 @@ VBN to carry M7's surplus; with the outputs 30 mV lower, M7 carries more and M5C
 Fix: stage 1's CMFB devices scale by 1.36 rather than the second stage's 1.5 (6.8 um): +6.3 (tt),
 +10.7 (ss_hot), -7.9 (ss_cold) and -20.3 mV (ff_cold), extracted. The stage-1 residue at ss_cold
 moved with it, from 0.351% to 0.224%.
+
+**The whole converter stopped at ff_cold, 7.75 us in.** Symptom: a convert run at ff_cold (stage 1
+extracted, with stage 1's CMFB devices still at 1.5x) stopped with "timestep too small" 7.75 us
+into the run, in the capture (cycle 155 of 274), after 99 "time reversal" reports from the logic's
+co-simulation; the ss_cold, ss_hot and sine runs of the same netlist went on. Cause: not found.
+Gear integration had run every corner to the end on the netlists before the common-mode change,
+and trapezoidal integration had stopped in the same way at ff_cold. Fix: none yet; the run of the
+final netlist (CMFB devices at 1.36x) at ff_cold was not made here.
