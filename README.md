@@ -118,7 +118,9 @@ says so. The corners are the locked ones: tt (1.2 V, 27 C), ss_hot (1.14 V, 85 C
 
 Not run to the end on this design before the sign-off run: ramp_linearity at ss_hot, ss_cold
 and ff_cold and with mismatch, sine_sndr, power_20, power_5, bootstrap_sfdr, the logic benches and
-the flow (the logic did not change).
+the flow (the logic did not change). A convert run at ff_cold of the netlist before the last
+change (stage 1's CMFB devices at 1.5x) stopped with "timestep too small" 7.75 us in
+(doc/design-notes.md).
 
 What the change bought: every code now has the same stage gain and there is no memory. In
 back_codes the three codes agree within 0.003-0.19% and the residue moves by at most 0.0021 LSB
