@@ -96,8 +96,8 @@ says so. The corners are the locked ones: tt (1.2 V, 27 C), ss_hot (1.14 V, 85 C
 
 | row | limit | result | bench, netlist | status |
 |---|---|---|---|---|
-| ramp_linearity | ≤ 1.5 LSB | 0.547 (tt); the other corners not run on this design | convert, schematic | met at tt |
-| beta1_agreement | ≤ 1% | 0.01% at tt (W1 model 61.149, transistors 61.155) | convert, schematic | met at tt |
+| ramp_linearity | ≤ 1.5 LSB | 0.547 (tt, schematic), 0.657 (ss_hot), 0.598 (ss_cold); ff_cold stopped (below) | convert, stage 1 extracted at ss_hot and ss_cold with its CMFB devices at 1.5x | met where run |
+| beta1_agreement | ≤ 1% | 0.01% (tt, W1 model 61.149, transistors 61.155), **2.225% (ss_hot**, 61.025 / 59.696), 0.211% (ss_cold) | convert, as above | open at ss_hot |
 | ota1_phase_margin | ≥ 55° | speed 0 / 1: 63.6 / 67.7 (tt), 63.9 / 67.8 (ss_hot), 63.6 / 66.8 (ss_cold), 62.8 / 67.0 (ff_cold), the worst of the summing nodes at VCMI and ±30 mV; 58.9 / 62.2 at ff_cold with stage 1 extracted | ota1_loop, schematic; extracted at ff_cold | met |
 | residue_settling | ≤ 0.25% | 0.036 (tt), 0.221 (ss_hot), 0.224 (ss_cold), 0.024 (ff_cold) | mdac1_settle, stage 1 extracted | met |
 | comparator_offset | σ ≤ 15 mV | 10.13 mV over 30 seeds | comp_offset, tt, schematic | met |
@@ -116,8 +116,7 @@ says so. The corners are the locked ones: tt (1.2 V, 27 C), ss_hot (1.14 V, 85 C
 | cm1_loop_phase_margin (project row) | ≥ 55° | 14.9-40.4 over the corners and speeds | ota1_loop, schematic | open |
 | cm_step (project row) | ≤ 1 mV | 6.8 (tt), 11.4 (ss_hot), 15.1 (ss_cold), 6.4 (ff_cold) after a 62-64 mV step | ota1_loop, schematic | open |
 
-Not run to the end on this design before the sign-off run: ramp_linearity at ss_hot, ss_cold
-and ff_cold and with mismatch, sine_sndr, power_20, power_5, bootstrap_sfdr, the logic benches and
+Not run to the end on this design before the sign-off run: ramp_linearity with mismatch, sine_sndr, power_20, power_5, bootstrap_sfdr, the logic benches and
 the flow (the logic did not change). A convert run at ff_cold of the netlist before the last
 change (stage 1's CMFB devices at 1.5x) stopped with "timestep too small" 7.75 us in
 (doc/design-notes.md).
