@@ -98,6 +98,8 @@ says so. The corners are the locked ones: tt (1.2 V, 27 C), ss_hot (1.14 V, 85 C
 |---|---|---|---|---|
 | ramp_linearity | ≤ 1.5 LSB | 0.547 (tt, schematic), 0.657 (ss_hot), 0.598 (ss_cold); ff_cold stopped (below) | convert, stage 1 extracted at ss_hot and ss_cold with its CMFB devices at 1.5x | met where run |
 | beta1_agreement | ≤ 1% | 0.01% (tt, W1 model 61.149, transistors 61.155), **2.225% (ss_hot**, 61.025 / 59.696), 0.211% (ss_cold) | convert, as above | open at ss_hot |
+| sine_sndr | ≥ 44 dB | 49.035 dB (noiseless transient; the model reads 49.39 dB on the same record) | sine, tt, stage 1 extracted, CMFB devices at 1.5x | met |
+| power_20 | ≤ 5 mW | 2.689 mW analog (the logic's own estimate is not in it) | sine, tt, as above | met |
 | ota1_phase_margin | ≥ 55° | speed 0 / 1: 63.6 / 67.7 (tt), 63.9 / 67.8 (ss_hot), 63.6 / 66.8 (ss_cold), 62.8 / 67.0 (ff_cold), the worst of the summing nodes at VCMI and ±30 mV; 58.9 / 62.2 at ff_cold with stage 1 extracted | ota1_loop, schematic; extracted at ff_cold | met |
 | residue_settling | ≤ 0.25% | 0.036 (tt), 0.221 (ss_hot), 0.224 (ss_cold), 0.024 (ff_cold) | mdac1_settle, stage 1 extracted | met |
 | comparator_offset | σ ≤ 15 mV | 10.13 mV over 30 seeds | comp_offset, tt, schematic | met |
