@@ -118,7 +118,7 @@ says so. The corners are the locked ones: tt (1.2 V, 27 C), ss_hot (1.14 V, 85 C
 | cm1_loop_phase_margin (project row) | ≥ 55° | 14.9-40.4 over the corners and speeds | ota1_loop, schematic | open |
 | cm_step (project row) | ≤ 1 mV | 6.8 (tt), 11.4 (ss_hot), 15.1 (ss_cold), 6.4 (ff_cold) after a 62-64 mV step | ota1_loop, schematic | open |
 
-Not run to the end on this design before the sign-off run: ramp_linearity with mismatch, sine_sndr, power_20, power_5, bootstrap_sfdr, the logic benches and
+Not run to the end on this design before the sign-off run: ramp_linearity with mismatch, power_5, bootstrap_sfdr, the logic benches and
 the flow (the logic did not change). A convert run at ff_cold of the netlist before the last
 change (stage 1's CMFB devices at 1.5x) stopped with "timestep too small" 7.75 us in
 (doc/design-notes.md).
