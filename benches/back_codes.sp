@@ -76,9 +76,6 @@ XN3 VDD VREFP VREFN VCMI P1 P1B P2 P2B P2E G3P G3N next cn=0.1p
 
 .include $ROOT/cells/stage.spice
 
-
-.include $ROOT/cells/stage.spice
-
 * The operating point with undecided latches and switched-capacitor nodes does not converge,
 * so the run starts from these levels and converts the opening level eight times first
 .ic v(VBN)=0.4 v(VBP)={vdd-0.55} v(VCMI)={vdd/4} v(VCMO)=0.6 v(VREFP)=0.8 v(VREFN)=0.4

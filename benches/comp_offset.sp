@@ -41,7 +41,9 @@ XCLL outl 0 cparasitic c=10f
 
 .control
 save v(vdd) v(outh) v(outl) v(latch) v(p1e)
-tran 0.2n 3.05u
+* 1 ns step limit: offsets 5.968 and -10.032 mV (seeds 1 and 2, tt) and the latch delays the
+* same as at 0.2 ns (doc/design-notes.md, "Simulation cost of the tail")
+tran 0.2n 3.05u 0 1n
 let half = 0.5*v(vdd)[0]
 meas tran tp1e when v(p1e)=half fall=1
 meas tran tflip when v(outh)=half rise=1

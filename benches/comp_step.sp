@@ -141,7 +141,9 @@ while e < 2
     alterparam l6 = $sm5
     alterparam l7 = $sm6
     reset
-    tran 0.2n 100n
+    * 1 ns step limit: every trip the same as at 0.5 ns and 0.2 ns (tt; doc/design-notes.md,
+    * "Simulation cost of the tail")
+    tran 0.2n 100n 0 1n
     let half = 0.5*v(vdd)[0]
     meas tran q1 find v(o1) at=99n
     meas tran q2 find v(o2) at=99n

@@ -5,21 +5,15 @@ mdac1_settle: stage-1 residue settling at 20 MS/s against a stretched amplify ph
 * 224 ns amplify phase (its final value); B, then C and D the same way.
 * A = +0.18 V, B = +0.14 V (d = +1, small residues); C = +0.39 V (d = +1) and
 * D = -0.39 V (d = -1) leave a residue of about 0.38 V, so the OTA slews.
-* Decisions come from stage 1's own comparators (FEN low). From 1400 ns the stage converts the
-* level sequence listed in measure/stage.py at 20 MS/s: an opening level, then every level of each code
-* once after each of the three decisions, read where stage 2 samples (P2E falling).
+* Decisions come from stage 1's own comparators (FEN low). The stage's gain for each code in a
+* sequence of unequal levels is the stage_codes bench's.
 
 Vdd VDD 0 {vdd}
 Vspeed SPEED 0 {vdd}
 Vfen FEN 0 0
 
 * clock: 20 MHz, 0.2 ns edges, 50 ohm; low (amplify) stretched to 225 ns for the final values
-Vclk clks 0 PWL(0n {vdd} 24.8n {vdd} 25n 0 49.8n 0 50n {vdd} 74.8n {vdd} 75n 0 99.8n 0 100n {vdd} 124.8n {vdd} 125n 0 149.8n 0 150n {vdd} 174.8n {vdd} 175n 0 199.8n 0 200n {vdd} 224.8n {vdd} 225n 0 249.8n 0 250n {vdd} 274.8n {vdd} 275n 0 299.8n 0 300n {vdd} 324.8n {vdd} 325n 0 349.8n 0 350n {vdd} 374.8n {vdd} 375n 0 599.8n 0 600n {vdd} 624.8n {vdd} 625n 0 649.8n 0 650n {vdd} 674.8n {vdd} 675n 0 699.8n 0 700n {vdd} 724.8n {vdd} 725n 0 749.8n 0 750n {vdd} 774.8n {vdd} 775n 0 799.8n 0 800n {vdd} 824.8n {vdd} 825n 0 1049.8n 0 1050n {vdd} 1074.8n {vdd} 1075n 0 1099.8n 0 1100n {vdd} 1124.8n {vdd} 1125n 0 1149.8n 0 1150n {vdd} 1174.8n {vdd} 1175n 0 1399.8n 0 1400n {vdd}
-+ 1424.8n {vdd} 1425n 0 1449.8n 0 1450n {vdd} 1474.8n {vdd} 1475n 0 1499.8n 0 1500n {vdd} 1524.8n {vdd} 1525n 0 1549.8n 0 1550n {vdd} 1574.8n {vdd} 1575n 0 1599.8n 0 1600n {vdd} 1624.8n {vdd} 1625n 0 1649.8n 0 1650n {vdd} 1674.8n {vdd} 1675n 0 1699.8n 0 1700n {vdd}
-+ 1724.8n {vdd} 1725n 0 1749.8n 0 1750n {vdd} 1774.8n {vdd} 1775n 0 1799.8n 0 1800n {vdd} 1824.8n {vdd} 1825n 0 1849.8n 0 1850n {vdd} 1874.8n {vdd} 1875n 0 1899.8n 0 1900n {vdd} 1924.8n {vdd} 1925n 0 1949.8n 0 1950n {vdd} 1974.8n {vdd} 1975n 0 1999.8n 0 2000n {vdd}
-+ 2024.8n {vdd} 2025n 0 2049.8n 0 2050n {vdd} 2074.8n {vdd} 2075n 0 2099.8n 0 2100n {vdd} 2124.8n {vdd} 2125n 0 2149.8n 0 2150n {vdd} 2174.8n {vdd} 2175n 0 2199.8n 0 2200n {vdd} 2224.8n {vdd} 2225n 0 2249.8n 0 2250n {vdd} 2274.8n {vdd} 2275n 0 2299.8n 0 2300n {vdd}
-+ 2324.8n {vdd} 2325n 0 2349.8n 0 2350n {vdd} 2374.8n {vdd} 2375n 0 2399.8n 0 2400n {vdd} 2424.8n {vdd} 2425n 0 2449.8n 0 2450n {vdd} 2474.8n {vdd} 2475n 0 2499.8n 0 2500n {vdd} 2524.8n {vdd} 2525n 0 2549.8n 0 2550n {vdd} 2574.8n {vdd} 2575n 0 2599.8n 0 2600n {vdd}
-+ 2624.8n {vdd} 2625n 0 2649.8n 0 2650n {vdd} 2674.8n {vdd} 2675n 0 2699.8n 0 2700n {vdd} 2724.8n {vdd} 2725n 0 2749.8n 0 2750n {vdd} 2774.8n {vdd} 2775n 0 2799.8n 0 2800n {vdd})
+Vclk clks 0 PWL(0n {vdd} 24.8n {vdd} 25n 0 49.8n 0 50n {vdd} 74.8n {vdd} 75n 0 99.8n 0 100n {vdd} 124.8n {vdd} 125n 0 149.8n 0 150n {vdd} 174.8n {vdd} 175n 0 199.8n 0 200n {vdd} 224.8n {vdd} 225n 0 249.8n 0 250n {vdd} 274.8n {vdd} 275n 0 299.8n 0 300n {vdd} 324.8n {vdd} 325n 0 349.8n 0 350n {vdd} 374.8n {vdd} 375n 0 599.8n 0 600n {vdd} 624.8n {vdd} 625n 0 649.8n 0 650n {vdd} 674.8n {vdd} 675n 0 699.8n 0 700n {vdd} 724.8n {vdd} 725n 0 749.8n 0 750n {vdd} 774.8n {vdd} 775n 0 799.8n 0 800n {vdd} 824.8n {vdd} 825n 0 1049.8n 0 1050n {vdd} 1074.8n {vdd} 1075n 0 1099.8n 0 1100n {vdd} 1124.8n {vdd} 1125n 0 1149.8n 0 1150n {vdd} 1174.8n {vdd} 1175n 0 1399.8n 0 1400n {vdd})
 Rclk clks CLK 50
 
 * references 0.8 / 0.4 V through 50 ohm, on-chip decoupling as in the converter
@@ -31,22 +25,8 @@ XCREF1 VREFP VREFN cap_cmim w=92u l=92u
 XCREF2 VREFP VREFN cap_cmim w=92u l=92u
 
 * input around 0.6 V, 50 ohm per side; changes 10 ns into an amplify phase
-Vip vip 0 PWL(0n 0.69 385n 0.69 385.2n 0.67 685n 0.67 685.2n 0.795 835n 0.795 835.2n 0.405
-+ 1385n 0.405 1385.2n 0.615 1435n 0.615 1435.2n 0.605 1485n 0.605 1485.2n 0.475 1535n 0.475 1535.2n 0.57
-+ 1585n 0.57 1585.2n 0.63 1635n 0.63 1635.2n 0.72 1685n 0.72 1685.2n 0.525 1735n 0.525 1735.2n 0.77
-+ 1785n 0.77 1785.2n 0.77 1835n 0.77 1835.2n 0.605 1885n 0.605 1885.2n 0.4325 1935n 0.4325 1935.2n 0.72
-+ 1985n 0.72 1985.2n 0.475 2035n 0.475 2035.2n 0.4325 2085n 0.4325 2085.2n 0.63 2135n 0.63 2135.2n 0.525
-+ 2185n 0.525 2185.2n 0.525 2235n 0.525 2235.2n 0.605 2285n 0.605 2285.2n 0.77 2335n 0.77 2335.2n 0.63
-+ 2385n 0.63 2385.2n 0.57 2435n 0.57 2435.2n 0.6725 2485n 0.6725 2485.2n 0.6725 2535n 0.6725 2535.2n 0.4325
-+ 2585n 0.4325 2585.2n 0.475 2635n 0.475 2635.2n 0.6725 2685n 0.6725 2685.2n 0.72 2735n 0.72 2735.2n 0.57)
-Vin vin 0 PWL(0n 0.51 385n 0.51 385.2n 0.53 685n 0.53 685.2n 0.405 835n 0.405 835.2n 0.795
-+ 1385n 0.795 1385.2n 0.585 1435n 0.585 1435.2n 0.595 1485n 0.595 1485.2n 0.725 1535n 0.725 1535.2n 0.63
-+ 1585n 0.63 1585.2n 0.57 1635n 0.57 1635.2n 0.48 1685n 0.48 1685.2n 0.675 1735n 0.675 1735.2n 0.43
-+ 1785n 0.43 1785.2n 0.43 1835n 0.43 1835.2n 0.595 1885n 0.595 1885.2n 0.7675 1935n 0.7675 1935.2n 0.48
-+ 1985n 0.48 1985.2n 0.725 2035n 0.725 2035.2n 0.7675 2085n 0.7675 2085.2n 0.57 2135n 0.57 2135.2n 0.675
-+ 2185n 0.675 2185.2n 0.675 2235n 0.675 2235.2n 0.595 2285n 0.595 2285.2n 0.43 2335n 0.43 2335.2n 0.57
-+ 2385n 0.57 2385.2n 0.63 2435n 0.63 2435.2n 0.5275 2485n 0.5275 2485.2n 0.5275 2535n 0.5275 2535.2n 0.7675
-+ 2585n 0.7675 2585.2n 0.725 2635n 0.725 2635.2n 0.5275 2685n 0.5275 2685.2n 0.48 2735n 0.48 2735.2n 0.63)
+Vip vip 0 PWL(0n 0.69 385n 0.69 385.2n 0.67 685n 0.67 685.2n 0.795 835n 0.795 835.2n 0.405)
+Vin vin 0 PWL(0n 0.51 385n 0.51 385.2n 0.53 685n 0.53 685.2n 0.405 835n 0.405 835.2n 0.795)
 Rip vip INP 50
 Rin vin INN 50
 
@@ -98,20 +78,9 @@ XWVCMO VCMO 0 cparasitic c=50f
 .save v(R1P) v(R1N) v(xs1.xmdac.SP) v(xs1.xmdac.SN) v(P2) v(VCMO) v(VCMI) v(VDD) v(VBN)
 .save v(INP) v(INN) v(P1E) v(P2E) v(H1) v(L1) v(VREFP) v(VREFN)
 .control
-tran 50p 2805n 0 0.2n uic
+tran 50p 1400n 0 0.2n uic
 let vo = v(R1P)-v(R1N)
 wrdata residue.txt vo v(P2)
-let vin = v(INP) - v(INN)
-let vout = vo
-let h = v(H1)
-let l = v(L1)
-let vsum = (v(xs1.xmdac.SP)+v(xs1.xmdac.SN))/2
-let vcmi = v(VCMI)
-let p1e = v(P1E)
-let hold = v(P2E)
-set wr_singlescale
-set wr_vecnames
-wrdata seq1.txt vin vout h l vsum vcmi p1e hold
 let vs = (v(xs1.xmdac.SP)+v(xs1.xmdac.SN))/2
 let ocm = (v(R1P)+v(R1N))/2 - v(VCMO)
 let hv = v(VDD)/2

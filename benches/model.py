@@ -18,7 +18,12 @@ from sarvessa import model  # noqa: E402
 EDGE = 0.2e-9
 VCM_INPUT = 0.6
 SOURCE_OHMS = 50
-JOBS = 2
+JOBS = 3
+
+# The stage runs' relative tolerance, by a tolerance study (doc/design-notes.md, "Simulation
+# cost of the tail"): at 1e-3 and at 5e-4 the fitted figures agree within 0.01 dB, and the step
+# limit (a hundredth of the period) is what the loop-gain fit needs.
+STAGE_RELTOL = 1e-3
 
 WARMUP_CYCLES = 3
 
@@ -173,6 +178,7 @@ def stage_deck(speed, vdd, header, netlist, folder):
                   f"v({name}_lh)=0 v({name}_lhn)={vdd:.4g} v({name}_ll)=0 v({name}_lln)={vdd:.4g}")
     text = f"""* Sarvessa model parameters: stage 1, k = 1/2 and k = 1/4 stages converting, speed {speed}
 .include {header}
+.options reltol={STAGE_RELTOL:g}
 .include {netlist}
 .include {ROOT}/cells/stage1.spice
 .include {ROOT}/cells/stage.spice

@@ -1135,5 +1135,51 @@ extracted, with stage 1's CMFB devices still at 1.5x) stopped with "timestep too
 into the run, in the capture (cycle 155 of 274), after 99 "time reversal" reports from the logic's
 co-simulation; the ss_cold, ss_hot and sine runs of the same netlist went on. Cause: not found.
 Gear integration had run every corner to the end on the netlists before the common-mode change,
-and trapezoidal integration had stopped in the same way at ff_cold. Fix: none yet; the run of the
-final netlist (CMFB devices at 1.36x) at ff_cold was not made here.
+and trapezoidal integration had stopped in the same way at ff_cold. Fix: none needed on the
+final netlist: with stage 1's CMFB devices at 1.36x the ff_cold run went to the end (convert,
+ff_cold, stage 1 extracted: ramp 0.502 LSB, beta1_err_pct 0.123, 199 time reversals, 14.3 s a
+cycle beside eight other runs); the cause of the earlier stop was not found.
+
+## Simulation cost of the tail
+
+**The sign-off run no longer fitted in CI's two hours.** Symptom: the clean-clone CI of 377a400
+was stopped at its 120-minute limit inside the sign-off run. Cause: the seven convert runs and
+the sine fill the eight cores for 65-80 minutes (1213 MOS at 13-15 s a cycle with the cores
+shared, 274 and 338 cycles), and every other run waits behind them in the order of the rows, the
+project's rows last; that tail had grown to about 450 core-minutes (the model bench with 1e-4
+tolerances, mdac1_settle twice as long with the code sequence and run by both configurations, a
+20 ps step limit in stage_sample, back_codes), and a planted model fault adds four more model
+runs after the spec check. Single runs at tt with seven to ten others on the machine:
+mdac1_settle 619 s, model 720 s (stage runs 466 s and 499 s, comparators 242 s), cmfb 645 s,
+stage_sample 653 s, back_codes 463 s, power5 808 s, comp_step 261 s, ota1_loop 93 s for both
+speeds. Fix: each bench's step limit and tolerance set by a tolerance study of its own figures
+(below), the stage-1 code sequence moved out of mdac1_settle into a bench of its own, the
+project rows ordered longest first. Trapezoidal integration of the convert run, 25% cheaper a
+cycle on older netlists, stopped with "timestep too small" 182 ns into the ss_cold run of this
+netlist, so gear stays.
+
+| bench | setting as set | halved | figures as set / halved / before | run time before / after (tt, shared machine) |
+|---|---|---|---|---|
+| model, stage runs at 20 MS/s | reltol 1e-3 (step limit 0.5 ns kept) | reltol 5e-4 | sndr_cal_20_db 48.830 / 48.825 / 48.816; W1-W3 equal; loop gains s1, k2, k4 37.72, 38.19, 39.50 / 37.73, 38.20, 39.49 / 37.72, 38.19, 39.46 dB | 466 / 323 s |
+| model, stage runs at 5 MS/s | reltol 1e-3 (step limit 2 ns kept) | reltol 5e-4 | sndr_cal_5_db 48.596 / 48.591 / 48.584; W1-W3 equal; loop gains within 0.02 dB | 499 / 204 s |
+| stage_sample | step limit 0.1 ns | 0.05 ns | worst_mv 0.0394 / 0.0399 / 0.0404 (20 ps) | 653 / 250 s |
+| cmfb | step limit 0.5 ns | 0.25 ns | cm_err_mv 6.264 / 6.289 / 6.294 (0.2 ns); cm_err_k4_mv 10.961 / 11.005 / 11.010 | 645 / 410 s |
+| comp_step (and the model's comparator run) | step limit 1 ns | 0.5 ns | every trip equal to the 0.2 ns run's (0.39 mV bisection steps) | 261 / 190 s |
+| comp_offset | step limit 1 ns | (0.2 ns) | offset_mv 5.968 and -10.032 (seeds 1 and 2) and the latch delays equal to the 0.2 ns run's | 43-45 / 28-35 s |
+
+The step limit of the model's stage runs is not loosened: at 1 ns it moved the k = 1/4 loop-gain
+fit by 1.4 dB and the stage-1 settling time constant by 10%, and reltol 1e-3 with a 2 ns limit
+moved W1 by 0.4 LSB.
+
+**A planted fault for the model bench.** Symptom: the first faults tried either left the model
+rows met or stopped the bench, and signoff counts a stopped bench as no catch. Removing the
+pMOS halves of the back stages' plate shorts (the shorts then an nMOS alone) made the model's
+stage fit refuse the k = 1/2 chain at ss_cold (one code's loop gain 25 times another's); the
+same pMOS 10 or 4 times narrower moved model_sndr_20 at ss_cold by 0.24 dB only (47.99 against
+48.23); the summing-node switches tied to VCMO in place of VCMI made the fit refuse at tt. Cause:
+the shorts are either open or complete within the amplify phase, with little between, and a
+summing node at 0.6 V leaves the pMOS pair no headroom. Fix: the planted fault is the comparator's
+reference capacitor sized from crn in place of cin (tests/faults/model_comparator_reference.patch):
+every threshold falls to 62.5%, the stage comparators stay inside the redundancy, the flash trips
+move by about 75 mV, and the model reads 46.30 dB at tt (model bench, schematic), where the model
+bench reads its comparator trips.
