@@ -9,7 +9,7 @@ stage-1 MDAC's FBP/FBN pins) were read against the specification by a reviewer w
 them, after they were built (RV1, RV2). BF1 is a fault of a bench found while chasing a circuit
 result. The amplifier change after the corners (one common mode for every code, loop gain,
 common-mode loops) was reviewed before it was built (AR1-AR5); the first OTA candidate was read
-by a reviewer who had no part in it (AR6-AR11), and LG1-LG6 are the cases that led to the change. Each row gives the failing case, its severity, the fix or the reason for none,
+by a reviewer who had no part in it (AR6-AR11), LG1-LG6 are the cases that led to the change, and LG7-LG8 the sign-off run time and the model fault that followed it. Each row gives the failing case, its severity, the fix or the reason for none,
 and the run that covers it with what that run gave. A result marked open is also in signoff/pending.
 
 .. list-table::
@@ -260,13 +260,13 @@ and the run that covers it with what that run gave. A result marked open is also
      - stage gain depended on the code (3.1-3.9% low for d = 0, 1.4-2.2% for d = +-1 at ss_hot), which no weight corrects
      - high
      - AR1, AR2; the model fits a loop gain for each code
-     - back_codes, mdac1_settle (per-code gain); model prints loop_gain_*_n/z/p
+     - back_codes and stage1_codes (per-code gain; project rows back_stage_gain_k2/k4, stage1_code_spread); model prints loop_gain_*_n/z/p
      - per-code loop gains of stage 1 within 0.5 dB (model, tt and ss_hot, schematic); model_sndr_20 48.87 dB at tt and 48.64 dB at ss_hot (schematic)
    * - LG2
      - 0.5-0.7% of the previous residue reached the next conversion through the unreset first stage
      - high
      - first-stage outputs shorted in P1 (P1R), released before P1E
-     - back_codes and mdac1_settle memory figures
+     - back_codes and stage1_codes memory figures
      - see AR3
    * - LG3
      - ota_back_loop converted d = +1 only, each input after itself, on a copy of the mdac's devices: it read 0.73% where the model's sequence gave 1.45%
@@ -292,3 +292,15 @@ and the run that covers it with what that run gave. A result marked open is also
      - convert depends on the layout, runs one calibrated conversion at tt (--samples 0) and prints progress lines
      - tests/test_makefile.py (make -n convert on a clean tree)
      - test passes
+   * - LG7
+     - the clean-clone CI of 377a400 hit its 120-minute limit inside the sign-off run: the tail behind the eight long runs had grown to about 450 core-minutes
+     - high
+     - step limits and tolerances of the model's stage runs, stage_sample, cmfb, comp_step and comp_offset set by tolerance studies; the stage-1 code sequence moved from mdac1_settle (run by both configurations) into stage1_codes; project rows ordered longest first; the flow on four threads; trapezoidal integration tried and dropped (it stopped at ss_cold)
+     - .ci/run on a clean clone (wall time in the README)
+     - see the README's simulation cost
+   * - LG8
+     - no planted fault showed that the model rows can fail; the first candidates either left them met or made the model's stage fit refuse, which is no catch
+     - medium
+     - tests/faults/model_comparator_reference.patch (the comparator's reference cap sized from crn): model_sndr_20 46.30 dB at tt
+     - faults check (spec:model_sndr_20)
+     - caught at tt in a model run of the patched copy; the sign-off run's faults check

@@ -1167,6 +1167,11 @@ netlist, so gear stays.
 | comp_step (and the model's comparator run) | step limit 1 ns | 0.5 ns | every trip equal to the 0.2 ns run's (0.39 mV bisection steps) | 261 / 190 s |
 | comp_offset | step limit 1 ns | (0.2 ns) | offset_mv 5.968 and -10.032 (seeds 1 and 2) and the latch delays equal to the 0.2 ns run's | 43-45 / 28-35 s |
 
+mdac1_settle without the sequence reads the same residue error (0.0365% at tt) in 165 s on a
+quiet machine; stage1_codes, the sequence on its own, took 600-657 s a corner beside eight to
+twelve other runs and reads a spread between codes of 0.023-0.046% over the four corners
+(project row stage1_code_spread, at most 0.2%).
+
 The step limit of the model's stage runs is not loosened: at 1 ns it moved the k = 1/4 loop-gain
 fit by 1.4 dB and the stage-1 settling time constant by 10%, and reltol 1e-3 with a 2 ns limit
 moved W1 by 0.4 LSB.
