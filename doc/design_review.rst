@@ -9,7 +9,7 @@ stage-1 MDAC's FBP/FBN pins) were read against the specification by a reviewer w
 them, after they were built (RV1, RV2). BF1 is a fault of a bench found while chasing a circuit
 result. The amplifier change after the corners (one common mode for every code, loop gain,
 common-mode loops) was reviewed before it was built (AR1-AR5); the first OTA candidate was read
-by a reviewer who had no part in it (AR6-AR11), LG1-LG6 are the cases that led to the change, and LG7-LG8 the sign-off run time and the model fault that followed it. Each row gives the failing case, its severity, the fix or the reason for none,
+by a reviewer who had no part in it (AR6-AR11), LG1-LG6 are the cases that led to the change, LG7-LG8 the sign-off run time and the model fault that followed it, and DC1 a fault of the documents. Each row gives the failing case, its severity, the fix or the reason for none,
 and the run that covers it with what that run gave. A result marked open is also in signoff/pending.
 
 .. list-table::
@@ -213,7 +213,7 @@ and the run that covers it with what that run gave. A result marked open is also
      - high
      - loop-break pins CMD/CMG and LGD/LGG on mdac and mdac1; AC breaks and a 65 mV summing-node step in ota1_loop as project rows
      - ota1_loop: cmfb_loop_phase_margin, cm1_loop_phase_margin, cm_step
-     - open: output CMFB loop 34.8-50.8 deg, first-stage loop 14.9-40.4 deg, step error 6.1-15.1 mV (ota1_loop, four corners, schematic); the replacement first-stage sense is not built
+     - open, figures in signoff/pending (ota1_loop at four corners, stage 1 extracted); the replacement first-stage sense is not built
    * - AR5
      - a 1.5x stage-1 second stage makes that OTA about 0.75 mW
      - low
@@ -304,3 +304,9 @@ and the run that covers it with what that run gave. A result marked open is also
      - tests/faults/model_comparator_reference.patch (the comparator's reference cap sized from crn): model_sndr_20 46.30 dB at tt
      - faults check (spec:model_sndr_20)
      - caught at tt in a model run of the patched copy; the sign-off run's faults check
+   * - DC1
+     - documents named no output word for the ramp and SNDR figures; the loop-margin rows quoted the schematic
+     - medium
+     - README, datasheet and doc/plots.py name the word X; the rows quote ota1_loop on stage 1 extracted
+     - tests/test_plots.py
+     - test passes; rows open

@@ -28,6 +28,12 @@ SETTLE_AT = 20e-9
 SETTLE_WAVEFORM = "residue.txt"
 TRANSFER_CODES = "ramp_codes.txt"
 
+# figures the benches compute on the 10-bit output word, not on D7..D0 alone
+OUTPUT_WORD = "on the 10-bit word X (D7..D0 DF1 DF0)"
+WORD_FIGURES = {("convert", "ramp_dev_lsb"), ("sine", "sndr_db"),
+                ("model", "sndr_cal_20_db"), ("model", "sndr_cal_5_db"),
+                ("model", "sndr_uncal_20_db"), ("model", "sndr_uncal_5_db")}
+
 
 class DatasheetError(Exception):
     pass
@@ -282,6 +288,13 @@ def inputs_line(run):
     return text
 
 
+def described(row):
+    """A row's own words, and the output word where its figure is computed on X."""
+    if (row.bench, row.figure) in WORD_FIGURES:
+        return f"{row.about}; {OUTPUT_WORD}"
+    return row.about
+
+
 def performance_tables(run, config, pending):
     """Markdown of the rows by corner and speed, and of the calibration the convert runs made."""
     run = Path(run)
@@ -341,7 +354,7 @@ def performance_tables(run, config, pending):
                   f"{reasons.get(row.name, 'stretch row, gates nothing')} |" for row in unmeasured]
     lines += ["", "## Rows and their benches", "", "| Row | Bench | What it measures |", "|---|---|---|"]
     for row in rows.values():
-        lines.append(f"| {row.name} | {row.bench} | {row.about} |")
+        lines.append(f"| {row.name} | {row.bench} | {described(row)} |")
     lines += ["", *calibration_table(spec, corners)]
     return "\n".join(lines) + "\n"
 

@@ -158,6 +158,19 @@ def test_rows_by_corner_and_speed(run):
         ["| convert, tt", "| convert, tt sample 1", "| convert, tt sample 2", "| convert, ss_hot"]
 
 
+def test_rows_name_the_output_word(run):
+    folder, config, pending = run
+    text = plots.performance_tables(folder, config, pending)
+    word = "on the 10-bit word X (D7..D0 DF1 DF0)"
+    assert table(text, "## Rows and their benches")[2:] == [
+        f"| ramp_linearity | convert | ramp; {word} |",
+        f"| ramp_linearity_mismatch | convert | ramp with mismatch; {word} |",
+        "| ota1_phase_margin | ota1_loop | loop |",
+        f"| sine_sndr | sine | sine; {word} |",
+        f"| model_sndr_20 | model | model; {word} |",
+    ]
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_is_nearest_the_limit_in_either_order(order):
     low = plots.Row("pm", "b", "f", "deg", "", low=55)

@@ -60,7 +60,7 @@ sampling edge, so no conversion carries the previous one's residue or decision.
 | BUSY | out | high from the start of a calibration until the speed's weights are stored |
 | CALERR | out | a stage kept fewer than 8 usable code pairs |
 | D7..D0 | out | corrected code, offset binary |
-| DF1, DF0 | out | two fractional bits below D0 |
+| DF1, DF0 | out | two fractional bits below D0 and part of the output word X. The linearity and SNDR figures need them, and on D7..D0 alone the calibrated SNDR near Nyquist falls below 47 dB |
 
 ## Calibration
 
@@ -93,12 +93,14 @@ after the last sign-off run, so the figures below come from the runs made on thi
 `signoff sim` (one bench at a time, the netlist named in each row); a row that was not run on it
 says so. The corners are the locked ones: tt (1.2 V, 27 C), ss_hot (1.14 V, 85 C), ss_cold
 (1.14 V, -40 C) and ff_cold (1.26 V, -40 C). signoff/pending lists what is open.
+The ramp, sine and model SNDR figures are computed on the 10-bit word X (D7..D0 DF1 DF0),
+not on D7..D0 alone.
 
 | row | limit | result | bench, netlist | status |
 |---|---|---|---|---|
-| ramp_linearity | ≤ 1.5 LSB | 0.547 (tt, schematic), 0.657 (ss_hot), 0.598 (ss_cold); ff_cold stopped (below) | convert, stage 1 extracted at ss_hot and ss_cold with its CMFB devices at 1.5x | met where run |
+| ramp_linearity (word X) | ≤ 1.5 LSB | 0.547 (tt, schematic), 0.657 (ss_hot), 0.598 (ss_cold); ff_cold stopped (below) | convert, stage 1 extracted at ss_hot and ss_cold with its CMFB devices at 1.5x | met where run |
 | beta1_agreement | ≤ 1% | 0.01% (tt, W1 model 61.149, transistors 61.155), **2.225% (ss_hot**, 61.025 / 59.696), 0.211% (ss_cold) | convert, as above | open at ss_hot |
-| sine_sndr | ≥ 44 dB | 49.035 dB (noiseless transient; the model reads 49.39 dB on the same record) | sine, tt, stage 1 extracted, CMFB devices at 1.5x | met |
+| sine_sndr (word X) | ≥ 44 dB | 49.035 dB (noiseless transient; the model reads 49.39 dB on the same record) | sine, tt, stage 1 extracted, CMFB devices at 1.5x | met |
 | power_20 | ≤ 5 mW | 2.689 mW analog (the logic's own estimate is not in it) | sine, tt, as above | met |
 | ota1_phase_margin | ≥ 55° | speed 0 / 1: 63.6 / 67.7 (tt), 63.9 / 67.8 (ss_hot), 63.6 / 66.8 (ss_cold), 62.8 / 67.0 (ff_cold), the worst of the summing nodes at VCMI and ±30 mV; 58.9 / 62.2 at ff_cold with stage 1 extracted | ota1_loop, schematic; extracted at ff_cold | met |
 | residue_settling | ≤ 0.25% | 0.036 (tt), 0.221 (ss_hot), 0.224 (ss_cold), 0.024 (ff_cold) | mdac1_settle, stage 1 extracted | met |
@@ -109,14 +111,14 @@ says so. The corners are the locked ones: tt (1.2 V, 27 C), ss_hot (1.14 V, 85 C
 | cmfb_settling | ≤ 30 mV | 6.3 (tt), 10.7 (ss_hot), 7.9 (ss_cold), 20.3 (ff_cold) | cmfb, stage 1 extracted | met |
 | stage_sample_error (project row) | ≤ 1 mV | 0.115 (tt), 0.215 (ss_hot), 0.290 (ss_cold), 0.365 (ff_cold), with stage 1's CMFB devices at 1.5x (now 1.36x) | stage_sample, stage 1 extracted | met |
 | bias_startup | ≤ 2 us | 0.77 (tt) | bias_start, schematic | met at tt |
-| model_sndr_20 | ≥ 47 dB | 48.865 (tt), 48.643 (ss_hot), 48.233 (ss_cold), 48.682 (ff_cold) | model, schematic, noise an estimate from .noise | met |
-| model_sndr_5 | ≥ 47 dB | 48.279 (tt), 48.735 (ss_hot), 47.844 (ss_cold), 48.070 (ff_cold) | model, schematic | met |
-| model_sndr_uncal_20 / _5 (stretch) | printed | 45.34 / 46.46 (tt), 44.89 / 45.66 (ss_hot), 46.36 / 47.14 (ss_cold), 46.00 / 46.98 (ff_cold) | model, schematic | printed |
+| model_sndr_20 (word X) | ≥ 47 dB | 48.865 (tt), 48.643 (ss_hot), 48.233 (ss_cold), 48.682 (ff_cold) | model, schematic, noise an estimate from .noise | met |
+| model_sndr_5 (word X) | ≥ 47 dB | 48.279 (tt), 48.735 (ss_hot), 47.844 (ss_cold), 48.070 (ff_cold) | model, schematic | met |
+| model_sndr_uncal_20 / _5 (stretch, word X) | printed | 45.34 / 46.46 (tt), 44.89 / 45.66 (ss_hot), 46.36 / 47.14 (ss_cold), 46.00 / 46.98 (ff_cold) | model, schematic | printed |
 | back_stage_gain_k2 (project row) | ≤ 0.5% | 1.21 (tt), 1.46 (ss_hot), 1.26 (ss_cold), 1.06 (ff_cold) | back_codes, schematic | open |
 | back_stage_gain_k4 (project row) | ≤ 0.5% | 1.11 (tt), 1.83 (ss_hot), 1.43 (ss_cold), 1.03 (ff_cold) | back_codes, schematic | open |
-| cmfb_loop_phase_margin (project row) | ≥ 55° | speed 1: 43.3 (tt), 50.8 (ss_hot), 36.9 (ss_cold), 34.8 (ff_cold); speed 0 72-90 | ota1_loop, schematic | open |
-| cm1_loop_phase_margin (project row) | ≥ 55° | 14.9-40.4 over the corners and speeds | ota1_loop, schematic | open |
-| cm_step (project row) | ≤ 1 mV | 6.8 (tt), 11.4 (ss_hot), 15.1 (ss_cold), 6.4 (ff_cold) after a 62-64 mV step | ota1_loop, schematic | open |
+| cmfb_loop_phase_margin (project row) | ≥ 55° | speed 1: 35.4 (tt), 44.7 (ss_hot), 26.7 (ss_cold), 23.7 (ff_cold); speed 0 73-97 | ota1_loop, stage 1 extracted, d = +1 held | open |
+| cm1_loop_phase_margin (project row) | ≥ 55° | speed 1: 14.0 (tt), 18.1 (ss_hot), 11.0 (ss_cold), 9.1 (ff_cold); speed 0 24-36 | ota1_loop, stage 1 extracted, d = +1 held | open |
+| cm_step (project row) | ≤ 1 mV | 8.3 (tt), 16.1 (ss_hot), 23.2 (ss_cold), 6.5 (ff_cold) after a 54-66 mV step | ota1_loop, stage 1 extracted, d = +1 held | open |
 
 Not run to the end on this design before the sign-off run: ramp_linearity with mismatch, power_5, bootstrap_sfdr, the logic benches and
 the flow (the logic did not change). A convert run at ff_cold of the netlist before the last

@@ -1188,3 +1188,27 @@ reference capacitor sized from crn in place of cin (tests/faults/model_comparato
 every threshold falls to 62.5%, the stage comparators stay inside the redundancy, the flash trips
 move by about 75 mV, and the model reads 46.30 dB at tt (model bench, schematic), where the model
 bench reads its comparator trips.
+
+## Documents
+
+**The output word behind the figures.** Symptom: the pin tables described DF1 and DF0 only as
+two fractional bits below D0, and no results table said which word the ramp, sine and model
+SNDR figures are computed on, so a receiver taking the 8 corrected bits D7..D0 alone would
+expect the same figures. Cause: the 10-bit output X (review row R1) reached the logic and the
+benches, which all read D7..D0 with DF1 and DF0, but not the documents. The back end resolves
+about one LSB, so X already carries close to the 8-bit quantization noise (1/12 LSB²), and
+rounding X down to whole LSB adds (1 - 1/16)/12 LSB² more, about 3 dB of SNDR. Near Nyquist
+that takes the model's 48.2-48.9 dB at 20 MS/s (model bench, four corners, schematic) below
+47 dB. Fix: the README, the datasheet's pin table and Performance section, and the row
+descriptions that doc/plots.py writes into performance.md name the word X (D7..D0 DF1 DF0).
+
+**Common-mode loop margins quoted from the schematic.** Symptom: signoff/pending, the README
+and review row AR4 gave cmfb_loop_phase_margin, cm1_loop_phase_margin and cm_step from ota1_loop
+runs on the schematic cell, while the rows are judged with stage 1 extracted. At 20 MS/s the
+extracted cell reads lower: the output CMFB loop 23.7-44.7 deg over the corners against 34.8-50.8
+(lower at each corner), and the first-stage loop a worst of 9.1 deg against 14.9. Cause: the
+figures of the schematic runs made for the amplifier change stayed in the documents once the
+rows were judged on the extracted cell. Fix: the rows quote ota1_loop with stage 1 extracted at
+the four corners (`signoff sim signoff/sarvessa.toml ota1_loop --corner C`, one corner at a
+time). The bench holds d = +1 in the amplify phase, so the other two codes' loops are not broken
+there.
