@@ -86,6 +86,10 @@ XN3 VDD VREFP VREFN VCMI P1 P1B P2 P2B P2E G3P G3N next cn=0.1p
 .save v(INP) v(INN) v(P1E) v(P2E) v(G2P) v(G2N) v(G3P) v(G3N) v(H2) v(L2) v(H3) v(L3) v(VCMI)
 .save v(xg2.xmdac.sp) v(xg2.xmdac.sn) v(xg3.xmdac.sp) v(xg3.xmdac.sn)
 
+* reltol 1e-3 and a 0.2 ns step limit: k2 1.2083%, k4 1.1026% against 1.2064%, 1.1039% with both
+* halved and 1.2153%, 1.1091% at reltol 1e-4; a 0.5 ns limit moved k4 by 0.02% (tt;
+* doc/design-notes.md, "Sign-off run time")
+.option reltol=1e-3
 .control
 tran 20p 1802n 0 0.2n uic
 let p1e = v(P1E)

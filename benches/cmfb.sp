@@ -68,9 +68,11 @@ XWVCMO VCMO 0 cparasitic c=50f
 .include $ROOT/cells/stage.spice
 
 .save v(R1P) v(R1N) v(R3P) v(R3N) v(VCMO) v(VCMI) v(VDD) v(VREFP) v(VREFN)
+* reltol 1e-3 and a 0.5 ns step limit: cm_err_mv 6.177 and cm_err_k4_mv 10.865 against 6.259
+* and 10.975 with both halved and 6.264 and 10.961 at reltol 1e-4 (tt; doc/design-notes.md,
+* "Sign-off run time")
+.option reltol=1e-3
 .control
-* 0.5 ns step limit: cm_err_mv 6.264 and cm_err_k4_mv 10.961 against 6.289 and 11.005 at
-* 0.25 ns and 6.294 and 11.010 at 0.2 ns (tt; doc/design-notes.md, "Simulation cost of the tail")
 tran 100p 2u 0 0.5n
 let cm1 = (v(R1P)+v(R1N))/2 - v(VCMO)
 let cm3 = (v(R3P)+v(R3N))/2 - v(VCMO)

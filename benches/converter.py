@@ -43,6 +43,10 @@ TOLERANCES = {"reltol": 1e-3, "abstol": 1e-10, "vntol": 1e-5, "xtrtol": 7, "tmax
 # about 1.5 ns after a clock edge at one corner or another (doc/design-notes.md).
 METHOD = "gear"
 
+# KLU takes exactly the steps and iterations that Sparse 1.3 takes here, in 9-16% less time
+# on the 1213-transistor netlist (doc/design-notes.md)
+SOLVER = "klu"
+
 # nets whose common mode the convert run reports: references and each stage's residue
 BIAS_NETS = ("vcmo", "vcmi", "vbn", "vbp")
 
@@ -160,7 +164,9 @@ def build_deck(mode, vdd, header, netlist, folder, scale=1.0):
         release = cal_cycle + schedule.CAL_HOLD
         first = release + 2
         count = RAMP_SAMPLES if mode == "convert" else SINE_SAMPLES
-    cycles = first + count + schedule.LATENCY + 2
+    # power5 reads only the supply and stops with its last sample; the ramp and the sine run on
+    # until that sample's code is out
+    cycles = first + count + (0 if mode == "power5" else schedule.LATENCY + 2)
 
     # one differential level a sample: capture levels, then the ramp (or zero under the sine)
     if release is None:
@@ -230,7 +236,7 @@ RCAL cal_s cal 1k
 XADC vdd 0 vinp vinn vrefp vrefn clk speed cal rst_n busy calerr
 + d7 d6 d5 d4 d3 d2 d1 d0 df1 df0 sarvessa
 
-.option reltol={settings["reltol"]:.3g} abstol={settings["abstol"]:.3g} vntol={settings["vntol"]:.3g} method={METHOD}
+.option reltol={settings["reltol"]:.3g} abstol={settings["abstol"]:.3g} vntol={settings["vntol"]:.3g} method={METHOD} {SOLVER}
 {initial_conditions(vdd)}
 .save i(vdd) {saves}
 .tran 0.5n {stop:.6e} 0 {settings["tmax"]:.3g} uic

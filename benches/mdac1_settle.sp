@@ -77,6 +77,9 @@ XWVCMO VCMO 0 cparasitic c=50f
 .ic v(xs1.cmf)=0.36
 .save v(R1P) v(R1N) v(xs1.xmdac.SP) v(xs1.xmdac.SN) v(P2) v(VCMO) v(VCMI) v(VDD) v(VBN)
 .save v(INP) v(INN) v(P1E) v(P2E) v(H1) v(L1) v(VREFP) v(VREFN)
+* reltol 1e-3 and a 0.2 ns step limit: err_pct 0.03646 against 0.03572 with both halved and
+* 0.03649 at reltol 1e-4 (tt; doc/design-notes.md, "Sign-off run time")
+.option reltol=1e-3
 .control
 tran 50p 1400n 0 0.2n uic
 let vo = v(R1P)-v(R1N)

@@ -178,7 +178,7 @@ def stage_deck(speed, vdd, header, netlist, folder):
                   f"v({name}_lh)=0 v({name}_lhn)={vdd:.4g} v({name}_ll)=0 v({name}_lln)={vdd:.4g}")
     text = f"""* Sarvessa model parameters: stage 1, k = 1/2 and k = 1/4 stages converting, speed {speed}
 .include {header}
-.options reltol={STAGE_RELTOL:g}
+.options reltol={STAGE_RELTOL:g} klu
 .include {netlist}
 .include {ROOT}/cells/stage1.spice
 .include {ROOT}/cells/stage.spice

@@ -78,8 +78,12 @@ XWB2N B2N 0 cparasitic c=8f
 .save v(INP) v(INN) v(P1E) v(P2E) v(VCMI)
 .save v(R1P) v(R1N) v(H1) v(L1) v(xs1.xmdac.sp) v(xs1.xmdac.sn)
 
+* reltol 1e-3 and a 0.5 ns step limit: gain error 1.2625%, spread 0.0231% against 1.2643%,
+* 0.0237% with both halved and 1.2670%, 0.0231% at reltol 1e-4 and 0.2 ns (tt;
+* doc/design-notes.md, "Sign-off run time")
+.option reltol=1e-3
 .control
-tran 20p 1802n 0 0.2n uic
+tran 20p 1802n 0 0.5n uic
 let p1e = v(P1E)
 let hold = v(P2E)
 let vcmi = v(VCMI)

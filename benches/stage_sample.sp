@@ -85,8 +85,9 @@ XWR2N r2n 0 cparasitic c=0.4p
 .ic v(xs1.xcmph.bp)=0.6 v(xs1.xcmph.bn)=0.6 v(xs1.xcmpl.bp)=0.6 v(xs1.xcmpl.bn)=0.6
 .save v(vdd) v(p2e) v(r1p) v(r1n) v(xs2.bpp) v(xs2.bpn) v(xs2.xmdac.bbp) v(xs2.xmdac.bbn) v(h1) v(l1) v(vbn) v(vcmo)
 .save v(xs1.cmf) v(xs2.cmf)
-* 0.1 ns step limit: 0.0394/0.0308 mV against 0.0399/0.0303 mV at 0.05 ns and 0.0404/0.0304 mV
-* at 20 ps (tt; doc/design-notes.md, "Simulation cost of the tail")
+* reltol 1e-3 and a 0.1 ns step limit: worst 0.0348 mV against 0.0372 mV with both halved and
+* 0.0394 mV at reltol 1e-4 (tt; doc/design-notes.md, "Sign-off run time")
+.option reltol=1e-3
 .tran 20p 610n 0 0.1n
 .control
 * first pass: the operating point alone (one step), for the corner's VBN

@@ -9,7 +9,7 @@ stage-1 MDAC's FBP/FBN pins) were read against the specification by a reviewer w
 them, after they were built (RV1, RV2). BF1 is a fault of a bench found while chasing a circuit
 result. The amplifier change after the corners (one common mode for every code, loop gain,
 common-mode loops) was reviewed before it was built (AR1-AR5); the first OTA candidate was read
-by a reviewer who had no part in it (AR6-AR11), LG1-LG6 are the cases that led to the change, LG7-LG8 the sign-off run time and the model fault that followed it, and DC1 a fault of the documents. Each row gives the failing case, its severity, the fix or the reason for none,
+by a reviewer who had no part in it (AR6-AR11), LG1-LG6 are the cases that led to the change, LG7-LG8 the sign-off run time and the model fault that followed it, LG9 the run time again, and DC1 a fault of the documents. Each row gives the failing case, its severity, the fix or the reason for none,
 and the run that covers it with what that run gave. A result marked open is also in signoff/pending.
 
 .. list-table::
@@ -304,6 +304,12 @@ and the run that covers it with what that run gave. A result marked open is also
      - tests/faults/model_comparator_reference.patch (the comparator's reference cap sized from crn): model_sndr_20 46.30 dB at tt
      - faults check (spec:model_sndr_20)
      - caught at tt in a model run of the patched copy; the sign-off run's faults check
+   * - LG9
+     - the clean-clone CI of 38833ad took 127.7 minutes, over its 120, with only documents changed: the run is bound by processor time
+     - high
+     - KLU in the whole-converter decks and the model's stage runs; reltol 1e-3 in stage1_codes, back_codes, mdac1_settle, stage_sample and cmfb by tolerance studies; power5 stops at its last sample; the flow on eight threads
+     - .ci/run on a clean clone; tolerance studies in doc/design-notes.md
+     - convert at tt: same record and figures, 15.30 s a cycle against 16.87; block benches 31-54% shorter
    * - DC1
      - documents named no output word for the ramp and SNDR figures; the loop-margin rows quoted the schematic
      - medium

@@ -37,4 +37,4 @@ export FASTROUTE_TCL = $(FLOW_SOURCES)/fastroute.tcl
 # No decap cells among the fillers, because they are placed before detailed routing.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
-export NUM_CORES = 4
+export NUM_CORES = 8

@@ -16,7 +16,7 @@ PLATFORM_DIR = FLOW_HOME / "platforms" / "ihp-sg13g2"
 WORK = ROOT / "build" / "flow"
 DESIGN = "sarvessa_digital"
 STAGE_DIRS = ("logs", "objects", "reports", "results")
-THREADS = 4
+THREADS = 8
 
 # Liberty views: the two the flow repairs, and typical for power
 VIEWS = {

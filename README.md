@@ -108,14 +108,14 @@ not on D7..D0 alone.
 | comparator_step_trip (project row) | ≤ 10 mV | 4.88 (tt), 4.49 (ss_cold) | comp_step, schematic | met where run |
 | ota2_phase_margin | ≥ 55° | worst 59.8 (ff_cold, speed 0) | ota_back_loop on the mdac cell, schematic | met |
 | ota3_phase_margin | ≥ 55° | worst 56.6 (ff_cold, speed 0) | ota_back_loop on the mdac cell, schematic | met |
-| cmfb_settling | ≤ 30 mV | 6.3 (tt), 10.7 (ss_hot), 7.9 (ss_cold), 20.3 (ff_cold) | cmfb, stage 1 extracted | met |
+| cmfb_settling | ≤ 30 mV | 6.2 (tt), 10.7 (ss_hot), 7.9 (ss_cold), 20.3 (ff_cold) | cmfb, stage 1 extracted | met |
 | stage_sample_error (project row) | ≤ 1 mV | 0.115 (tt), 0.215 (ss_hot), 0.290 (ss_cold), 0.365 (ff_cold), with stage 1's CMFB devices at 1.5x (now 1.36x) | stage_sample, stage 1 extracted | met |
 | bias_startup | ≤ 2 us | 0.77 (tt) | bias_start, schematic | met at tt |
 | model_sndr_20 (word X) | ≥ 47 dB | 48.865 (tt), 48.643 (ss_hot), 48.233 (ss_cold), 48.682 (ff_cold) | model, schematic, noise an estimate from .noise | met |
 | model_sndr_5 (word X) | ≥ 47 dB | 48.279 (tt), 48.735 (ss_hot), 47.844 (ss_cold), 48.070 (ff_cold) | model, schematic | met |
 | model_sndr_uncal_20 / _5 (stretch, word X) | printed | 45.34 / 46.46 (tt), 44.89 / 45.66 (ss_hot), 46.36 / 47.14 (ss_cold), 46.00 / 46.98 (ff_cold) | model, schematic | printed |
 | back_stage_gain_k2 (project row) | ≤ 0.5% | 1.21 (tt), 1.46 (ss_hot), 1.26 (ss_cold), 1.06 (ff_cold) | back_codes, schematic | open |
-| back_stage_gain_k4 (project row) | ≤ 0.5% | 1.11 (tt), 1.83 (ss_hot), 1.43 (ss_cold), 1.03 (ff_cold) | back_codes, schematic | open |
+| back_stage_gain_k4 (project row) | ≤ 0.5% | 1.10 (tt), 1.83 (ss_hot), 1.43 (ss_cold), 1.03 (ff_cold) | back_codes, schematic | open |
 | cmfb_loop_phase_margin (project row) | ≥ 55° | speed 1: 35.4 (tt), 44.7 (ss_hot), 26.7 (ss_cold), 23.7 (ff_cold); speed 0 73-97 | ota1_loop, stage 1 extracted, d = +1 held | open |
 | cm1_loop_phase_margin (project row) | ≥ 55° | speed 1: 14.0 (tt), 18.1 (ss_hot), 11.0 (ss_cold), 9.1 (ff_cold); speed 0 24-36 | ota1_loop, stage 1 extracted, d = +1 held | open |
 | cm_step (project row) | ≤ 1 mV | 8.3 (tt), 16.1 (ss_hot), 23.2 (ss_cold), 6.5 (ff_cold) after a 54-66 mV step | ota1_loop, stage 1 extracted, d = +1 held | open |
@@ -141,20 +141,25 @@ reviewed, and is not built yet (doc/design-notes.md, "Loop gain for every code")
 ## Simulation cost
 
 The whole converter is 1213 MOS instances, kit cells included (comparators 450, sub-DAC
-multiplexers 294, MDACs with their OTAs and CMFB 294), 182 more than before the common-mode
-change: each comparator's two ready outputs, the multiplexers' readiness gate, the MDACs' plate
-shorts and the resets. The long runs use gear integration at reltol 1e-3, xtrtol 7 and a 2 ns
-step limit. A convert run at tt on this design (stage 1 schematic, with three to six other
-simulations on the eight cores) took 11.52 s a 50 ns cycle, about 975 Newton iterations and 243
-timepoints a cycle, against 11.63 s and about 870 iterations in the last sign-off run (1031 MOS,
-eight long runs sharing the cores). That sign-off run of the earlier design took 99.0 minutes of
-CI; the sign-off run of this design was not completed here (a first clean-clone run was stopped
-at 20 minutes once its ss_cold convert run had failed to start, which the convert bench now
-mends), so its CI time is not measured yet and may come near the 120 minutes allowed. Runs made
-to find the cost (doc/design-notes.md) showed that the matrix solver (KLU saved 7%) and the
-logic's co-simulation (2.4% of the iterations) are not where the time goes: it is the Newton
-iterations on about 1,200 PSP transistors. Trapezoidal integration stopped with "timestep too
-small" at ss_cold and ff_cold on the earlier netlists, so gear stays.
+multiplexers 294, MDACs with their OTAs and CMFB 294), and the extracted stage 1 brings its
+layout's fingers and dummies (170 MOS). The long runs use gear integration at reltol 1e-3, xtrtol
+7 and a 2 ns step limit, with the KLU solver, which takes exactly the steps of Sparse 1.3 on this
+netlist in 9-16% less time. A convert run at tt (stage 1 extracted, beside one other long run and
+several block benches) took 15.30 s a 50 ns cycle, about 945 Newton iterations and 235
+timepoints a cycle. About 70% of that time is the evaluation of the kit's PSP model (a profile of
+the convert deck), and three quarters of the timepoints fall in the 3 ns after each clock edge, so
+the cost follows the transistor count and the Newton iterations. Trapezoidal integration stopped
+with "timestep too small" at ss_cold and ff_cold on earlier netlists, so gear stays.
+
+The sign-off run is bound by processor time. The seven convert runs (274 cycles each, at the four
+corners and for three mismatch samples) and the sine (338 cycles) are about 2260 cycles, near
+34,000 core-seconds or 71 minutes of eight cores, before any block bench, so CI cannot reach the
+75 minutes aimed at with these rows. The clean-clone CI of 38833ad took 127.7 minutes on the
+eight-core machine (sign-off 7158 s, faults 466 s), over the 120 minutes allowed. Since then the
+long decks use KLU, five block benches run at reltol 1e-3 after tolerance studies, power5 stops
+with its last sample and the flow has eight threads (doc/design-notes.md, "Sign-off run time");
+at tt, side by side with the settings before, these runs took 9-54% less time for the same
+figures within the studies' spread.
 
 The settings were checked by a tolerance study under gear (`make tolerance`: convert at tt with
 every tolerance and the step limit halved): the ramp moved by 0.025 LSB and W2, W3 not at all,

@@ -1212,3 +1212,52 @@ rows were judged on the extracted cell. Fix: the rows quote ota1_loop with stage
 the four corners (`signoff sim signoff/sarvessa.toml ota1_loop --corner C`, one corner at a
 time). The bench holds d = +1 in the amplify phase, so the other two codes' loops are not broken
 there.
+
+## Sign-off run time
+
+**The sign-off run overran CI's two hours again.** Symptom: the clean-clone CI of 38833ad took
+127.7 minutes on the eight-core machine (sign-off 7158 s, faults 466 s), over the 120 minutes
+allowed, with only documents changed since a run of 115.5 minutes there. Cause: the run is bound
+by processor time, so its end moves with the machine's speed on the day. The seven convert runs
+(274 cycles each) and the sine (338 cycles) hold all eight of signoff's run slots for 75-97
+minutes at 15.7-17.3 s a cycle, the block benches behind them come to about 16,500 core-seconds,
+and the flow and power5, which the order of the rows starts about 80 minutes in, end last. A
+profile of the convert deck (perf, four cycles at tt) puts 70% of the time in the kit's PSP
+evaluation (psp103.osdi and its pow, log and exp), and three quarters of the 160-240 timepoints
+of a cycle fall in the 3 ns after each clock edge, so neither the step limit nor the logic's
+co-simulation is where a cycle's cost lies. Fix: less processor time for the same figures.
+
+- The whole-converter decks (convert, sine, power5) and the model's stage runs use KLU. It takes
+  exactly the steps of Sparse 1.3 on these netlists: 20 cycles of the convert deck at tt gave the
+  same 17,351 Newton iterations, 4,309 timepoints and logic record, in 257 s against 305 and
+  321 s (four runs on the machine). The full convert run at tt gave the same logic record,
+  259,050 iterations and figures (ramp 0.5024 LSB, W1 61.339, beta1_err_pct 0.441) at 15.30 s a
+  cycle against 16.87 s with Sparse 1.3 beside it, and the model bench at tt gave every figure
+  equal, with its 20 MS/s stage run at 186 s against 208 s. The small block decks gain nothing from it
+  (comp_step 233 s against 228 s), so they keep Sparse 1.3.
+- Five block benches run at reltol 1e-3 in place of the configuration's 1e-4, each by a tolerance
+  study at tt (below, with reltol and the step limit halved together). comp_step was tried the
+  same way and stays as set: at 1e-3 two of its fourteen trips moved by one bisection step
+  (0.39 mV) against the halved run, which equals the run as set.
+- power5 stops with its last sample, because it reads only the supply: 28 cycles in place of 36,
+  0.919 mW at tt over its 16 samples.
+- The flow uses eight threads, so that its router takes the cores that free up at the end of the
+  run. Beside two to four simulations it took 15.3 minutes with eight threads as with four, with
+  the same slack (0.3601 ns slow, 0.0944 ns fast), no violation, 8691 cells.
+- The bench time-outs are twice the times of the sign-off run of 38833ad (convert 170 minutes,
+  sine 200).
+
+| bench | set | halved | figures set / halved / reltol 1e-4 as before | run time before / after (tt, 10-20 simulations on the machine) |
+|---|---|---|---|---|
+| stage1_codes | reltol 1e-3, 0.5 ns | 5e-4, 0.25 ns | gain error 1.2625 / 1.2643 / 1.2670%, spread 0.0231 / 0.0237 / 0.0231% | 452-473 / 229 s |
+| back_codes | reltol 1e-3, 0.2 ns | 5e-4, 0.1 ns | k2 1.2083 / 1.2064 / 1.2153%, k4 1.1026 / 1.1039 / 1.1091%, spreads within 0.001% | 541-593 / 372 s |
+| mdac1_settle | reltol 1e-3, 0.2 ns | 5e-4, 0.1 ns | err_pct 0.03646 / 0.03572 / 0.03649 | 299-319 / 192 s |
+| stage_sample | reltol 1e-3, 0.1 ns | 5e-4, 0.05 ns | worst_mv 0.0348 / 0.0372 / 0.0394 | 359-361 / 221 s |
+| cmfb | reltol 1e-3, 0.5 ns | 5e-4, 0.25 ns | cm_err_mv 6.177 / 6.259 / 6.264, cm_err_k4_mv 10.865 / 10.975 / 10.961 | 603-604 / 279 s |
+
+back_codes keeps its 0.2 ns step limit: at 0.5 ns (reltol 1e-3) k4 read 1.0834%, 0.02% from
+every other run. mdac1_settle is run by both configurations, so the change counts twice.
+
+What is left is the long runs themselves: about 2260 cycles of the whole converter, near 34,000
+core-seconds (71 minutes of the eight cores) before any block bench, so the 75 minutes aimed at
+for CI cannot be reached with these rows on this machine.
