@@ -159,7 +159,11 @@ eight-core machine (sign-off 7158 s, faults 466 s), over the 120 minutes allowed
 long decks use KLU, five block benches run at reltol 1e-3 after tolerance studies, power5 stops
 with its last sample and the flow has eight threads (doc/design-notes.md, "Sign-off run time");
 at tt, side by side with the settings before, these runs took 9-54% less time for the same
-figures within the studies' spread.
+figures within the studies' spread. The clean-clone CI of 7106532, which made those changes,
+took 113.0 minutes (sign-off 6347 s, faults 397 s): convert 15.7-17.1 s a cycle (about 79
+minutes a run), the sine 16.6 s (94 minutes), power5 23.2 s a 200 ns cycle (11 minutes), and the
+flow 17.9 minutes from a start 88 minutes in. That leaves 7 minutes under the limit, so the
+next cut has to come from the long runs (doc/design-notes.md, "Sign-off run time").
 
 The settings were checked by a tolerance study under gear (`make tolerance`: convert at tt with
 every tolerance and the step limit halved): the ramp moved by 0.025 LSB and W2, W3 not at all,
